@@ -1,0 +1,63 @@
+* Oratank enable testbench
+.include ../cells/oratank.spice
+.param top_hold=0.84 iref_ua=50
+
+vdd vdd 0 pwl(0 0 20n {vdd})
+
+* tail under test: en low 0 to 3 us (bias settles through the bypass),
+* high 3 to 4 us, low 4 to 5 us, high from 5 us
+ven en_src 0 pwl(0 0 3u 0 3.00005u {vdd} 4u {vdd} 4.00005u 0 5u 0 5.00005u {vdd})
+ren en_src en 1k
+iref 0 iref {iref_ua*1u}
+rref iref 0 1meg
+cref iref 0 1p
+rtrim1 vdd trim1 1k
+rtrim0 trim0 0 1k
+xtail iref en trim1 trim0 top vdd 0 vco_tail
+vtop hold 0 {top_hold}
+rtop top hold 10
+
+* reference tail with en high, settled at the operating point
+iref_ref 0 iref_ref {iref_ua*1u}
+rref_ref iref_ref 0 1meg
+cref_ref iref_ref 0 1p
+xtail_ref iref_ref vdd trim1 trim0 top_ref vdd 0 vco_tail
+vtop_ref hold_ref 0 {top_hold}
+rtop_ref top_ref hold_ref 10
+
+* whole IP held off: both clock outputs must stay low
+iref_off 0 iref_off {iref_ua*1u}
+rref_off iref_off 0 1meg
+cref_off iref_off 0 1p
+ren_off en_off 0 1k
+xdut vdd 0 iref_off en_off trim1 trim0 vdd 0 0 vtune clk_p clk_n oratank
+vtune vtune_src 0 0.55
+rtune vtune_src vtune 1k
+ctune vtune 0 220p
+xload_p clk_p div_p divb_p vdd 0 div2
+xload_n clk_n div_n divb_n vdd 0 div2
+.include div2.spice
+
+.tran 2n 15.2u 0 2n
+.save i(vtop) i(vtop_ref) v(clk_p) v(clk_n)
+
+.control
+.include hot_varactor.spice
+run
+
+* tail current error after re-enable, against the settled tail
+let error = 100*(i(vtop)-i(vtop_ref))/i(vtop_ref)
+meas tran error_1us find error at=6u
+meas tran error_10us find error at=15u
+let enable_error_1us_pct = abs(error_1us)
+let enable_error_10us_pct = abs(error_10us)
+print enable_error_1us_pct enable_error_10us_pct
+
+* outputs while off, after the supply ramp
+meas tran clk_p_peak max v(clk_p) from=1u to=15u
+meas tran clk_n_peak max v(clk_n) from=1u to=15u
+let clk_off_mv = 1e3*clk_p_peak
+print clk_off_mv
+let clk_off_mv = 1e3*clk_n_peak
+print clk_off_mv
+.endc

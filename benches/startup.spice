@@ -1,0 +1,29 @@
+* Oratank start-up testbench
+.include fixture.spice
+.param code=0 vt=0.2
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+
+* kick, about 1 mV across the tank at 2 ns through a small capacitor
+vkick kick 0 pwl(0 0 2n 0 2.05n 0.03)
+ckick kick xdut.tank_p 0.1p
+
+.control
+save xdut.tank_p xdut.tank_n xdut.xcore.xtail.bias_filtered
+foreach band 0 7
+  foreach tune 0.2 0.9
+    alterparam code=$band
+    alterparam vt=$tune
+    reset
+    .include hot_varactor.spice
+
+    * record the true operating point of the tail gate
+    op
+    wrdata startup_op_{$band}_{$tune}.txt v(xdut.xcore.xtail.bias_filtered)
+
+    tran 2p 122n 0 4p
+    wrdata startup_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.xcore.xtail.bias_filtered)
+  end
+end
+.endc

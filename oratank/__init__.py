@@ -1,0 +1,1 @@
+# Oratank measurement code

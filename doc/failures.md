@@ -1,0 +1,19 @@
+# Design failures
+
+Each entry names what failed, why, and what was changed.
+
+## Varactor transients stop above 52 C
+
+Every transient with the varactor failed at its first time point at ff_hot ("timestep too small" on the varactor's well diode), even the varactor alone. The kit's sg13_hv_svaricap model leaves tlevc of its well-to-substrate diode at 0, so ngspice drives the 0.1 V junction potential through zero at 52.5 C and the depletion charge becomes undefined for any positive well bias. The benches now set tlevc = 1 on each varactor's diode model with altermod before every run (benches/hot_varactor.spice), which is the correction that later releases of the kit make in the model card. The kit itself is not edited.
+
+## Band too low after widening the pair
+
+With a 1.0 nH coil the first tank covered 3.8 to 2.5 GHz, so the inductance was raised to 1.5 nH. The pair was then doubled in width (to 192 um N and 448 um P) because the oscillating V(top) at ss_cold left the tail only 90 mV. The extra pair, switch and wiring capacitance moved code 0 down to 2.75 GHz at tt, under band_high. The coil was brought back to 1.32 nH, which puts code 0 at the top of the band and code 7 at its bottom with the budget's margins at tt.
+
+## Tail gate leakage across the filter resistor
+
+A thin-oxide tail large enough for the flicker budget (500 to 1500 um2 of gate) leaks 4 to 9 nA of gate current at ff_hot. Across the 4 MOhm filter resistor that shifts the tail gate by 17 to 37 mV, against the 1 mV allowed. The tail, its trim segments and the bias diode are thick-oxide sg13_hv_pmos, whose model shows no gate current and a similar flicker per area. The worst drop across the filter is now 0.62 mV (ff_hot, trim code 3, from the trim pass switches).
+
+## Whole bench too slow for CI
+
+The first whole bench ran 215 s a corner, because the bias needs about 1 us after the supply ramp before en can rise, and the bench held a 10 ps step over that time. The step limit is now 100 ps (the oscillating part is limited by the truncation error, not by the step limit), and the clock is measured 40 ns after en instead of 100 ns.
