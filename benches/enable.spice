@@ -2,11 +2,12 @@
 .include ../cells/oratank.spice
 .param top_hold=0.84 iref_ua=50
 
-vdd vdd 0 pwl(0 0 20n {vdd})
+* Both tails start at their operating points: the one under test with en low,
+* the reference with en high, so the reference is the settled tail current.
+vdd vdd 0 {vdd}
 
-* tail under test: en low 0 to 3 us (bias settles through the bypass),
-* high 3 to 4 us, low 4 to 5 us, high from 5 us
-ven en_src 0 pwl(0 0 3u 0 3.00005u {vdd} 4u {vdd} 4.00005u 0 5u 0 5.00005u {vdd})
+* tail under test: high 1 to 2 us, low 2 to 3 us, high from 3 us
+ven en_src 0 pwl(0 0 1u 0 1.00005u {vdd} 2u {vdd} 2.00005u 0 3u 0 3.00005u {vdd})
 ren en_src en 1k
 iref 0 iref {iref_ua*1u}
 rref iref 0 1meg
@@ -34,11 +35,12 @@ xdut vdd 0 iref_off en_off trim1 trim0 vdd 0 0 vtune clk_p clk_n oratank
 vtune vtune_src 0 0.55
 rtune vtune_src vtune 1k
 ctune vtune 0 220p
-xload_p clk_p div_p divb_p vdd 0 div2
-xload_n clk_n div_n divb_n vdd 0 div2
+vdiv vdd_div 0 {vdd}
+xload_p clk_p div_p divb_p vdd_div 0 div2
+xload_n clk_n div_n divb_n vdd_div 0 div2
 .include div2.spice
 
-.tran 2n 15.2u 0 2n
+.tran 2n 13.2u 0 2n
 .save i(vtop) i(vtop_ref) v(clk_p) v(clk_n)
 
 .control
@@ -47,15 +49,15 @@ run
 
 * tail current error after re-enable, against the settled tail
 let error = 100*(i(vtop)-i(vtop_ref))/i(vtop_ref)
-meas tran error_1us find error at=6u
-meas tran error_10us find error at=15u
+meas tran error_1us find error at=4u
+meas tran error_10us find error at=13u
 let enable_error_1us_pct = abs(error_1us)
 let enable_error_10us_pct = abs(error_10us)
 print enable_error_1us_pct enable_error_10us_pct
 
 * outputs while off, after the supply ramp
-meas tran clk_p_peak max v(clk_p) from=1u to=15u
-meas tran clk_n_peak max v(clk_n) from=1u to=15u
+meas tran clk_p_peak max v(clk_p) from=0 to=13u
+meas tran clk_n_peak max v(clk_n) from=0 to=13u
 let clk_off_mv = 1e3*clk_p_peak
 print clk_off_mv
 let clk_off_mv = 1e3*clk_n_peak

@@ -3,7 +3,7 @@
 .param code=4 vt=0.55
 
 * supply ramp with en low, then en high once the bias has settled
-.param t_en=1.2u t_meas={t_en+40n} t_stop={t_en+52n}
+.param t_en=2u t_meas={t_en+40n} t_stop={t_en+52n}
 vdd vdd 0 pwl(0 0 20n {vdd})
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vdd})
 

@@ -351,6 +351,12 @@ def document(rows, corner_name, target, fm):
     if best["wn"] + best["wp"] > 1.02 * budget_um:
         reading += (f" That width exceeds the pair's share of the tank capacitance (about {budget_um:g} um of N "
                     "plus P), so it would cost band coverage.")
+    if nominal is not None and (nominal is best or nominal["ki"] / best["ki"] - 1 < 0.15):
+        reading += (" KI depends only weakly on the pair's width at constant gm, so the pair keeps its nominal "
+                    "size and KI has to be lowered elsewhere in the tank.")
+    elif nominal is not None:
+        reading += (f" At that width KI is {100 * (1 - best['ki'] / nominal['ki']):.0f} % below its value at "
+                    "full width for the same gm.")
     text += [reading, ""]
     return "\n".join(text)
 
@@ -447,7 +453,7 @@ def main(argv=None):
             wait(futures)
             if failed:
                 raise failed[0].exception()
-            rows = [future.result() for future in futures]
+            rows = sorted((future.result() for future in futures), key=lambda row: row["scale"])
     except (BenchError, WaveformError, ValueError) as error:
         sys.stdout = output.stream
         print(f"error: {error}", file=sys.stderr)
