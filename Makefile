@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/oratank.toml
 
-.PHONY: all netlists run check test signoff sweep ki-fm halfstep clean
+.PHONY: all netlists run check test signoff sweep ki-fm startup-dead pushing-halfstep clean
 
 all: netlists
 
@@ -41,16 +41,27 @@ sweep: netlists
 clean:
 	rm -rf build
 
-# Recorded run: the start-up bench must print no t90 with en held low
-startup-dead: netlists
-	rm -rf build/cases/startup_en_low && mkdir -p build/cases/startup_en_low
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/cases/startup_en_low
-	cp -r build/cells build/cases/startup_en_low/build/ 2>/dev/null || (mkdir -p build/cases/startup_en_low/build && cp -r build/cells build/cases/startup_en_low/build/)
-	cd build/cases/startup_en_low && patch -p1 < tests/cases/startup_en_low.patch
-	cd build/cases/startup_en_low && signoff sim $(CONFIG) startup --corner tt | tee startup.log
-	! grep -q "t90_ns *=" build/cases/startup_en_low/startup.log
-	grep -q "not measured" build/cases/startup_en_low/startup.log
+# Recorded runs on a patched copy of the project
+BENCH_startup_en_low := startup
+BENCH_pushing_half_step := pushing
+
+case-%: netlists
+	rm -rf build/cases/$* && mkdir -p build/cases/$*/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/cases/$*
+	cp -r build/cells build/cases/$*/build/
+	cd build/cases/$* && patch -p1 < tests/cases/$*.patch
+	cd build/cases/$* && signoff sim $(CONFIG) $(BENCH_$*) --corner tt | tee run.log
+
+# The start-up bench must print no t90 when en is held low
+startup-dead: case-startup_en_low
+	! grep -q "t90_ns *=" build/cases/startup_en_low/run.log
+	grep -q "not measured" build/cases/startup_en_low/run.log
 	@echo "startup-dead: no t90 printed with en held low"
+
+# Pushing at half the time step, against the normal run
+pushing-halfstep: case-pushing_half_step
+	signoff sim $(CONFIG) pushing --corner tt | grep "pushing tt"
+	grep "pushing tt" build/cases/pushing_half_step/run.log
 
 # KI at 5 MHz against 20 MHz at the typical corner
 ki-fm: netlists

@@ -15,7 +15,7 @@ ckick kick xdut.tank_p 0.1p
 vmeasure measure_start 0 {t_meas}
 vstop measure_stop 0 {t_stop}
 
-.tran 100p {t_stop} 0 100p
+.tran 400p {t_stop} 0 400p
 .save v(clk_p) v(clk_n) v(div_p) v(vdd) i(vdd) v(xdut.xcore.xtail.tail_drain) v(measure_start) v(measure_stop)
 
 .control

@@ -14,24 +14,25 @@ C {iopin.sym} -480 80 0 0 {name=p5 lab=top}
 C {iopin.sym} -480 120 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -480 160 0 0 {name=p7 lab=vss}
 T {Reference mirror} -60 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {L 1u for matching. 10u puts the pin at 0.34 to 0.45 V} 200 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mmirror l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 4u: high output resistance, so the mirror current and the tail follow vdd
+less (supply pushing). W/L 10 keeps the pin at 0.34 to 0.45 V} 200 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mmirror l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=bias_diode}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {1:1 copy of iref. Still saturated at 0.27 V drain (ss_cold, Vdsat 0.17 V)} 200 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=Mdiode l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1:1 copy of iref, same 40u/4u. Saturated at 0.27 V drain (ss_cold, Vdsat 0.17 V)} 200 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=Mdiode l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=bias_diode}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=bias_diode}
 C {lab_pin.sym} 20 370 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {Same 10u fingers and L as the tail. 4 fingers against 37 a unit (1:9.25)
+T {Same 10u fingers and L as the tail. 8 fingers against 74 a unit (1:9.25)
 sets 3.5 mA at code 2, tt, top 0.9 V, because the diode sits at 0.8 V V_SD} 200 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=Mbypass l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 590 0 1 {name=l13 sig_type=std_logic lab=bias_diode}
@@ -95,23 +96,24 @@ C {lab_pin.sym} 1000 1590 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {Eight 73u x 73u MIM units, 8.0 pF each (under the 5625 um2 unit limit), 64 pF.
 Bottom plate on vdd, so the bias follows the tail source} 1200 860 0 0 0.2 0.2 {}
 T {Tail and trim segments} 2140 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=Mtail l=0.5u w=2220u ng=222 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=Mtail l=1u w=4440u ng=444 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 1 {name=l49 sig_type=std_logic lab=tail_drain}
 C {lab_pin.sym} 2180 0 0 0 {name=l50 sig_type=std_logic lab=bias_filtered}
 C {lab_pin.sym} 2220 -30 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {Base segment, 6 units of 37 x 10u. Thick oxide because a thin-oxide tail this size draws 4 to 9 nA
+T {Base segment. Thick oxide because a thin-oxide tail this size draws 4 to 9 nA
 of gate current at ff_hot, 17 to 37 mV across the filter R. W/L puts Vdsat at 0.165 V (ss_cold)
-with the noise mostly thermal. L 0.5u, because more fingers raise the well and bulk resistor noise} 2400 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 200 0 0 {name=Mseg0 l=0.5u w=370u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 230 0 1 {name=l53 sig_type=std_logic lab=tail_drain}
-C {lab_pin.sym} 2180 200 0 0 {name=l54 sig_type=std_logic lab=gate_trim0}
+with the noise mostly thermal. L 1u at twice the width keeps Vdsat and halves the output
+conductance, which halves the supply pushing. 6 units of 74 x 10u} 2400 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 200 0 0 {name=Mseg0 l=1u w=740u ng=74 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 230 0 1 {name=l53 sig_type=std_logic lab=seg0_drain}
+C {lab_pin.sym} 2180 200 0 0 {name=l54 sig_type=std_logic lab=bias_filtered}
 C {lab_pin.sym} 2220 170 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 200 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {One unit, on with trim0 (+0.125)} 2400 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 400 0 0 {name=Mseg1 l=0.5u w=740u ng=74 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 430 0 1 {name=l57 sig_type=std_logic lab=tail_drain}
-C {lab_pin.sym} 2180 400 0 0 {name=l58 sig_type=std_logic lab=gate_trim1}
+T {One unit of 74 x 10u, on with trim0 (+0.125)} 2400 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 400 0 0 {name=Mseg1 l=1u w=1480u ng=148 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 430 0 1 {name=l57 sig_type=std_logic lab=seg1_drain}
+C {lab_pin.sym} 2180 400 0 0 {name=l58 sig_type=std_logic lab=bias_filtered}
 C {lab_pin.sym} 2220 370 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 400 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {Two units, on with trim1 (+0.25)} 2400 380 0 0 0.2 0.2 {}
@@ -121,31 +123,20 @@ C {lab_pin.sym} 2180 620 0 0 {name=l62 sig_type=std_logic lab=switch_gate}
 C {lab_pin.sym} 2220 590 0 1 {name=l63 sig_type=std_logic lab=tail_drain}
 C {lab_pin.sym} 2220 620 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {Enable switch on the drain side. 1100u gives 15 mV V_SD at 3.94 mA (ss_cold)} 2400 600 0 0 0.2 0.2 {}
-T {Segment gate switches} 2140 820 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 900 0 0 {name=Mpass0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 870 0 1 {name=l65 sig_type=std_logic lab=gate_trim0}
-C {lab_pin.sym} 2180 900 0 0 {name=l66 sig_type=std_logic lab=trim0_on}
-C {lab_pin.sym} 2220 930 0 1 {name=l67 sig_type=std_logic lab=bias_filtered}
-C {lab_pin.sym} 2220 900 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {Ron noise sits on the segment gate unfiltered. 8u trades it against gate current into the filter} 2400 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1100 0 0 {name=Mpull0 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1130 0 1 {name=l69 sig_type=std_logic lab=gate_trim0}
-C {lab_pin.sym} 2180 1100 0 0 {name=l70 sig_type=std_logic lab=trim0_on}
-C {lab_pin.sym} 2220 1070 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 1100 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {Parks the gate at vdd. Thick oxide and long L keep its off leakage into the filter negligible} 2400 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1300 0 0 {name=Mpass1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1270 0 1 {name=l73 sig_type=std_logic lab=gate_trim1}
-C {lab_pin.sym} 2180 1300 0 0 {name=l74 sig_type=std_logic lab=trim1_on}
-C {lab_pin.sym} 2220 1330 0 1 {name=l75 sig_type=std_logic lab=bias_filtered}
-C {lab_pin.sym} 2220 1300 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {Twice Mpass0 for the two-unit segment} 2400 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1500 0 0 {name=Mpull1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1530 0 1 {name=l77 sig_type=std_logic lab=gate_trim1}
-C {lab_pin.sym} 2180 1500 0 0 {name=l78 sig_type=std_logic lab=trim1_on}
-C {lab_pin.sym} 2220 1470 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 1500 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {As Mpull0} 2400 1480 0 0 0.2 0.2 {}
+T {Segment drain switches} 2140 820 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=Mswitch0 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 870 0 1 {name=l65 sig_type=std_logic lab=seg0_drain}
+C {lab_pin.sym} 2180 900 0 0 {name=l66 sig_type=std_logic lab=trim0_n}
+C {lab_pin.sym} 2220 930 0 1 {name=l67 sig_type=std_logic lab=tail_drain}
+C {lab_pin.sym} 2220 900 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {Switches the segment in its drain path, so no switch sits on the filtered gate and
+leaks into the filter R. 200u drops 10 mV at 0.5 mA (ss_cold)} 2400 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1100 0 0 {name=Mswitch1 l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1070 0 1 {name=l73 sig_type=std_logic lab=seg1_drain}
+C {lab_pin.sym} 2180 1100 0 0 {name=l74 sig_type=std_logic lab=trim1_n}
+C {lab_pin.sym} 2220 1130 0 1 {name=l75 sig_type=std_logic lab=tail_drain}
+C {lab_pin.sym} 2220 1100 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {Twice Mswitch0 for the two-unit segment} 2400 1080 0 0 0.2 0.2 {}
 T {Trim buffers} 3640 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=Mtrim0ap l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 30 0 1 {name=l81 sig_type=std_logic lab=trim0_n}
@@ -157,17 +148,7 @@ C {lab_pin.sym} 3720 70 0 1 {name=l85 sig_type=std_logic lab=trim0_n}
 C {lab_pin.sym} 3680 100 0 0 {name=l86 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 3720 130 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 100 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {Minimum size, static} 3900 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 220 0 0 {name=Mtrim0bp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 250 0 1 {name=l89 sig_type=std_logic lab=trim0_on}
-C {lab_pin.sym} 3680 220 0 0 {name=l90 sig_type=std_logic lab=trim0_n}
-C {lab_pin.sym} 3720 190 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3720 220 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 320 0 0 {name=Mtrim0bn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 290 0 1 {name=l93 sig_type=std_logic lab=trim0_on}
-C {lab_pin.sym} 3680 320 0 0 {name=l94 sig_type=std_logic lab=trim0_n}
-C {lab_pin.sym} 3720 350 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3720 320 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {Static pins, so a small inverter may drive the switch gate} 3900 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 440 0 0 {name=Mtrim1ap l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 470 0 1 {name=l97 sig_type=std_logic lab=trim1_n}
 C {lab_pin.sym} 3680 440 0 0 {name=l98 sig_type=std_logic lab=trim1}
@@ -178,16 +159,6 @@ C {lab_pin.sym} 3720 510 0 1 {name=l101 sig_type=std_logic lab=trim1_n}
 C {lab_pin.sym} 3680 540 0 0 {name=l102 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 3720 570 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 540 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 660 0 0 {name=Mtrim1bp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 690 0 1 {name=l105 sig_type=std_logic lab=trim1_on}
-C {lab_pin.sym} 3680 660 0 0 {name=l106 sig_type=std_logic lab=trim1_n}
-C {lab_pin.sym} 3720 630 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3720 660 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 760 0 0 {name=Mtrim1bn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 730 0 1 {name=l109 sig_type=std_logic lab=trim1_on}
-C {lab_pin.sym} 3680 760 0 0 {name=l110 sig_type=std_logic lab=trim1_n}
-C {lab_pin.sym} 3720 790 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3720 760 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {Enable logic} 4440 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=Mlogic1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 30 0 1 {name=l113 sig_type=std_logic lab=en_n}

@@ -27,6 +27,7 @@ TOLERANCE_HZ = 5e6
 TUNE_RANGE = (0.2, 0.9)
 INJECTION_V = 0.1
 SETTLE_S = 30e-9
+CORNER_SPAN_HZ = 100e6
 TAIL_GATE = "bias_filtered"
 TAIL_DRAIN = "tail_drain"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot compute|undefined parameter",
@@ -141,7 +142,7 @@ class Bench:
     def quiescent(self, code, tune, f0, pair_devices):
         gm = " ".join(f"@{device}[gm]" for device in pair_devices)
         text = self.run("quiescent", self.circuit(code, tune, "iz xdut.tank_n xdut.tank_p dc 0 ac 1\n"),
-                        f"{self.hot_varactor}\nop\nprint v(xdut.xcore.xtail.{TAIL_DRAIN}) {gm}\n"
+                        f"{self.hot_varactor}\nop\nprint v(xdut.xcore.xtail.{TAIL_DRAIN}) v(xdut.xcore.top) {gm}\n"
                         f"ac lin 5 {f0 * 0.99} {f0 * 1.01}\n"
                         "let zr = real(v(xdut.tank_p)-v(xdut.tank_n))\nlet zi = imag(v(xdut.tank_p)-v(xdut.tank_n))\n"
                         "wrdata impedance.txt zr zi\n"
@@ -149,20 +150,21 @@ class Bench:
                         "setplot noise1\nset wr_vecnames\nset wr_singlescale\nwrdata contributions.txt all")
         values = dict(re.findall(r"(?m)^(\S+) = ([-+\d.eE]+)\s*$", text))
         drain = _value(values, f"v(xdut.xcore.xtail.{TAIL_DRAIN})")
+        top = _value(values, "v(xdut.xcore.top)")
         gms = [_value(values, f"@{device}[gm]") for device in pair_devices]
         freqs, (real, imag) = read_table(self.folder / "impedance.txt", columns=4, min_points=5)
-        return {"vsd": self.vdd - drain, "gm": gms, "freqs": freqs, "z": real + 1j * imag,
+        return {"vsd": self.vdd - drain, "top": top, "gm": gms, "freqs": freqs, "z": real + 1j * imag,
                 "contributions": read_contributions(self.folder / "contributions.txt")}
 
     # tail noise current with top held at its oscillating average
-    def tail_noise(self, top):
+    def tail_noise(self, top, name="tail_noise"):
         body = ("vdd vdd 0 {vdd}\niref 0 iref dc 50u ac 1\nrref iref 0 1meg\ncref iref 0 1p\n"
                 "ren vdd en 1k\nrtrim1 vdd trim1 1k\nrtrim0 trim0 0 1k\n"
                 "xtail iref en trim1 trim0 top vdd 0 vco_tail\n"
                 f"vhold hold 0 {top:.6f}\nvsense top hold 0\nhsense sense 0 vsense 1\n")
-        self.run("tail_noise", body, "noise v(sense) iref dec 20 100 1e10\nsetplot noise1\n"
-                 "wrdata tail_noise.txt onoise_spectrum")
-        return phase_noise.read_noise_table(self.folder / "tail_noise.txt")
+        self.run(name, body, "noise v(sense) iref dec 20 100 1e10 1\nsetplot noise1\n"
+                 f"set wr_vecnames\nset wr_singlescale\nwrdata {name}.txt all")
+        return split_tail_noise(*read_spectra(self.folder / f"{name}.txt"))
 
 
 def _value(values, name):
@@ -183,6 +185,57 @@ def read_contributions(path):
         raise WaveformError(f"{path}: {len(names)} names but rows of other lengths")
     middle = rows[len(rows) // 2]
     return dict(zip(names, middle))
+
+
+def read_spectra(path):
+    """Frequencies, and (name, density) for each column of a wrdata file written with wr_vecnames.
+
+    Names may repeat (a PSP device has two flicker columns), so a list is returned."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 11:
+        raise WaveformError(f"{path}: fewer than 10 frequencies")
+    names = [name.strip() for name in re.split(r"\s+(?=(?:onoise_|inoise_|frequency\b))", lines[0].strip())]
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.isfinite(rows).all() or (rows < 0).any():
+        raise WaveformError(f"{path}: {len(names)} names but rows of other lengths or values")
+    if names[0] != "frequency" or np.any(np.diff(rows[:, 0]) <= 0):
+        raise WaveformError(f"{path}: no rising frequency column first")
+    return rows[:, 0], list(zip(names[1:], rows[:, 1:].T))
+
+
+LOW_FREQUENCY_PARTS = re.compile(r"(?i)\.x?m(ref|mirror|diode|bypass)\.|\.x?rfilter\d*\.|^onoise_r(?!.*\.xtail\.)")
+
+
+def split_tail_noise(freqs, columns):
+    """The tail's noise current, total and its low-frequency part, in A/sqrt(Hz).
+
+    The low-frequency part is every flicker source of the tail block, with all the
+    noise of the mirror, the bypass switch and the filter resistors (which the filter
+    shapes) and of the bench's reference source. The rest, the channel and
+    parasitic-resistance noise of the tail and trim devices, is white at the
+    offsets that matter and adds to the 1/f2 floor instead."""
+    spectra = dict(columns)
+    if "onoise_spectrum" not in spectra:
+        raise WaveformError("no total noise spectrum")
+    names = [name for name, _ in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    low = np.zeros_like(freqs)
+    for name, density in columns:
+        if name not in names:
+            continue
+        owner = next((total for total in totals if name.startswith(total + "_")), None)
+        if owner is None:
+            if LOW_FREQUENCY_PARTS.search(name):
+                low += density ** 2
+        elif not LOW_FREQUENCY_PARTS.search(owner) and re.search(r"(?i)flicker|1/f|1overf", name[len(owner):]):
+            low += density ** 2
+    total = spectra["onoise_spectrum"]
+    if np.any(low > total ** 2 * 1.0001):
+        raise WaveformError("the low-frequency part exceeds the total tail noise")
+    return freqs, total, np.sqrt(np.minimum(low, total ** 2))
 
 
 def device_totals(contributions):
@@ -275,6 +328,35 @@ def main(argv=None):
     return 0
 
 
+def noise_figures(f0, q_loaded, power, noise_factor_db, temp_k, ki, freqs, total, low, offset=1e6,
+                  highest=CORNER_SPAN_HZ):
+    """Phase noise at the offset and the 1/f3 corner.
+
+    The floor is Leeson's white term plus the white part of the tail noise moved to
+    the carrier by KI. The flicker term is KI squared times the low-frequency part of
+    the tail noise. The corner is where the two meet, looked for only up to highest.
+    Without a crossing the corner is left out, which fails its row, and the other
+    figures still stand."""
+    def floor_at(at):
+        leeson = phase_noise.leeson_white_dbc(at, f0, q_loaded, power, noise_factor_db, temp_k)
+        white_tail = max(phase_noise.noise_at_hz(freqs, total, at) ** 2 - phase_noise.noise_at_hz(freqs, low, at) ** 2, 0.0)
+        return phase_noise.db(10 ** (leeson / 10) + ki ** 2 * white_tail / (2 * at ** 2))
+
+    floor = floor_at(offset)
+    flicker = phase_noise.flicker_dbc(offset, ki, phase_noise.noise_at_hz(freqs, low, offset))
+    figures = {"pn_1m_dbc": phase_noise.db(10 ** (floor / 10) + 10 ** (flicker / 10)),
+               "white_1m_dbc": phase_noise.leeson_white_dbc(offset, f0, q_loaded, power, noise_factor_db, temp_k),
+               "floor_1m_dbc": floor, "flicker_1m_dbc": flicker}
+    keep = freqs <= highest
+    try:
+        corner = phase_noise.flicker_corner_hz(freqs[keep], low[keep], ki, floor_at)
+    except phase_noise.CornerNotFound as error:
+        print(f"no 1/f3 corner up to {highest / 1e6:g} MHz: {error}", flush=True)
+    else:
+        figures["corner_khz"] = corner / 1e3
+    return figures
+
+
 def estimate(bench, fm):
     # tune to the target
     print("tuning to 2.5 GHz", flush=True)
@@ -295,7 +377,11 @@ def estimate(bench, fm):
 
     # tail noise at the oscillating V(top)
     print(f"tail .noise with top held at {injected['top']:.4f} V", flush=True)
-    freqs, tail = bench.tail_noise(injected["top"])
+    freqs, tail, tail_low = bench.tail_noise(injected["top"])
+
+    # The same at the quiescent V(top), for comparison only: at ss_cold the tail sits
+    # in triode there and its noise reads low.
+    quiescent_freqs, quiescent_tail, _ = bench.tail_noise(quiet["top"], "tail_noise_quiescent")
 
     # F: pair and tail at the tank against the tank loss, both at f0
     totals = device_totals(quiet["contributions"])
@@ -308,18 +394,16 @@ def estimate(bench, fm):
     noise_factor = phase_noise.noise_factor({"active": active + commutated, "loss": loss}, ["active"], ["loss"])
 
     power = phase_noise.tank_power_w(injected["swing"], resistance)
-    result = phase_noise.estimate(injected["f0"], q_loaded, power, phase_noise.db(noise_factor), bench.temp_k,
-                                  injected["ki"], freqs, tail)
-    return {
-        "pn_1m_dbc": result["pn_1m_dbc"],
-        "corner_khz": result["corner_khz"],
-        "white_1m_dbc": result["white_1m_dbc"],
-        "flicker_1m_dbc": result["flicker_1m_dbc"],
+    figures = noise_figures(injected["f0"], q_loaded, power, phase_noise.db(noise_factor), bench.temp_k,
+                            injected["ki"], freqs, tail, tail_low)
+    return figures | {
         "f_db": phase_noise.db(noise_factor),
         "ps_dbm": 10 * math.log10(power / 1e-3),
         "q_loaded": q_loaded,
         "ki_mhz_per_ma": injected["ki"] * 1e-9,
         "in_500k_pa": phase_noise.noise_at_hz(freqs, tail, 5e5) * 1e12,
+        "in_low_500k_pa": phase_noise.noise_at_hz(freqs, tail_low, 5e5) * 1e12,
+        "in_500k_quiescent_pa": phase_noise.noise_at_hz(quiescent_freqs, quiescent_tail, 5e5) * 1e12,
         "vtune_follow_pct": 100 * injected["follow"],
         "vsd_tail_quiescent_mv": 1e3 * quiet["vsd"],
         "pn_f0_ghz": injected["f0"] / 1e9,

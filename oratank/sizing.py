@@ -18,7 +18,7 @@ from oratank.sideband import modulation, sidebands
 from oratank.waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-SCALES = (0.5, 0.7, 1.0, 1.4, 2.0)
+SCALES = (0.7, 0.85, 1.0, 1.4, 2.0)
 NOMINAL_IREF_UA = 50.0
 IREF_RANGE_UA = (10.0, 200.0)
 ITERATIONS = 8
@@ -342,21 +342,28 @@ def document(rows, corner_name, target, fm):
     reading = (f"KI is lowest at width scale {best['scale']:g} ({best['wn']:g} um N, {best['wp']:g} um P), "
                f"{best['ki'] * 1e-9:.2f} MHz/mA")
     if nominal is not None and nominal is not best:
-        reading += f", against {nominal['ki'] * 1e-9:.2f} MHz/mA at full width"
+        reading += (f", {100 * (1 - best['ki'] / nominal['ki']):.0f} % below the {nominal['ki'] * 1e-9:.2f} MHz/mA "
+                    "at full width")
     reading += "."
     if edge:
-        reading += " The minimum lies at an end of the sweep, so it bounds KI rather than locating its minimum."
+        reading += " The minimum lies at an end of the measured range, so KI may fall further beyond it."
     spread = max(row["ki"] for row in measured) / best["ki"] - 1
     reading += f" Across the measured widths KI moves by {100 * spread:.0f} %."
     if best["wn"] + best["wp"] > 1.02 * budget_um:
         reading += (f" That width exceeds the pair's share of the tank capacitance (about {budget_um:g} um of N "
                     "plus P), so it would cost band coverage.")
+    if nominal is not None and best["top"] > nominal["top"]:
+        reading += (f" V(top) in oscillation is {best['top']:.3f} V there against {nominal['top']:.3f} V at full "
+                    f"width, so the tail loses {1e3 * (best['top'] - nominal['top']):.0f} mV of headroom at this "
+                    "corner, and the slow corner bounds how far the pair can be narrowed.")
+    ratios = [row["am"] / row["ki"] for row in measured]
+    if len(measured) > 1 and max(ratios) / min(ratios) < 1.25:
+        reading += (f" The AM index per unit of KI stays within {100 * (max(ratios) / min(ratios) - 1):.0f} % "
+                    "across the sweep, which suggests that KI comes from the swing's response to the tail "
+                    "current (an amplitude-dependent tank capacitance) rather than from the current itself.")
     if nominal is not None and (nominal is best or nominal["ki"] / best["ki"] - 1 < 0.15):
         reading += (" KI depends only weakly on the pair's width at constant gm, so the pair keeps its nominal "
                     "size and KI has to be lowered elsewhere in the tank.")
-    elif nominal is not None:
-        reading += (f" At that width KI is {100 * (1 - best['ki'] / nominal['ki']):.0f} % below its value at "
-                    "full width for the same gm.")
     text += [reading, ""]
     return "\n".join(text)
 

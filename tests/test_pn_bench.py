@@ -75,3 +75,56 @@ def test_tank_figures_refuse_a_negative_loss():
     impedance = parallel_rlc(freqs, 150.0, 1.32e-9, 3.07e-12, negative=0.05)
     with pytest.raises(pn_bench.BenchError):
         pn_bench.tank_figures(freqs, impedance, 0.0)
+
+
+def test_noise_figures_keep_the_corner_only_when_the_terms_cross(capsys):
+    freqs = np.logspace(2, 10, 161)
+    white = np.full_like(freqs, 30e-12)
+    low = 20e-12 * np.sqrt(1e6 / freqs)
+    total = np.sqrt(white ** 2 + low ** 2)
+    figures = pn_bench.noise_figures(2.5e9, 7.0, 2.5e-3, 7.5, 300.0, 5e9, freqs, total, low)
+    assert 1 < figures["corner_khz"] < 100
+    assert figures["floor_1m_dbc"] > figures["white_1m_dbc"]
+    assert figures["pn_1m_dbc"] > max(figures["floor_1m_dbc"], figures["flicker_1m_dbc"])
+    figures = pn_bench.noise_figures(2.5e9, 7.0, 2.5e-3, 7.5, 300.0, 5e10, freqs, total * 100, total * 100)
+    assert "corner_khz" not in figures
+    assert "pn_1m_dbc" in figures
+    assert "no 1/f3 corner" in capsys.readouterr().out
+
+
+def test_a_larger_flicker_part_moves_the_corner_up():
+    freqs = np.logspace(2, 10, 161)
+    white = np.full_like(freqs, 30e-12)
+    corners = []
+    for scale in (10e-12, 40e-12):
+        low = scale * np.sqrt(1e6 / freqs)
+        total = np.sqrt(white ** 2 + low ** 2)
+        corners.append(pn_bench.noise_figures(2.5e9, 7.0, 2.5e-3, 7.5, 300.0, 5e9, freqs, total, low)["corner_khz"])
+    assert corners[1] == pytest.approx(corners[0] * 16, rel=0.25)
+
+
+def spectra_file(path, low_names, other_names, value=1e-12):
+    names = ["frequency", *low_names, *other_names, "onoise_spectrum"]
+    rows = []
+    for frequency in np.logspace(2, 6, 12):
+        densities = [value] * (len(low_names) + len(other_names))
+        rows.append([frequency, *densities, value * math.sqrt(len(densities))])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_split_tail_noise_takes_flicker_mirror_and_filter(tmp_path):
+    path = tmp_path / "tail.txt"
+    low = ["onoise_n.xtail.xmref.nsg13_lv_nmos", "onoise_n.xtail.xrfilter1.nr1", "onoise_n.xtail.xmtail.nsg13_hv_pmos_flicker"]
+    other = ["onoise_n.xtail.xmtail.nsg13_hv_pmos", "onoise_n.xtail.xmtail.nsg13_hv_pmos_idid",
+             "onoise_n.xtail.xmref.nsg13_lv_nmos_idid", "onoise_n.xtail.xrfilter1.nr1_body thermal noise"]
+    spectra_file(path, low, other)
+    freqs, total, low_part = pn_bench.split_tail_noise(*pn_bench.read_spectra(path))
+    assert low_part == pytest.approx(np.full_like(freqs, 1e-12 * math.sqrt(3)))
+    assert total == pytest.approx(np.full_like(freqs, 1e-12 * math.sqrt(7)))
+
+
+def test_split_tail_noise_fails_without_a_total(tmp_path):
+    path = tmp_path / "tail.txt"
+    path.write_text("frequency onoise_n.xtail.xmref.nsg13_lv_nmos\n" + "\n".join(f"{f} 1e-12" for f in range(1, 13)) + "\n")
+    with pytest.raises(WaveformError):
+        pn_bench.split_tail_noise(*pn_bench.read_spectra(path))

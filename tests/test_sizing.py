@@ -194,13 +194,13 @@ def test_document_names_the_lowest_ki_in_either_order(order):
     rows = [row(0.7, 3.0e10), row(1.0, 2.5e10), row(1.4, 2.8e10)][::order]
     text = sizing.document(rows, "tt", 47e-3, 20e6)
     assert "lowest at width scale 1 (192 um N, 448 um P), 25.00 MHz/mA" in text
-    assert "an end of the sweep" not in text
+    assert "an end of the measured range" not in text
 
 
 def test_document_flags_a_minimum_at_the_edge():
     text = sizing.document([row(0.7, 2.0e10), row(1.0, 2.5e10), row(0.5, None, reached=False)], "tt", 47e-3, 20e6)
     assert "lowest at width scale 0.7" in text
-    assert "an end of the sweep" in text
+    assert "an end of the measured range" in text
     assert "At width scale 0.5 no reference current" in text
 
 

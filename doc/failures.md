@@ -16,4 +16,12 @@ A thin-oxide tail large enough for the flicker budget (500 to 1500 um2 of gate) 
 
 ## Whole bench too slow for CI
 
-The first whole bench ran 215 s a corner, because the bias needs about 1 us after the supply ramp before en can rise, and the bench held a 10 ps step over that time. The step limit is now 100 ps (the oscillating part is limited by the truncation error, not by the step limit), and the clock is measured 40 ns after en instead of 100 ns.
+The first whole bench ran 215 s a corner, because the bias needs about 1 us after the supply ramp before en can rise, and the bench held a 10 ps step over that time. The step limit is now 400 ps (the oscillating part is limited by the truncation error, not by the step limit), and the clock is measured 40 ns after en instead of 100 ns.
+
+## Supply pushing over the limit at tt
+
+The first cut pushed 50.8 MHz/V at tt, over the specification's 50 MHz/V. With KI near 38 MHz/mA, the tail current may move only about 0.6 mA/V with the supply, and the mirror (L = 1 um) and the tail (L = 0.5 um) together moved it by about 1.3 mA/V. The mirror is now 40u/4u and the tail, its trim segments and the bias diode L = 1 um at twice the width, which keeps Vdsat and halves the output conductance. Pushing fell to 27.3 MHz/V at tt.
+
+## 1/f3 corner taken from white tail noise
+
+The first phase-noise bench multiplied KI by the whole tail noise current. At 500 kHz that current is mostly white (channel, bulk, well and gate-resistance noise of the wide tail), so the "flicker" term ran parallel to the Leeson term and the crossing fell anywhere from 450 kHz to above 100 MHz. The bench now splits the tail noise from its .noise contributions: every flicker source, with the mirror, bypass and filter noise that the filter shapes, forms the flicker term, and the white rest is added to the 1/f2 floor. Both parts still count in the phase noise at 1 MHz.
