@@ -277,7 +277,7 @@ def tank_figures(freqs, impedance, gm_pair):
 
 def rerun_bench(folder):
     """A bench in a new folder beside an earlier signoff run, with that run's header and cells."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     header = (folder / "header.spice").read_text()
     vdd = re.search(r"(?m)^\.param vdd=(\S+)", header)
     temp = re.search(r"(?m)^\.temp (\S+)", header)
