@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Array schematic writer
-"""Types out the regular array cells (vco_varactor, vco_band_bank) as xschem
-schematics, and the symbols of those two and of vco_pair. Run it from anywhere."""
+"""Writes vco_varactor and vco_band_bank and the symbols of the array cells and vco_pair."""
 
 from pathlib import Path
 

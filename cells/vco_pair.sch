@@ -27,8 +27,8 @@ C {lab_pin.sym} 20 20 0 0 {name=l9 lab=tank_p}
 C {lab_pin.sym} -20 50 0 0 {name=l10 lab=tank_n}
 C {lab_pin.sym} 20 80 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 50 0 0 {name=l12 lab=vss}
-T {192u at minimum length: Vgs of both pairs fits the
-slow-corner headroom in oscillation, 0.2 pF across the tank} 60 100 0 0 0.2 0.2 {}
+T {192u at minimum length: twice the first cut, so the tail keeps
+its saturation margin in oscillation at ss_cold; narrower lowers KI (sizing sweep)} 60 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MN2 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 20 0 0 {name=l13 lab=tank_n}
 C {lab_pin.sym} 380 50 0 0 {name=l14 lab=tank_p}

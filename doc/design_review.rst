@@ -107,7 +107,8 @@ added the cases S1 and S2.
      - The tail's noise current comes from a separate .noise run of vco_tail with
        top held at the period-averaged V(top) of the oscillating transient. The
        quiescent .noise keeps only the pair's share of F.
-     - pn (in_500k_pa, corner_khz at every corner)
+     - pn (in_500k_pa, corner_khz at every corner; in_500k_quiescent_pa prints the
+       quiescent reading beside it for comparison)
    * - S2
      - Magic cannot extract the varactor, so a layout that ties both varactor gates
        to one tank node, or leaves the well off vtune, still matches once the

@@ -1,10 +1,5 @@
 # Bench figures from tank waveforms
-"""Figures of the tuning, startup and pushing benches.
-
-Each deck writes the differential tank voltage of every run with wrdata into
-its run folder; the functions here read those files and print the figures as
-'name = number'. A missing file, a run that never oscillated or a waveform that
-does not parse prints no figure and exits non-zero."""
+"""Figures of the tuning, startup and pushing benches."""
 
 import argparse
 import os

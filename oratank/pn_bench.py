@@ -1,11 +1,5 @@
 # Phase-noise estimate bench
-"""Tunes the VCO to 2.5 GHz, then estimates its phase noise at 1 MHz and its 1/f3 corner.
-
-Runs as a signoff command bench: the corner's models come from $SIGNOFF_HEADER,
-the cells from $SIGNOFF_NETLIST, and every deck and log is written in $SIGNOFF_DIR.
-Figures are printed as 'name = number'. Every figure is an estimate: ngspice has
-no periodic noise analysis, so the white term comes from .noise at quiescent bias
-and the flicker term from the tail's noise current times the measured KI."""
+"""Tunes the VCO to 2.5 GHz, then estimates its phase noise at 1 MHz and its 1/f3 corner."""
 
 import argparse
 import math

@@ -16,7 +16,7 @@ A thin-oxide tail large enough for the flicker budget (500 to 1500 um2 of gate) 
 
 ## Whole bench too slow for CI
 
-The first whole bench ran 215 s a corner, because the bias needs about 1 us after the supply ramp before en can rise, and the bench held a 10 ps step over that time. The step limit is now 400 ps (the oscillating part is limited by the truncation error, not by the step limit), and the clock is measured 40 ns after en instead of 100 ns.
+The first whole bench ran 215 s a corner, because the filtered bias needs 1 to 2 us after the supply ramp before en can rise (the diode slews the 64 pF filter with the 50 uA mirror current), and the bench held a 10 ps step over that time. The step limit is now 400 ps, since the oscillating part is limited by the truncation error and not by the step limit, and the clock is measured 40 ns after en instead of 100 ns. Duty and frequency moved by less than 0.01 % against a 100 ps limit.
 
 ## Supply pushing over the limit at tt
 
