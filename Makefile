@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/oratank.toml
 
-.PHONY: all netlists run check test signoff sweep ki-fm startup-dead pushing-halfstep clean
+.PHONY: all netlists run check test signoff sweep ki-fm startup-dead pushing-halfstep plots crossings clean
 
 all: netlists
 
@@ -67,3 +67,12 @@ pushing-halfstep: case-pushing_half_step
 ki-fm: netlists
 	signoff sim $(CONFIG) pn --corner tt
 	$(PYTHON) -m oratank.pn_bench --fm 5e6 --rerun build/signoff/oratank.sim.pn/spec/pn/tt
+
+# Datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -m oratank.plots build/signoff/oratank --out doc/tuning.png
+
+# Each block's benches at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+crossings: netlists
+	signoff sim tests/cases/crossings.toml whole tuning startup pushing enable pn --corner $(CROSSINGS) --samples 0 | tee build/crossings.log

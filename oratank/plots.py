@@ -1,0 +1,63 @@
+# Datasheet plots from a signoff run
+"""Draws the tuning curves of every corner from a signoff run's tuning logs."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+LINE = re.compile(r"^code (\d) vtune ([\d.]+): ([\d.]+) GHz$")
+
+
+def read_tuning(log):
+    """{(code, vtune): GHz} from the lines that oratank.measure prints for the tuning bench."""
+    table = {}
+    for line in Path(log).read_text().splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            table[(int(match[1]), float(match[2]))] = float(match[3])
+    if len(table) != 16:
+        raise ValueError(f"{log}: {len(table)} of 16 tuning points")
+    return table
+
+
+def draw(tables, out):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for (corner, table), colour in zip(tables.items(), ("tab:blue", "tab:red", "tab:green")):
+        for code in range(8):
+            ends = sorted(tune for (band, tune) in table if band == code)
+            axes.plot(ends, [table[(code, tune)] for tune in ends], color=colour,
+                      label=corner if code == 0 else None)
+    axes.axhspan(2.2, 2.8, color="0.9", zorder=0)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Tuning, codes 0 (top) to 7, schematic", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="a signoff run folder, such as build/signoff/oratank")
+    parser.add_argument("--out", default="doc/tuning.png")
+    options = parser.parse_args(argv)
+    try:
+        tables = {corner: read_tuning(Path(options.run) / "spec" / "tuning" / corner / "post.log")
+                  for corner in ("tt", "ss_cold", "ff_hot")}
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"drawing {options.out}")
+    draw(tables, options.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

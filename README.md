@@ -35,6 +35,10 @@ All figures below come from one `signoff run signoff/oratank.toml` (the `make ch
 | Stretch: 1/f3 corner | at most 200 kHz | 74 kHz | tt | tt only |
 | Model frequency against transistors | at most 1 % | not measured | | the model is not built yet |
 
+![Tuning curves of every code at tt, ss_cold and ff_hot](doc/tuning.png)
+
+The tuning curves come from the tuning bench of the same run (schematic), drawn by `make plots`. The grey band is the 2.2 to 2.8 GHz range that the codes must cover.
+
 The project's own rows from the same run: the tail current is within 0.32 % of its settled value 1 us and 10 us after en rises (limits 1 % and 0.5 %), and both clocks stay under 0.01 mV while en is low (limit 50 mV).
 
 | Phase-noise detail (pn bench) | tt | ss_cold | ff_hot |
@@ -93,7 +97,7 @@ You need the PDK under `$PDK_ROOT` (ihp-sg13g2), ngspice, xschem, Python 3 with 
 
 CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
-More make targets: `make sweep` runs the current-injection sizing sweep (doc/sizing.md), `make ki-fm` compares KI at 5 MHz and 20 MHz at the typical corner, and `make startup-dead` shows that the start-up testbench prints no start-up time when en is held low.
+More make targets: `make plots` draws doc/tuning.png from the last sign-off run, `make sweep` runs the current-injection sizing sweep (doc/sizing.md), `make ki-fm` compares KI at 5 MHz and 20 MHz at the typical corner, and `make startup-dead` shows that the start-up testbench prints no start-up time when en is held low.
 
 ## Layout of the project
 

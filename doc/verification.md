@@ -37,6 +37,26 @@ The tail noise that the flicker term uses is taken with top at its oscillating a
 
 The well of the varactors follows 1.9 to 2.7 % of the tank's common mode at 20 MHz (vtune_follow_pct), a little over the plan's 2 %, because the varactor is larger than planned. KI at 5 MHz, where the 220 pF pin capacitor holds the well better, agrees with KI at 20 MHz within 0.1 %.
 
+## Crossings
+
+Each block's benches were run once, outside CI, at the crossings that the specification's ranges allow, with `make crossings` (configuration `tests/cases/crossings.toml`, schematic, no mismatch samples). Every row held.
+
+| Row | ss, 0 °C, 1.26 V | ff, 100 °C, 1.14 V | ss, 0 °C, 1.14 V, passives bcs | ff, 100 °C, 1.26 V, passives wcs |
+|---|---|---|---|---|
+| Clock at the divide-by-2 (GHz) | 2.340 | 2.361 | 2.415 | 2.292 |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | -118.0 | -116.2 | -118.6 | -115.5 |
+| 1/f3 corner (kHz, estimate) | 64 | 86 | 80 | 63 |
+| Lowest frequency, code 7 (GHz) | 2.065 | 2.125 | 2.162 | 2.032 |
+| Highest frequency, code 0 (GHz) | 2.886 | 2.834 | 2.901 | 2.823 |
+| Least overlap (MHz) | 18.5 | 43.5 | 36.1 | 25.5 |
+| Start-up t90, worst of 4 (ns) | 5.1 | 5.1 | 7.4 | 5.8 |
+| Supply pushing (MHz/V) | 13.5 | 30.0 | 27.3 | 23.1 |
+| Duty cycle, no mismatch (%) | 50.5 | 50.0 | 50.5 | 50.2 to 50.4 |
+| Total draw (mW) | 5.93 | 6.03 | 5.31 | 6.86 |
+| Tail error 1 us / 10 us after en (%) | 0.17 / 0.08 | 0.29 / 0.28 | 0.20 / 0.20 | 0.33 / 0.11 |
+
+The narrowest margins are band_high with fast transistors against slow passives (22 MHz) and band_low with slow transistors against fast passives (38 MHz).
+
 ## Bench timing
 
 Each bench was timed once at ss_cold on the schematic, inside the CI run above, which ran 8 simulations at a time on 8 cores. The whole CI run took 13.5 minutes and 97 CPU-minutes.
