@@ -109,12 +109,12 @@ def symbol(name, ports):
     left = [port for port in ports.split() if port not in ("vdd", "vss", "top")]
     height = 40 * max(len(left), 2) + 40
     lines = [HEADER.replace("K {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}').rstrip("\n"),
-             f"L 4 -100 0 100 0 {{}}", f"L 4 -100 {height} 100 {height} {{}}",
+             "L 4 -100 0 100 0 {}", f"L 4 -100 {height} 100 {height} {{}}",
              f"L 4 -100 0 -100 {height} {{}}", f"L 4 100 0 100 {height} {{}}"]
     row = 0
     for port in ports.split():
         if port in ("vdd", "top"):
-            x, y, end = (-40 if port == "vdd" else 40), -20, (0, -20)
+            x, y = (-40 if port == "vdd" else 40), -20
             lines += [f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir=inout}}", f"L 4 {x} -20 {x} 0 {{}}",
                       f"T {{{port}}} {x + 4} 4 0 0 0.2 0.2 {{}}"]
         elif port == "vss":
@@ -126,7 +126,7 @@ def symbol(name, ports):
             y = 40 * row
             lines += [f"B 5 -122.5 {y - 2.5} -117.5 {y + 2.5} {{name={port} dir=inout}}", f"L 4 -120 {y} -100 {y} {{}}",
                       f"T {{{port}}} -95 {y - 6} 0 0 0.2 0.2 {{}}"]
-    lines += [f"T {{@symname}} -60 {height + 30} 0 0 0.2 0.2 {{}}", f"T {{@name}} -60 -40 0 0 0.2 0.2 {{}}"]
+    lines += [f"T {{@symname}} -60 {height + 30} 0 0 0.2 0.2 {{}}", "T {@name} -60 -40 0 0 0.2 0.2 {}"]
     (HERE / f"{name}.sym").write_text("\n".join(lines) + "\n")
 
 

@@ -10,7 +10,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.constants import k as BOLTZMANN
 
 from oratank import phase_noise
 from oratank.sideband import carrier_frequency, ki_from_beta, modulation, sidebands, tones
@@ -22,7 +21,6 @@ TUNE_RANGE = (0.2, 0.9)
 INJECTION_V = 0.1
 SETTLE_S = 30e-9
 CORNER_SPAN_HZ = 100e6
-TAIL_GATE = "bias_filtered"
 TAIL_DRAIN = "tail_drain"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot compute|undefined parameter",
                     re.IGNORECASE | re.MULTILINE)

@@ -25,3 +25,7 @@ The first cut pushed 50.8 MHz/V at tt, over the specification's 50 MHz/V. With K
 ## 1/f3 corner taken from white tail noise
 
 The first phase-noise bench multiplied KI by the whole tail noise current. At 500 kHz that current is mostly white (channel, bulk, well and gate-resistance noise of the wide tail), so the "flicker" term ran parallel to the Leeson term and the crossing fell anywhere from 450 kHz to above 100 MHz. The bench now splits the tail noise from its .noise contributions: every flicker source, with the mirror, bypass and filter noise that the filter shapes, forms the flicker term, and the white rest is added to the 1/f2 floor. Both parts still count in the phase noise at 1 MHz.
+
+## Re-enable settling over the project's row at ff_hot
+
+With the trim segments switched at their gates, the tail current 10 us after en rose was still 0.68 % off its settled value at ff_hot, over the 0.5 % of the enable_settle_10us row. The on pass switch leaked about 0.1 nA of gate current into the filtered bias, and that drop across the 4 MOhm filter settles with the filter's 256 us time constant once the bypass opens. The trim segments now take the filtered bias on their gates directly and are switched in their drains by lv PMOS switches (10 mV drop), so no switch touches the filtered node. The error is 0.32 % at ff_hot.
