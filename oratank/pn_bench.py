@@ -168,24 +168,17 @@ def _value(values, name):
 
 def read_contributions(path):
     """Noise densities at the middle frequency of a wrdata file written with wr_vecnames, by name."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 2:
-        raise WaveformError(f"{path}: no noise contributions")
-    names = [name.strip() for name in re.split(r"\s+(?=(?:onoise_|inoise_|frequency\b))", lines[0].strip())]
-    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
-    if any(len(row) != len(names) for row in rows):
-        raise WaveformError(f"{path}: {len(names)} names but rows of other lengths")
-    middle = rows[len(rows) // 2]
-    return dict(zip(names, middle))
+    freqs, columns = read_spectra(path, least=1)
+    return {name: density[len(freqs) // 2] for name, density in columns}
 
 
-def read_spectra(path):
+def read_spectra(path, least=10):
     """Frequencies, and (name, density) for each column of a wrdata file written with wr_vecnames.
 
     Names may repeat (a PSP device has two flicker columns), so a list is returned."""
     lines = Path(path).read_text().splitlines()
-    if len(lines) < 11:
-        raise WaveformError(f"{path}: fewer than 10 frequencies")
+    if len(lines) < least + 1:
+        raise WaveformError(f"{path}: fewer than {least} frequencies")
     names = [name.strip() for name in re.split(r"\s+(?=(?:onoise_|inoise_|frequency\b))", lines[0].strip())]
     try:
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
@@ -212,8 +205,8 @@ def split_tail_noise(freqs, columns):
     spectra = dict(columns)
     if "onoise_spectrum" not in spectra:
         raise WaveformError("no total noise spectrum")
-    names = [name for name, _ in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
-    totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    names = noise_sources(name for name, _ in columns)
+    totals = device_names(names)
     low = np.zeros_like(freqs)
     for name, density in columns:
         if name not in names:
@@ -230,10 +223,19 @@ def split_tail_noise(freqs, columns):
     return freqs, total, np.sqrt(np.minimum(low, total ** 2))
 
 
+def noise_sources(names):
+    """The output-noise columns of single sources, without the total spectrum."""
+    return [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+
+
+def device_names(names):
+    """The devices' totals among noise columns: the names that others extend with a suffix."""
+    return [name for name in names if any(other.startswith(name + "_") for other in names)]
+
+
 def device_totals(contributions):
-    """Each device's total noise density: the names that others extend with a suffix."""
-    names = [name for name in contributions if name.startswith("onoise_") and name != "onoise_spectrum"]
-    return {name: contributions[name] for name in names if any(other.startswith(name + "_") for other in names)}
+    """Each device's total noise density."""
+    return {name: contributions[name] for name in device_names(noise_sources(contributions))}
 
 
 def pair_devices(netlist):
