@@ -26,6 +26,18 @@ xtail_ref iref_ref vdd trim1 trim0 top_ref vdd 0 vco_tail
 vtop_ref hold_ref 0 {top_hold}
 rtop_ref top_ref hold_ref 10
 
+* power-up: supply and reference ramp in 20 ns, en follows the supply
+vramp vdd_ramp 0 pwl(0 0 20n {vdd})
+ren_up vdd_ramp en_up 1k
+iref_up 0 iref_up pwl(0 0 20n {iref_ua*1u})
+rref_up iref_up 0 1meg
+cref_up iref_up 0 1p
+rtrim1_up vdd_ramp trim1_up 1k
+rtrim0_up trim0_up 0 1k
+xtail_up iref_up en_up trim1_up trim0_up top_up vdd_ramp 0 vco_tail
+vtop_up hold_up 0 {top_hold}
+rtop_up top_up hold_up 10
+
 * whole IP held off: both clock outputs must stay low
 iref_off 0 iref_off {iref_ua*1u}
 rref_off iref_off 0 1meg
@@ -41,19 +53,30 @@ xload_n clk_n div_n divb_n vdd_div 0 div2
 .include div2.spice
 
 .tran 2n 13.2u 0 2n
-.save i(vtop) i(vtop_ref) v(clk_p) v(clk_n)
+.save i(vtop) i(vtop_ref) i(vtop_up) v(xtail.bypass) v(clk_p) v(clk_n) v(vdd)
 
 .control
-.include hot_varactor.spice
+.include ../build/hot_varactor.spice
 run
 
 * tail current error after re-enable, against the settled tail
 let error = 100*(i(vtop)-i(vtop_ref))/i(vtop_ref)
-meas tran error_1us find error at=4u
+let half = vecmax(v(vdd))/2
+meas tran bypass_open when v(xtail.bypass)=$&half fall=1 td=3.01u
+let first_sample = bypass_open+1u
+meas tran error_1us find error at=$&first_sample
+meas tran error_window find error at=3.04u
 meas tran error_10us find error at=13u
 let enable_error_1us_pct = abs(error_1us)
+let enable_error_window_pct = abs(error_window)
 let enable_error_10us_pct = abs(error_10us)
-print enable_error_1us_pct enable_error_10us_pct
+print enable_error_1us_pct enable_error_window_pct enable_error_10us_pct
+
+* tail current error 10 us after the supply is up, en following the supply
+let error_up = 100*(i(vtop_up)-i(vtop_ref))/i(vtop_ref)
+meas tran error_powerup find error_up at=10.02u
+let powerup_error_10us_pct = abs(error_powerup)
+print powerup_error_10us_pct
 
 * outputs while off, after the supply ramp
 meas tran clk_p_peak max v(clk_p) from=0 to=13u

@@ -7,19 +7,34 @@
 vdd vdd 0 {supply_low+supply_step}
 ven en_src 0 {supply_low+supply_step}
 
-* kick, 10 mV across the tank
-vkick kick 0 pwl(0 0 0.5n 0 0.55n 0.6)
-ckick kick xdut.tank_p 0.1p
+* Start near the oscillating state (see the tuning testbench). A tail gate
+* kicked by 0.3 mV alone would move the frequency by about 0.4 MHz.
+.param top_ic=0.9 cm_ic=0.46
+.ic v(xdut.xcore.top)={top_ic} v(xdut.tank_p)={cm_ic} v(xdut.tank_n)={cm_ic}
+ikick xdut.tank_n xdut.tank_p pwl(0 0 0.02n 40m 0.08n 40m 0.1n 0)
 
 .control
-save xdut.tank_p xdut.tank_n
+save xdut.tank_p xdut.tank_n xdut.xcore.top xdut.xcore.xtail.bias_filtered
 foreach step 0 0.04
   alterparam supply_step=$step
-  reset
-  .include hot_varactor.spice
 
-  * same fixed step in both runs, so the period error cancels
-  tran 2p 40n 0 2p
-  wrdata pushing_{$step}.txt v(xdut.tank_p)-v(xdut.tank_n)
+  * first run finds the oscillating averages
+  reset
+  .include ../build/hot_varactor.spice
+  tran 2p 12n 0 2p
+  meas tran top_average avg v(xdut.xcore.top) from=6n to=12n
+  meas tran p_average avg v(xdut.tank_p) from=6n to=12n
+  meas tran n_average avg v(xdut.tank_n) from=6n to=12n
+  let cm_average = (p_average+n_average)/2
+  alterparam top_ic=$&top_average
+  alterparam cm_ic=$&cm_average
+
+  * same fixed step in both measured runs, so the period error cancels
+  reset
+  .include ../build/hot_varactor.spice
+  op
+  wrdata pushing_op_{$step}.txt v(xdut.xcore.xtail.bias_filtered)
+  tran 2p 22n 0 2p
+  wrdata pushing_{$step}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.xcore.xtail.bias_filtered)
 end
 .endc

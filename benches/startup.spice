@@ -16,7 +16,7 @@ foreach band 0 7
     alterparam code=$band
     alterparam vt=$tune
     reset
-    .include hot_varactor.spice
+    .include ../build/hot_varactor.spice
 
     * record the true operating point of the tail gate
     op

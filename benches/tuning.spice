@@ -5,20 +5,46 @@
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 
-* kick, 10 mV across the tank through a small capacitor
-vkick kick 0 pwl(0 0 0.5n 0 0.55n 0.6)
-ckick kick xdut.tank_p 0.1p
+* Start near the oscillating state: top and the tank's common mode at their
+* oscillating averages, then a differential current kick to about full swing.
+* Starting from rest moves top by about 0.1 V, and the tail's drain capacitance
+* kicks the filtered gate by up to 7 mV, which the filter holds for 0.4 ms.
+.param top_ic=0.9 cm_ic=0.46
+.ic v(xdut.xcore.top)={top_ic} v(xdut.tank_p)={cm_ic} v(xdut.tank_n)={cm_ic}
+ikick xdut.tank_n xdut.tank_p pwl(0 0 0.02n 40m 0.08n 40m 0.1n 0)
 
 .control
-save xdut.tank_p xdut.tank_n
+save xdut.tank_p xdut.tank_n xdut.xcore.top xdut.xcore.xtail.bias_filtered band0 band1 band2
+save xdut.xcore.xbank.a1 xdut.xcore.xbank.c1 xdut.xcore.xbank.a2 xdut.xcore.xbank.c2 xdut.xcore.xbank.a4 xdut.xcore.xbank.c4
+* first run finds the oscillating averages of the first code
+.include ../build/hot_varactor.spice
+tran 2p 12n 0 4p
+meas tran top_average avg v(xdut.xcore.top) from=6n to=12n
+meas tran p_average avg v(xdut.tank_p) from=6n to=12n
+meas tran n_average avg v(xdut.tank_n) from=6n to=12n
+let cm_average = (p_average+n_average)/2
+alterparam top_ic=$&top_average
+alterparam cm_ic=$&cm_average
+
 foreach band 0 1 2 3 4 5 6 7
   foreach tune 0.2 0.9
     alterparam code=$band
     alterparam vt=$tune
     reset
-    .include hot_varactor.spice
-    tran 2p 34n 0 4p
-    wrdata tuning_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n)
+    .include ../build/hot_varactor.spice
+    op
+    wrdata tuning_op_{$band}_{$tune}.txt v(xdut.xcore.xtail.bias_filtered)
+    tran 2p 16n 0 4p
+    wrdata tuning_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.top) v(xdut.xcore.xtail.bias_filtered)
+    wrdata tuning_stress_{$band}_{$tune}.txt v(band0) v(band1) v(band2) v(xdut.xcore.xbank.a1) v(xdut.xcore.xbank.c1) v(xdut.xcore.xbank.a2) v(xdut.xcore.xbank.c2) v(xdut.xcore.xbank.a4) v(xdut.xcore.xbank.c4)
+
+    * carry this run's averages to the next start
+    meas tran top_average avg v(xdut.xcore.top) from=6n to=16n
+    meas tran p_average avg v(xdut.tank_p) from=6n to=16n
+    meas tran n_average avg v(xdut.tank_n) from=6n to=16n
+    let cm_average = (p_average+n_average)/2
+    alterparam top_ic=$&top_average
+    alterparam cm_ic=$&cm_average
   end
 end
 .endc

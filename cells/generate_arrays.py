@@ -16,6 +16,7 @@ PORTS = {
 
 VARACTORS = 18
 BAND_UNITS = {0: 1, 1: 2, 2: 4}
+DIVIDER_TOP, DIVIDER_BOTTOM = 3, 5
 
 
 class Sheet:
@@ -84,9 +85,20 @@ def band_bank():
     sheet.ports(PORTS["vco_band_bank"])
     for bit in range(3):
         x = 300 * bit
-        pmos(sheet, f"MPI{bit}", x, -300, f"off{bit}", f"band{bit}", "vdd", "vdd", "2u", "0.13u", 1)
+        pmos(sheet, f"MPI{bit}", x, -300, f"off{bit}", f"band{bit}", "off_level", "vdd", "2u", "0.13u", 1)
         nmos(sheet, f"MNI{bit}", x, -200, f"off{bit}", f"band{bit}", "vss", "vss", "1u", "0.13u", 1)
-    sheet.text("Bias inverters: off = not band, static", 0, -380)
+    sheet.text("Bias inverters: off = not band, static. The high level is off_level, not vdd,\n"
+               "so an off unit's nodes ride the tank swing inside the rails (lv devices under 1.5 V)", 0, -420)
+    for index in range(DIVIDER_TOP):
+        rppd(sheet, f"RD{index + 1}", 900 + 100 * index, -300, "vdd" if index == 0 else f"divider{index}",
+             "off_level" if index == DIVIDER_TOP - 1 else f"divider{index + 1}", "0.5u", "100u")
+    for index in range(DIVIDER_BOTTOM):
+        rppd(sheet, f"RD{DIVIDER_TOP + index + 1}", 900 + 100 * index, -150,
+             "off_level" if index == 0 else f"divider{DIVIDER_TOP + index}",
+             "vss" if index == DIVIDER_BOTTOM - 1 else f"divider{DIVIDER_TOP + index + 1}", "0.5u", "100u")
+    cmim(sheet, "CD", 1500, -200, "off_level", "vss", "20u")
+    sheet.text(f"off_level = {DIVIDER_BOTTOM}/{DIVIDER_TOP + DIVIDER_BOTTOM} vdd (0.75 V at 1.2 V) from {DIVIDER_TOP + DIVIDER_BOTTOM} x 52k rppd, 2.9 uA;\n"
+               "the 0.6 pF cap holds it against the swing coupled through the 52k bias resistors", 900, -420)
     unit = 0
     for bit, count in BAND_UNITS.items():
         for _ in range(count):
@@ -100,7 +112,7 @@ def band_bank():
     sheet.text("Unit (bit 0 one, bit 1 two, bit 2 four, repeated for matching):\n"
                "19.5u MIM per side, 0.29 pF differential on, set for a step of 1/1.3 of the varactor range;\n"
                "120u switch for Q of 45 on at 2.5 GHz;\n"
-               "52k rppd bias to 0 V when on and to vdd when off, which keeps the off switch reverse biased\n"
+               "52k rppd bias to 0 V when on and to off_level when off, which keeps the off switch reverse biased\n"
                "and costs under 2 % of the tank's parallel resistance", 0, 500)
     sheet.write("vco_band_bank")
 

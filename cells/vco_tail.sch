@@ -21,26 +21,27 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {L 4u: high output resistance, so the mirror current and the tail follow vdd
 less (supply pushing). W/L 10 keeps the pin at 0.34 to 0.45 V} 200 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mmirror l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mmirror l=4u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=bias_diode}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {1:1 copy of iref, same 40u/4u. Saturated at 0.27 V drain (ss_cold, Vdsat 0.17 V)} 200 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=Mdiode l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 copies of the 40u/4u reference, 1 mA. The diode then settles the filter
+in 0.1 us after power-up and restores a re-enable kick within 40 ns} 200 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=Mdiode l=1u w=1600u ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=bias_diode}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=bias_diode}
 C {lab_pin.sym} 20 370 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {Same 10u fingers and L as the tail. 8 fingers against 74 a unit (1:9.25)
-sets 3.5 mA at code 2, tt, top 0.9 V, because the diode sits at 0.8 V V_SD} 200 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=Mbypass l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Same 10u fingers and L as the tail. 160 fingers against 74 a unit
+at 20 times the old 8 keep the old current density and tail ratio} 200 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=Mbypass l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 590 0 1 {name=l13 sig_type=std_logic lab=bias_diode}
 C {lab_pin.sym} -20 620 0 0 {name=l14 sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 20 650 0 1 {name=l15 sig_type=std_logic lab=bias_filtered}
 C {lab_pin.sym} 20 620 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {Shorts the filter R. Ron 0.4 to 0.6 kohm, well under 1/gm of the diode (2.4 kohm).
-4u keeps the release step near 0.07 mV} 200 600 0 0 0.2 0.2 {}
+T {Shorts the filter R. 40u keeps Ron near 1/gm of the diode (about 0.1 kohm),
+at the cost of a 0.2 mV step through its overlap when it opens} 200 600 0 0 0.2 0.2 {}
 T {Noise filter} 940 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rfilter1 w=0.5e-6 l=973e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l17 sig_type=std_logic lab=bias_diode}

@@ -94,17 +94,61 @@ def _print(figures):
         print(f"{name} = {value:.6g}")
 
 
-def _tuning(folder):
-    frequencies = {}
-    for path in sorted(Path(folder).glob("tuning_*_*.txt")):
+# Terminals of the lv devices that ride the tank: drain, gate, source, body
+STRESSED_DEVICES = {
+    "pair nmos": ("tank_p", "tank_n", "vss", "vss"),
+    "pair pmos": ("tank_p", "tank_n", "top", "top"),
+    "band switch 0": ("a1", "band0", "c1", "vss"),
+    "band switch 1": ("a2", "band1", "c2", "vss"),
+    "band switch 2": ("a4", "band2", "c4", "vss"),
+}
+STRESS_NODES = ("band0", "band1", "band2", "a1", "c1", "a2", "c2", "a4", "c4")
+
+
+def terminal_stress(nodes, devices=STRESSED_DEVICES):
+    """Largest voltage across any two terminals of each device, over the whole waveform."""
+    worst = {}
+    for device, terminals in devices.items():
+        missing = [name for name in terminals if name not in nodes]
+        if missing:
+            raise WaveformError(f"{device}: no waveform for {missing}")
+        waves = [np.asarray(nodes[name], dtype=float) for name in terminals]
+        worst[device] = max(float(np.max(np.abs(first - second)))
+                            for index, first in enumerate(waves) for second in waves[index + 1:])
+    return worst
+
+
+def gate_shift(gate, gate_dc):
+    """Largest move of the tail gate from its DC value, in V."""
+    return float(np.max(np.abs(np.asarray(gate) - gate_dc)))
+
+
+def _tuning(folder, start=6e-9):
+    folder = Path(folder)
+    frequencies, stress, shifts = {}, {}, []
+    for path in sorted(folder.glob("tuning_*_*.txt")):
         match = re.fullmatch(r"tuning_(\d)_([\d.]+)\.txt", path.name)
         if not match:
             continue
-        t, v = read_wrdata(path)
-        frequency = settled_frequency(t, v, 20e-9)
-        print(f"code {match[1]} vtune {match[2]}: {frequency / 1e9:.4f} GHz")
+        t, difference, tank_p, tank_n, top, gate = read_wrdata(path, columns=10)
+        frequency = settled_frequency(t, difference, start)
+        _, (gate_dc,) = read_table(folder / f"tuning_op_{match[1]}_{match[2]}.txt", min_points=1)
+        keep = t >= start
+        shift = gate_shift(gate[keep], gate_dc[0])
+        stress_t, *levels = read_wrdata(folder / f"tuning_stress_{match[1]}_{match[2]}.txt", columns=18)
+        if not np.array_equal(stress_t, t):
+            raise WaveformError(f"{path.name}: the stress waveforms have another time axis")
+        nodes = {name: level[keep] for name, level in zip(STRESS_NODES, levels)}
+        nodes |= {"tank_p": tank_p[keep], "tank_n": tank_n[keep], "top": top[keep], "vss": np.zeros(keep.sum())}
+        for device, volts in terminal_stress(nodes).items():
+            stress[device] = max(stress.get(device, 0.0), volts)
+        print(f"code {match[1]} vtune {match[2]}: {frequency / 1e9:.4f} GHz, tail gate shift {shift * 1e3:.2f} mV")
         frequencies[(int(match[1]), match[2])] = frequency
-    _print(tuning_figures(frequencies))
+        shifts.append(shift)
+    figures = tuning_figures(frequencies)
+    for device, volts in stress.items():
+        print(f"{device}: {volts:.3f} V across two terminals at most")
+    _print(figures | {"stress_max_v": max(stress.values()), "gate_shift_mv": 1e3 * max(shifts)})
 
 
 def settled_bias(gate_dc, gate_start, tolerance=1e-3):
@@ -114,7 +158,7 @@ def settled_bias(gate_dc, gate_start, tolerance=1e-3):
                             f"from its DC value {gate_dc:.4f} V: the bias is not settled")
 
 
-def _startup(folder, kick):
+def _startup(folder, kick, window=20e-9):
     folder = Path(folder)
     log = folder / "run.log"
     if log.exists() and "transient op" in log.read_text(errors="replace").lower():
@@ -122,6 +166,7 @@ def _startup(folder, kick):
     paths = sorted(folder.glob("startup_[0-9]*_*.txt"))
     if not paths:
         raise WaveformError(f"no start-up waveform in {folder}")
+    shifts = []
     for path in paths:
         print(f"reading {path.name}")
         _, (gate_dc,) = read_table(path.with_name(path.name.replace("startup_", "startup_op_")), min_points=1)
@@ -129,14 +174,24 @@ def _startup(folder, kick):
         settled_bias(gate_dc[0], gate[0])
         _print(startup_figures(t, difference, kick))
 
+        # The start from rest moves top, which kicks the filtered gate through the
+        # tail's drain capacitance; the final swing is read with that shift.
+        shifts.append(gate_shift(gate[t >= t[-1] - window], gate_dc[0]))
+        print(f"tail gate shift over the final window: {shifts[-1] * 1e3:.2f} mV")
+    _print({"gate_shift_mv": 1e3 * max(shifts)})
 
-def _pushing(folder, step_v):
-    frequencies = []
-    for name in ("pushing_0.txt", "pushing_0.04.txt"):
-        t, v = read_wrdata(Path(folder) / name)
-        frequencies.append(settled_frequency(t, v, 20e-9))
-        print(f"{name}: {frequencies[-1] / 1e9:.5f} GHz")
-    _print({"pushing_mhz_per_v": pushing_figure(*frequencies, step_v)})
+
+def _pushing(folder, step_v, start=6e-9):
+    folder = Path(folder)
+    frequencies, shifts = [], []
+    for step in ("0", "0.04"):
+        t, v, gate = read_wrdata(folder / f"pushing_{step}.txt", columns=4)
+        _, (gate_dc,) = read_table(folder / f"pushing_op_{step}.txt", min_points=1)
+        keep = t >= start
+        frequencies.append(settled_frequency(t, v, start))
+        shifts.append(gate_shift(gate[keep], gate_dc[0]))
+        print(f"supply step {step} V: {frequencies[-1] / 1e9:.5f} GHz, tail gate shift {shifts[-1] * 1e3:.3f} mV")
+    _print({"pushing_mhz_per_v": pushing_figure(*frequencies, step_v), "gate_shift_mv": 1e3 * max(shifts)})
 
 
 def main(argv=None):

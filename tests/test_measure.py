@@ -115,9 +115,34 @@ def test_command_fails_on_garbled_file(tmp_path, capsys):
 
 
 def test_command_pushing_end_to_end(tmp_path, capsys):
-    for name, frequency in (("pushing_0.txt", 2.5e9), ("pushing_0.04.txt", 2.501e9)):
-        t, v = tone(frequency, 40e-9)
-        np.savetxt(tmp_path / name, np.column_stack([t, v]))
+    for step, frequency, shift in (("0", 2.5e9, 0.0002), ("0.04", 2.501e9, -0.0005)):
+        t, v = tone(frequency, 22e-9)
+        gate = np.full_like(t, 0.4 + shift)
+        np.savetxt(tmp_path / f"pushing_{step}.txt", np.column_stack([t, v, t, gate]))
+        (tmp_path / f"pushing_op_{step}.txt").write_text(" 0.0 0.4\n")
     assert measure.main(["pushing", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["pushing_mhz_per_v"]) == pytest.approx(25, rel=1e-3)
+    assert float(printed["gate_shift_mv"]) == pytest.approx(0.5)
+
+
+def test_terminal_stress_takes_the_largest_pair():
+    t = np.linspace(0, 1e-9, 200)
+    swing = 0.4 * np.sin(2 * np.pi * 2.5e9 * t)
+    nodes = {"d": 0.8 + swing, "g": np.zeros_like(t), "s": 0.8 - swing, "b": np.zeros_like(t)}
+    worst = measure.terminal_stress(nodes, {"switch": ("d", "g", "s", "b")})
+    assert worst["switch"] == pytest.approx(1.2, abs=2e-3)
+    nodes["g"] = np.full_like(t, 1.2)
+    assert measure.terminal_stress(nodes, {"switch": ("d", "g", "s", "b")})["switch"] == pytest.approx(1.2, abs=2e-3)
+    nodes["b"] = np.full_like(t, -0.5)
+    assert measure.terminal_stress(nodes, {"switch": ("d", "g", "s", "b")})["switch"] == pytest.approx(1.7, abs=2e-3)
+
+
+def test_terminal_stress_needs_every_terminal():
+    with pytest.raises(WaveformError):
+        measure.terminal_stress({"d": np.zeros(3)}, {"switch": ("d", "g", "s", "b")})
+
+
+def test_gate_shift_is_the_largest_move_either_way():
+    assert measure.gate_shift(np.array([0.5, 0.5012, 0.4995]), 0.5) == pytest.approx(1.2e-3)
+    assert measure.gate_shift(np.array([0.5, 0.4988, 0.5005]), 0.5) == pytest.approx(1.2e-3)
