@@ -6,23 +6,51 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/oratank.toml
 
-.PHONY: all netlists run check test signoff sweep ki-fm startup-dead pushing-halfstep plots crossings clean
+.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm startup-dead pushing-halfstep plots crossings clean
 
 all: netlists
 
 # Netlist each leaf cell from its xschem schematic
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cells/vco_core.spice
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@
 
-# Main job: every bench at the typical corner
-run: netlists
-	for bench in whole tuning startup pushing pn; do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# Draw the core
+layout: netlists
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl </dev/null
+	@test -s build/layout/vco_core.gds
+
+# Extract the drawn core with its varactors
+extracted: layout
+	$(PYTHON) layout/write_extracted.py netlist build/layout/vco_core.gds --cell vco_core --schematic cells/vco_core.spice \
+	  --inner top bias_filtered tail_drain --out build/extracted/own/vco_core.spice
+
+# Schematic of the core and its blocks, for the layout match
+CORE_CELLS := vco_pair vco_tail vco_varactor vco_band_bank
+build/cells/vco_core.spice: cells/vco_core.spice $(CORE_CELLS:%=build/cells/%.spice)
+	{ echo "* vco_core and its blocks, written by make from cells/vco_core.spice and the leaf netlists"; \
+	  cat cells/vco_core.spice; \
+	  for cell in $(CORE_CELLS); do \
+	    sed -E -e 's/^\*\*\.(subckt|ends)/.\1/' -e '/^\.end[ \t]*$$/d' build/cells/$$cell.spice; \
+	  done; } > $@.tmp
+	test "$$(grep -c '^\.subckt ' $@.tmp)" -eq 5 && mv $@.tmp $@
+
+# Measure LU.b and the wide-metal spacing rules on the drawn core
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core
+
+# Main job: every bench at the typical corner, side by side
+RUN_BENCHES := whole tuning startup pushing pn
+run: netlists extracted
+	@mkdir -p build/run
+	$(MAKE) --no-print-directory -j $(words $(RUN_BENCHES)) $(RUN_BENCHES:%=run-%)
+
+run-%:
+	signoff sim $(CONFIG) $* --corner tt > build/run/$*.log 2>&1; status=$$?; cat build/run/$*.log; exit $$status
 
 # Tests, then the whole sign-off run
 check: test signoff
@@ -30,13 +58,15 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG); status=$$?; \
+CONFIGS := signoff/oratank.toml signoff/oratank_core.toml
+signoff: netlists extracted
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
-# Current-injection sizing sweep of the pair at the typical corner
+# Current-injection sizing sweep of the pair (make sweep CORNER=ss_cold)
+CORNER ?= tt
 sweep: netlists
-	$(PYTHON) -m oratank.sizing --corner tt --out doc
+	$(PYTHON) -m oratank.sizing --corner $(CORNER) --out doc
 
 clean:
 	rm -rf build

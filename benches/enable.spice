@@ -1,5 +1,10 @@
 * Oratank enable testbench
 .include ../cells/oratank.spice
+
+* The tail alone runs from its schematic, since the drawn core is extracted flat.
+.subckt vco_tail iref en trim1 trim0 top vdd vss
+.include ../build/cells/vco_tail.spice
+.ends vco_tail
 .param top_hold=0.84 iref_ua=50
 
 * Both tails start at their operating points: the one under test with en low,
@@ -56,7 +61,7 @@ xload_n clk_n div_n divb_n vdd_div 0 div2
 .save i(vtop) i(vtop_ref) i(vtop_up) v(xtail.bypass) v(clk_p) v(clk_n) v(vdd)
 
 .control
-.include ../build/hot_varactor.spice
+.include varactor_fix.spice
 run
 
 * tail current error after re-enable, against the settled tail

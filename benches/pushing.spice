@@ -14,13 +14,14 @@ ven en_src 0 {supply_low+supply_step}
 ikick xdut.tank_n xdut.tank_p pwl(0 0 0.02n 40m 0.08n 40m 0.1n 0)
 
 .control
-save xdut.tank_p xdut.tank_n xdut.xcore.top xdut.xcore.xtail.bias_filtered
+.include varactor_fix.spice
+save xdut.tank_p xdut.tank_n xdut.xcore.top xdut.xcore.bias_filtered
 foreach step 0 0.04
   alterparam supply_step=$step
 
   * first run finds the oscillating averages
   reset
-  .include ../build/hot_varactor.spice
+  source varactor_vj.spiceinit
   tran 2p 12n 0 2p
   meas tran top_average avg v(xdut.xcore.top) from=6n to=12n
   meas tran p_average avg v(xdut.tank_p) from=6n to=12n
@@ -31,10 +32,10 @@ foreach step 0 0.04
 
   * same fixed step in both measured runs, so the period error cancels
   reset
-  .include ../build/hot_varactor.spice
+  source varactor_vj.spiceinit
   op
-  wrdata pushing_op_{$step}.txt v(xdut.xcore.xtail.bias_filtered)
+  wrdata pushing_op_{$step}.txt v(xdut.xcore.bias_filtered)
   tran 2p 22n 0 2p
-  wrdata pushing_{$step}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.xcore.xtail.bias_filtered)
+  wrdata pushing_{$step}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.xcore.bias_filtered)
 end
 .endc

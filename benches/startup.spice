@@ -10,20 +10,21 @@ vkick kick 0 pwl(0 0 2n 0 2.05n 0.03)
 ckick kick xdut.tank_p 0.1p
 
 .control
-save xdut.tank_p xdut.tank_n xdut.xcore.xtail.bias_filtered
+.include varactor_fix.spice
+save xdut.tank_p xdut.tank_n xdut.xcore.bias_filtered
 foreach band 0 7
   foreach tune 0.2 0.9
     alterparam code=$band
     alterparam vt=$tune
     reset
-    .include ../build/hot_varactor.spice
+    source varactor_vj.spiceinit
 
     * record the true operating point of the tail gate
     op
-    wrdata startup_op_{$band}_{$tune}.txt v(xdut.xcore.xtail.bias_filtered)
+    wrdata startup_op_{$band}_{$tune}.txt v(xdut.xcore.bias_filtered)
 
     tran 2p 122n 0 4p
-    wrdata startup_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.xcore.xtail.bias_filtered)
+    wrdata startup_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.xcore.bias_filtered)
   end
 end
 .endc

@@ -14,10 +14,11 @@ ven en_src 0 {vdd}
 ikick xdut.tank_n xdut.tank_p pwl(0 0 0.02n 40m 0.08n 40m 0.1n 0)
 
 .control
-save xdut.tank_p xdut.tank_n xdut.xcore.top xdut.xcore.xtail.bias_filtered band0 band1 band2
-save xdut.xcore.xbank.a1 xdut.xcore.xbank.c1 xdut.xcore.xbank.a2 xdut.xcore.xbank.c2 xdut.xcore.xbank.a4 xdut.xcore.xbank.c4
+.include varactor_fix.spice
+save xdut.tank_p xdut.tank_n xdut.xcore.top xdut.xcore.bias_filtered band0 band1 band2
+save xdut.xcore.a1 xdut.xcore.c1 xdut.xcore.a2 xdut.xcore.c2 xdut.xcore.a4 xdut.xcore.c4
+
 * first run finds the oscillating averages of the first code
-.include ../build/hot_varactor.spice
 tran 2p 12n 0 4p
 meas tran top_average avg v(xdut.xcore.top) from=6n to=12n
 meas tran p_average avg v(xdut.tank_p) from=6n to=12n
@@ -31,12 +32,12 @@ foreach band 0 1 2 3 4 5 6 7
     alterparam code=$band
     alterparam vt=$tune
     reset
-    .include ../build/hot_varactor.spice
+    source varactor_vj.spiceinit
     op
-    wrdata tuning_op_{$band}_{$tune}.txt v(xdut.xcore.xtail.bias_filtered)
+    wrdata tuning_op_{$band}_{$tune}.txt v(xdut.xcore.bias_filtered)
     tran 2p 16n 0 4p
-    wrdata tuning_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.top) v(xdut.xcore.xtail.bias_filtered)
-    wrdata tuning_stress_{$band}_{$tune}.txt v(band0) v(band1) v(band2) v(xdut.xcore.xbank.a1) v(xdut.xcore.xbank.c1) v(xdut.xcore.xbank.a2) v(xdut.xcore.xbank.c2) v(xdut.xcore.xbank.a4) v(xdut.xcore.xbank.c4)
+    wrdata tuning_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.top) v(xdut.xcore.bias_filtered)
+    wrdata tuning_stress_{$band}_{$tune}.txt v(band0) v(band1) v(band2) v(xdut.xcore.a1) v(xdut.xcore.c1) v(xdut.xcore.a2) v(xdut.xcore.c2) v(xdut.xcore.a4) v(xdut.xcore.c4)
 
     * carry this run's averages to the next start
     meas tran top_average avg v(xdut.xcore.top) from=6n to=16n

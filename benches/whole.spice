@@ -17,11 +17,11 @@ vstop measure_stop 0 {t_stop}
 venable enable_time 0 {t_en}
 
 .tran 400p {t_stop} 0 400p
-.save v(clk_p) v(clk_n) v(div_p) v(vdd) i(vdd) v(xdut.xcore.xtail.tail_drain) v(xdut.xcore.xtail.bias_filtered)
+.save v(clk_p) v(clk_n) v(div_p) v(vdd) i(vdd) v(xdut.xcore.tail_drain) v(xdut.xcore.bias_filtered)
 .save v(measure_start) v(measure_stop) v(enable_time)
 
 .control
-.include ../build/hot_varactor.spice
+.include varactor_fix.spice
 run
 let start = v(measure_start)[0]
 let stop = v(measure_stop)[0]
@@ -50,15 +50,15 @@ print duty_pct
 meas tran supply_current avg i(vdd) from=$&start to=$&stop
 let total_mw = -supply_current*supply*1e3
 print total_mw
-meas tran tail_drain avg v(xdut.xcore.xtail.tail_drain) from=$&start to=$&stop
+meas tran tail_drain avg v(xdut.xcore.tail_drain) from=$&start to=$&stop
 let vsd_tail_mv = (supply-tail_drain)*1e3
 print vsd_tail_mv
 
 * tail gate in the window against its settled value before en rises
 let settled_at = v(enable_time)[0]-10n
-meas tran gate_settled find v(xdut.xcore.xtail.bias_filtered) at=$&settled_at
-meas tran gate_high max v(xdut.xcore.xtail.bias_filtered) from=$&start to=$&stop
-meas tran gate_low min v(xdut.xcore.xtail.bias_filtered) from=$&start to=$&stop
+meas tran gate_settled find v(xdut.xcore.bias_filtered) at=$&settled_at
+meas tran gate_high max v(xdut.xcore.bias_filtered) from=$&start to=$&stop
+meas tran gate_low min v(xdut.xcore.bias_filtered) from=$&start to=$&stop
 let shift_up = abs(gate_high-gate_settled)
 let shift_down = abs(gate_low-gate_settled)
 let gate_shift_mv = 1e3*(shift_up+shift_down+abs(shift_up-shift_down))/2

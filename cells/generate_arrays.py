@@ -75,6 +75,8 @@ def varactor():
         # Symbol pin positions in netlist order: gate 1, well, gate 2, substrate.
         sheet.device("sg13_svaricap", x, y, f"name=CV{index + 1} model=sg13_hv_svaricap w=9.74u l=0.3u Nx=10 spiceprefix=X",
                      [((-40, 0), "tank_p"), ((0, -30), "vtune"), ((40, 0), "tank_n"), ((0, 30), "vss")])
+        if index == 0:
+            sheet.text("l 0.3u: largest Cmax/Cmin", x - 60, y + 50)
     sheet.text(f"{VARACTORS} x (9.74u x 0.3u, Nx=10): shortest gate for the largest Cmax/Cmin,\n"
                "count set so the tuning range is at least 1.3 band steps at the largest swing", 0, 500)
     sheet.write("vco_varactor")
@@ -87,6 +89,8 @@ def band_bank():
         x = 300 * bit
         pmos(sheet, f"MPI{bit}", x, -300, f"off{bit}", f"band{bit}", "off_level", "vdd", "2u", "0.13u", 1)
         nmos(sheet, f"MNI{bit}", x, -200, f"off{bit}", f"band{bit}", "vss", "vss", "1u", "0.13u", 1)
+        if bit == 0:
+            sheet.text("minimum inverter, static load", x + 40, -250)
     sheet.text("Bias inverters: off = not band, static. The high level is off_level, not vdd,\n"
                "so an off unit's nodes ride the tank swing inside the rails (lv devices under 1.5 V)", 0, -420)
     for index in range(DIVIDER_TOP):
@@ -109,6 +113,10 @@ def band_bank():
             nmos(sheet, f"MS{unit}", x + 50, 150, f"a{unit}", f"band{bit}", f"c{unit}", "vss", "120u", "0.13u", 24)
             rppd(sheet, f"RP{unit}", x, 300, f"a{unit}", f"off{bit}", "0.5u", "100u")
             rppd(sheet, f"RN{unit}", x + 100, 300, f"c{unit}", f"off{bit}", "0.5u", "100u")
+            if unit == 1:
+                sheet.text("19.5u: 0.29 pF step, 1/1.3 of the varactor span", x - 40, -60)
+                sheet.text("120u: Q 45 when on", x + 80, 140)
+                sheet.text("52k: under 2 % of the tank loss", x + 20, 340)
     sheet.text("Unit (bit 0 one, bit 1 two, bit 2 four, repeated for matching):\n"
                "19.5u MIM per side, 0.29 pF differential on, set for a step of 1/1.3 of the varactor range;\n"
                "120u switch for Q of 45 on at 2.5 GHz;\n"

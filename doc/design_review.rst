@@ -118,3 +118,179 @@ added the cases S1 and S2.
        their nets, and the planted layout fault is a misconnected varactor gate.
        The core is not drawn yet.
      - signoff/pending (drawn core, layout fault)
+
+Review of the first cut
+-----------------------
+
+A reviewer with no part in the design read the landed schematics, testbenches,
+measurement code and results, and ran short simulations at one corner each.
+Each failing case was checked against the netlists and the PDK's model cards.
+No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With en tied high through power-up, the bypass timer ran out before the
+       50 uA mirror had slewed the 90 pF of filter and tail gate. The tail
+       current was 64 % low 2 us after the supply came up at tt, and the rest
+       settled through 4 MOhm and 90 pF over 0.36 ms.
+     - serious
+     - The bias mirror runs at 1 mA (20 copies of the reference device) into a
+       diode 20 times wider, so the filter slews in about 0.1 us, well inside the
+       1.1 us bypass at every corner. No sequencing of en against the supply is
+       needed.
+     - enable testbench, power-up case with en following the supply
+       (row powerup_settle, at most 1 % 10 us after the supply is up)
+   * - D2
+     - An off band switch at ff_hot, code 0, vtune 0.9 V had its node biased at
+       vdd with the tank swing on top, 0.86 to 1.65 V against a grounded gate,
+       over the 1.5 V drain-source and 1.6 V SOA limits of sg13_lv.
+     - serious
+     - Off nodes are biased at off_level, 5/8 of vdd from an rppd divider, so the
+       swing rides inside the rails.
+     - tuning testbench, largest voltage across any two terminals of the band
+       switches and of the pair (row device_stress, at most 1.5 V)
+   * - D3
+     - The whole testbench read its figures 40 to 52 ns after en rose, while the
+       tail was still 8 to 11 % above its settled current after the re-enable
+       kick through the tail's drain capacitance.
+     - moderate
+     - The kick is restored through the bypass at its cause: the stronger
+       diode and a 40 um bypass switch bring the error under 1 % at the window.
+       The window was not moved.
+     - enable testbench (row enable_window, error 40 ns after en rises, at most
+       1 %); whole prints gate_shift_mv
+   * - D4
+     - Code 0 at ff_hot sat 1 % above the band's top edge on the schematic, too
+       little for the drawn tank's wiring.
+     - moderate
+     - The coil is 1.295 nH, which balances the two edges at ff_hot with at least
+       2 % beyond each on the schematic.
+     - tuning at every corner, on the schematic and then on the extracted core
+   * - D5
+     - KI times the tail noise at 500 kHz was 2 to 2.9 times the plan's budget,
+       and no row printed the product.
+     - moderate
+     - The pn testbench prints KI times the tail noise at 500 kHz, total and
+       flicker part. A project row holds the flicker part to 0.6 Hz/sqrt(Hz).
+       The injection sweep was run at ss_cold as well (doc/sizing.md).
+     - pn at every corner (row flicker_product); recorded sweep
+   * - d1
+     - The pn testbench stopped at the first code that reached 2.5 GHz, and a
+       second code at ff_hot was 0.9 dB worse.
+     - minor
+     - The estimate is made at every code whose tuning range reaches 2.5 GHz,
+       and each is printed and judged.
+     - pn
+   * - d2
+     - Ps and loaded Q come from the quiescent tank, so F, Ps and Q are not a
+       physical set, although their phase-noise product is.
+     - minor
+     - The datasheet says so beside them.
+     - datasheet
+   * - d3
+     - The pair's own flicker noise is left out of the estimate.
+     - minor
+     - The datasheet states the omission beside the estimate.
+     - datasheet
+   * - d4
+     - The enable testbench's 1 us sample at tt fell before the bypass opened.
+     - minor
+     - The first sample is taken 1 us after the bypass has opened, found from
+       the bypass signal at each corner.
+     - enable (row enable_settle_1us)
+   * - d5
+     - The varactor workaround claimed a later kit fix that was not taken, and
+       named the varactors by the testbench's instance paths.
+     - minor
+     - The kit's own fix (vj of the dsubw card raised to 0.3357 V) is applied by
+       altermod to every varactor found in the simulated netlist by
+       ``oratank/hot_varactor.py``, which an integrator can run on any netlist.
+     - every hot testbench; tests/test_hot_varactor.py
+   * - d6
+     - Every testbench that starts from rest kicked the tail gate by up to 7 mV
+       at ss_cold, about 7 % of tail current for the rest of the run.
+     - minor
+     - Tuning, pushing and pn start with top and the tank's common mode at their
+       oscillating averages and a current kick to full swing, and print the
+       gate's shift. Start-up must start from rest and prints the shift.
+     - rows tuning_gate_shift and pushing_gate_shift (at most 1 mV); pn and
+       startup print gate_shift_mv
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Testbenches found the core's devices by schematic paths, which a flat
+       extracted core does not have. A partial mend would have sorted every pair
+       and tail source into the loss and read the phase noise 9 dB better.
+     - serious
+     - Devices are found in the simulated netlist (``oratank/netlist.py``):
+       varactors by model, the pair by its tank terminals, the tail group by the
+       nets it reaches from top. A run whose group is empty is refused.
+     - pn on the extracted core; tests on a flat netlist with renumbered names
+   * - E2
+     - A circuit fault patched into a schematic never reaches a core simulated
+       from its layout.
+     - serious
+     - The layout script takes every size from the netlisted schematics, so a
+       slip in a size moves both views. Probed nets are labelled in the top cell.
+     - fault_startup (rebuilds the layout and its extraction)
+   * - E3
+     - A model fitted from quiescent runs misses 1 to 2 % at ss_cold.
+     - serious
+     - The model is fitted from driven runs of the extracted core.
+     - model testbench (not built yet, signoff/pending)
+   * - E4
+     - CI would exceed 30 minutes with the extracted core and the faults.
+     - serious
+     - Tuning and pushing start near full amplitude and run 16 to 22 ns instead
+       of 34 to 40 ns. The layout is extracted once. Each testbench was timed at
+       ss_cold (doc/verification.md).
+     - CI time of each landing
+   * - e1
+     - An extracted netlist that keeps pre_layout = 1 counts the pair's overlap
+       capacitance twice.
+     - minor
+     - The project's extracted netlist sets pre_layout = 0 on every MOS device.
+     - tuning on the extracted core; tests/test_extracted.py
+   * - e2
+     - The pn testbench's own decks included the hand-written vco_core beside
+       the sign-off netlist's.
+     - minor
+     - The pn decks take vco_core from the sign-off netlist alone and check its
+       view.
+     - pn
+   * - e3
+     - The tail-only runs stay on vco_tail's schematic.
+     - minor
+     - Their figures say so in the log and the datasheet.
+     - pn, enable
+   * - e4
+     - The core testbench left the tank without its buffer load.
+     - minor
+     - The core testbench loads the tank with vco_buffer and its two
+       divide-by-2 loads.
+     - core (signoff/oratank_core.toml)
+   * - e5
+     - A capacitance-only extraction shows no IR drop on the tail path.
+     - minor
+     - The tail's supply and top metal are sized from a resistance estimate of
+       the drawn widths, stated in the layout script.
+     - layout/vco_core.tcl

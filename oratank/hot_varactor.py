@@ -6,9 +6,21 @@ so every ngspice transient stops above 52.47 C. The kit closed its record of thi
 by raising vj to 0.3357 V, which the installed models do not have yet. ngspice names a
 model card inside a subcircuit after the instance path (xdut.x1.xcv3:dsubw), so the lines
 must name every varactor of the netlist being simulated, whatever its instance names.
+
+A testbench finds them at run time from ngspice's own expanded listing:
+
+    shell rm -f varactor_vj.spiceinit
+    listing expand > varactor_listing.txt
+    shell PYTHONPATH=$ROOT python3 -m oratank.hot_varactor --listing varactor_listing.txt --out varactor_vj.spiceinit
+    source varactor_vj.spiceinit
+
+ngspice runs a sourced file as commands in the loaded circuit only when its name holds
+.spiceinit; under any other name it loads the file as a new, empty circuit. Source the
+file again after every reset. Netlist files can be read instead of a listing.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +36,12 @@ def varactor_paths(lines):
     return [device.path for device in flatten(lines) if device.cell == VARACTOR]
 
 
+def listing_paths(text):
+    """Instance paths of every varactor well-diode card in an ngspice 'listing expand'."""
+    cards = re.findall(rf"(?im)^\s*(?:\d+\s*:\s*)?\.model\s+(\S+):{DIODE_CARD}\s", text)
+    return sorted(set(cards))
+
+
 def altermod_lines(paths):
     if not paths:
         raise NetlistError(f"no {VARACTOR} instance under the top level")
@@ -32,11 +50,23 @@ def altermod_lines(paths):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("netlists", nargs="+", help="SPICE files read in order as one netlist")
+    parser.add_argument("netlists", nargs="*", help="SPICE files read in order as one netlist")
+    parser.add_argument("--listing", help="the output of ngspice's 'listing expand', read instead of netlists")
     parser.add_argument("--out", help="file to write, default standard output")
     options = parser.parse_args(argv)
+    if bool(options.listing) == bool(options.netlists):
+        parser.error("give either netlists or --listing")
+    if options.out and options.listing and ".spiceinit" not in Path(options.out).name:
+        parser.error("ngspice sources a command file only when its name holds .spiceinit")
     try:
-        lines = altermod_lines(varactor_paths([line for path in options.netlists for line in read_lines(path)]))
+        if options.listing:
+            try:
+                paths = listing_paths(Path(options.listing).read_text(errors="replace"))
+            except OSError as error:
+                raise NetlistError(f"{options.listing}: cannot read ({error})") from None
+        else:
+            paths = varactor_paths([line for path in options.netlists for line in read_lines(path)])
+        lines = altermod_lines(paths)
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # Phase-noise estimate bench
-"""Tunes the VCO to 2.5 GHz, then estimates its phase noise at 1 MHz and its 1/f3 corner."""
+"""Tunes the VCO to 2.5 GHz in every band that reaches it, then estimates its phase noise at 1 MHz and its 1/f3 corner."""
 
 import argparse
 import math
@@ -7,21 +7,41 @@ import os
 import re
 import subprocess
 import sys
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from oratank import phase_noise
+from oratank.hot_varactor import altermod_lines, varactor_paths
+from oratank.netlist import NetlistError, calls, definitions, flatten, nets_named, owner, read_lines, reached
 from oratank.sideband import carrier_frequency, ki_from_beta, modulation, sidebands, tones
 from oratank.waveform import WaveformError, read_table, read_wrdata
 
 TARGET_HZ = 2.5e9
 TOLERANCE_HZ = 5e6
 TUNE_RANGE = (0.2, 0.9)
+CODES = range(8)
 INJECTION_V = 0.1
-SETTLE_S = 30e-9
+SETTLE_S = 6e-9
+TUNE_STOP_S = 16e-9
 CORNER_SPAN_HZ = 100e6
-TAIL_DRAIN = "tail_drain"
+GATE_LIMIT_MV = 1.0
+
+# first start point, before any transient has measured one: V(top) and the tank's common mode
+FIRST_START = (0.9, 0.46)
+
+CORE = "vco_core"
+IP = "oratank"
+BLOCKS = ("vco_pair", "vco_tail", "vco_varactor", "vco_band_bank")
+VIEWS = ("extracted", "schematic")
+TANK = ("xdut.tank_p", "xdut.tank_n")
+PAIR_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos$")
+CAPACITORS = ("c", "cap_cmim", "cap_rfcmim", "cparasitic")
+TAIL_SCHEMATIC = Path("build/cells/vco_tail.spice")
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot compute|undefined parameter",
                     re.IGNORECASE | re.MULTILINE)
 
@@ -30,25 +50,192 @@ class BenchError(RuntimeError):
     """A run that gives no figure."""
 
 
-class Bench:
-    def __init__(self, root, folder, header, netlist, vdd, temp_c):
-        self.root, self.folder = Path(root).resolve(), Path(folder)
-        self.header, self.netlist = Path(header), Path(netlist)
-        self.vdd, self.temp_k = vdd, temp_c + 273.15
-        self.runs = 0
-        hot = (self.root / "benches" / "hot_varactor.spice").read_text()
-        self.hot_varactor = "\n".join(line for line in hot.splitlines() if not line.startswith("*"))
+@dataclass
+class Core:
+    """The core's devices and probed nets, found in the netlist being simulated."""
+    path: str
+    devices: list
+    inside: list
+    pair: list
+    tail: list
+    top: str
+    tail_drain: str
+    bias_filtered: str
 
-    def run(self, name, body, control):
+
+def find_core(lines):
+    """Split the deck's core into the pair and the tail group, and name its probed nets.
+
+    The pair is the MOS devices with the gate on one tank net and the drain on the
+    other. The tail group is every other device reached from top through nets that
+    are neither tank nets, supplies nor the IP's pins. Capacitors are reached but not
+    crossed, so that extracted coupling capacitance does not join the band bank to
+    the tail."""
+    instances = [device for device in flatten(lines, stop=(CORE,)) if device.cell == CORE]
+    duts = [device for device in flatten(lines, stop=(IP,)) if device.cell == IP]
+    if len(instances) != 1 or len(duts) != 1:
+        raise BenchError(f"the deck holds {len(instances)} {CORE} and {len(duts)} {IP} instances, not one each")
+    path = instances[0].path
+    devices = flatten(lines)
+    inside = [device for device in devices if device.path.startswith(path + ".")]
+    if not inside:
+        raise BenchError(f"{path} holds no device")
+
+    # pair by its tank terminals
+    # Merged extracted transistors may list drain and source either way round.
+    pair = []
+    for device in inside:
+        if device.cell in PAIR_MODELS and device.nets[1] in TANK:
+            other = TANK[1 - TANK.index(device.nets[1])]
+            if other in (device.nets[0], device.nets[2]):
+                pair.append(device)
+    kinds = {device.cell for device in pair}
+    if kinds != set(PAIR_MODELS):
+        raise BenchError(f"no cross-coupled pair of both kinds on {' and '.join(TANK)} (found {len(pair)} devices)")
+
+    # tail group from top
+    top = _one_net(inside, "top")
+    barriers = {*TANK, *duts[0].nets, "0"}
+    paired = {device.path for device in pair}
+    tail = [device for device in reached(inside, top, barriers, CAPACITORS) if device.path not in paired]
+    if not any(MOS.match(device.cell) for device in tail):
+        raise BenchError(f"no transistor is reached from {top} outside the pair")
+
+    # probed nets, by name or by their devices
+    tail_drain = _one_net(inside, "tail_drain", optional=True)
+    if tail_drain is None:
+        tail_drain = _one_of(
+            {channel for device in tail if MOS.match(device.cell) and top in _channel(device)
+             for channel in _channel(device) if channel != top},
+            f"the enable switch's drain on {top}")
+    bias_filtered = _one_net(inside, "bias_filtered", optional=True)
+    if bias_filtered is None:
+        bias_filtered = _one_of(
+            {device.nets[1] for device in tail if MOS.match(device.cell) and tail_drain in _channel(device)
+             and set(_channel(device)) & barriers},
+            f"the tail transistor's gate between {tail_drain} and a supply")
+    return Core(path, devices, inside, pair, tail, top, tail_drain, bias_filtered)
+
+
+def _channel(device):
+    return device.nets[0], device.nets[2]
+
+
+def _one_net(devices, name, optional=False):
+    found = nets_named(devices, name)
+    if not found and optional:
+        return None
+    return _one_of(found, f"a net named {name}")
+
+
+def _one_of(nets, what):
+    if len(nets) != 1:
+        raise BenchError(f"{len(nets)} nets are {what}, not one: {', '.join(sorted(nets)) or 'none'}")
+    return next(iter(nets))
+
+
+def core_view(lines):
+    """extracted for a flat vco_core, schematic for one that calls its blocks."""
+    count = definitions(lines, CORE)
+    if count != 1:
+        raise BenchError(f"the sign-off netlist defines {CORE} {count} times, not once; the bench's cells must include it")
+    return "schematic" if calls(lines, CORE) & set(BLOCKS) else "extracted"
+
+
+class Bench:
+    def __init__(self, root, folder, header, netlist, vdd, temp_c, view="extracted"):
+        self.root, self.folder = Path(root).resolve(), Path(folder).resolve()
+        self.header, self.netlist = Path(header).resolve(), Path(netlist).resolve()
+        self.vdd, self.temp_k = vdd, temp_c + 273.15
+        self.runs, self.seconds = 0, 0.0
+        self.starts, self.gate_shifts, self.tail_runs = {}, [], {}
+
+        # the sign-off netlist's core
+        try:
+            found = core_view(read_lines(self.netlist))
+        except NetlistError as error:
+            raise BenchError(f"{self.netlist}: {error}") from None
+        if found != view:
+            raise BenchError(f"the {CORE} of {self.netlist} is the {found} view, not the {view} view")
+        self.view = found
+        self.copy_cells()
+
+        # classify the core as the oscillator decks hold it
+        lines = self.read_circuit("core", self.circuit(4, 0.55))
+        try:
+            self.core = find_core(lines)
+        except NetlistError as error:
+            raise BenchError(f"core: {error}") from None
+        print(f"{CORE} from the sign-off netlist: {self.view} view, {len(self.core.inside)} devices, "
+              f"{len(self.core.pair)} in the pair and {len(self.core.tail)} in the tail group", flush=True)
+        print(f"probes: {self.core.top}, {self.core.tail_drain}, {self.core.bias_filtered}", flush=True)
+
+    def copy_cells(self):
+        """The run's own oratank, fixture and vco_tail, so that the core comes from the sign-off netlist alone."""
+        oratank = (self.root / "cells" / "oratank.spice").read_text()
+        lines = oratank.splitlines()
+        kept = [line for line in lines if not re.match(r"(?i)\s*\.inc(lude)?\b", line)]
+        if len(lines) - len(kept) != 1:
+            raise BenchError(f"cells/oratank.spice has {len(lines) - len(kept)} .include lines, not one")
+        (self.folder / "oratank.spice").write_text("\n".join(kept) + "\n")
+
+        # fixture: the copy of oratank, other includes by absolute path
+        fixture, found = [], 0
+        for line in (self.root / "benches" / "fixture.spice").read_text().splitlines():
+            match = re.match(r"(?i)\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line)
+            if match and Path(match[1]).name == "oratank.spice":
+                line, found = ".include oratank.spice", found + 1
+            elif match:
+                line = f".include {(self.root / 'benches' / match[1]).resolve()}"
+            fixture.append(line)
+        if found != 1:
+            raise BenchError(f"benches/fixture.spice includes oratank.spice {found} times, not once")
+        (self.folder / "fixture.spice").write_text("\n".join(fixture) + "\n")
+
+        # vco_tail schematic with its subcircuit lines restored
+        source = self.root / TAIL_SCHEMATIC
+        if not source.is_file():
+            raise BenchError(f"{source} is missing; run make netlists")
+        text = re.sub(r"(?m)^\*\*\.(subckt|ends)\b", r".\1", source.read_text())
+        text = "\n".join(line for line in text.splitlines() if line.strip().lower() != ".end") + "\n"
+        (self.folder / "vco_tail.spice").write_text(text)
+        count = definitions(read_lines(self.folder / "vco_tail.spice"), "vco_tail")
+        if count != 1:
+            raise BenchError(f"{source} defines vco_tail {count} times, not once")
+
+    def read_circuit(self, name, body, core=True):
+        """Write a deck's circuit and read it back as ngspice will, with every include."""
+        path = self.folder / f"{name}.cir"
+        cells = self.netlist if core else self.folder / "vco_tail.spice"
+        path.write_text(f"* pn bench {name}\n.include {self.header}\n.include {cells}\n{body}\n")
+        try:
+            lines = read_lines(path)
+        except NetlistError as error:
+            raise BenchError(f"{name}: {error}") from None
+        if core and definitions(lines, CORE) != 1:
+            raise BenchError(f"{name}: the deck defines {CORE} {definitions(lines, CORE)} times, not once")
+        return lines
+
+    def run(self, name, body, control, core=True):
         """Write and run one deck; return its log text, or raise on any ngspice error."""
         self.runs += 1
+        lines = self.read_circuit(name, body, core)
+        fixes = []
+        if core:
+            # the kit's fix of the varactor well diode, on every varactor the deck holds
+            try:
+                fixes = altermod_lines(varactor_paths(lines))
+            except NetlistError as error:
+                raise BenchError(f"{name}: {error}") from None
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(f"* pn bench {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
-                        f".control\n{control}\n.endc\n.end\n")
+        deck.write_text(f"* pn bench {name}\n.include {name}.cir\n.control\n" + "\n".join(fixes + [control]) +
+                        "\n.endc\n.end\n")
+        start = time.monotonic()
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
+        self.seconds += time.monotonic() - start
         text = log.read_text(errors="replace")
         found = ERRORS.search(text)
         if done.returncode != 0 or found:
@@ -59,34 +246,100 @@ class Bench:
         return text
 
     def circuit(self, code, tune, extra=""):
-        return (f".include {self.root}/benches/fixture.spice\n.param code={code} vt={tune}\n"
+        return (f".include fixture.spice\n.param code={code} vt={tune}\n"
                 f"vdd vdd 0 {{vdd}}\nven en_src 0 {{vdd}}\n{extra}")
+
+    # start near the oscillating state
+    def start(self, code, tune):
+        """.ic on top and the tank's common mode, and a differential kick to about full swing.
+
+        A differential .ic is never set: the coil shorts the tank at DC, so a forced
+        difference drives hundreds of mA through it and rings at several volts."""
+        top, common = self.start_point(code, tune)
+        return (f".ic v({self.core.top})={top:.4f} v({TANK[0]})={common:.4f} v({TANK[1]})={common:.4f}\n"
+                f"ikick {TANK[1]} {TANK[0]} pwl(0 0 0.02n 40m 0.08n 40m 0.1n 0)\n")
+
+    def start_point(self, code, tune):
+        """The averages of the nearest earlier transient, in code first and then in vtune."""
+        if not self.starts:
+            return FIRST_START
+        nearest = min(self.starts, key=lambda point: (abs(point[0] - code), abs(point[1] - tune)))
+        return self.starts[nearest]
+
+    def transient(self, name, code, tune, extra, stop, vectors, saves=()):
+        """Run a transient from the start point; return its time and vectors after SETTLE_S.
+
+        The averages of top and of the tank's common mode start later runs. The
+        tail gate's DC value comes from an op of the same deck, and its largest
+        shift over the window is kept. A run that started from another point's
+        averages and moved the gate by more than GATE_LIMIT_MV is repeated once
+        from its own."""
+        own = (code, tune) in self.starts
+        t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves)
+        if shift > GATE_LIMIT_MV and not own:
+            print(f"{name}: repeated from its own averages", flush=True)
+            t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves)
+        self.gate_shifts.append(shift)
+        return t, columns
+
+    def oscillation(self, name, code, tune, extra, stop, vectors, saves):
+        top, common, gate = (f"v({self.core.top})", f"(v({TANK[0]})+v({TANK[1]}))/2", f"v({self.core.bias_filtered})")
+        saved = " ".join([*TANK, self.core.top, self.core.bias_filtered, *saves])
+        text = self.run(name, self.circuit(code, tune, self.start(code, tune) + extra),
+                        f"save {saved}\nop\nprint {gate}\ntran 2p {stop:.4g} 0 4p\n"
+                        f"wrdata {name}.txt {' '.join(vectors.values())}\n"
+                        f"wrdata {name}_state.txt {top} {common} {gate}")
+        dc = _value(_printed(text), gate)
+        t, *columns = read_wrdata(self.folder / f"{name}.txt", columns=2 * len(vectors))
+        state_t, *state = read_wrdata(self.folder / f"{name}_state.txt", columns=6)
+        keep, state_keep = t >= SETTLE_S, state_t >= SETTLE_S
+        t, columns = t[keep], [column[keep] for column in columns]
+        state_t, (top, common, gate) = state_t[state_keep], [column[state_keep] for column in state]
+        self.starts[(code, tune)] = (_average(state_t, top), _average(state_t, common))
+        shift = 1e3 * float(np.max(np.abs(gate - dc)))
+        print(f"{name}: tail gate within {shift:.3f} mV of its DC value after {SETTLE_S * 1e9:g} ns", flush=True)
+        return t, columns, shift
 
     # frequency at one code and tuning voltage
     def frequency(self, code, tune):
         name = f"tune_{code}_{tune:.4f}"
-        kick = "vkick kick 0 pwl(0 0 0.5n 0 0.55n 0.6)\nckick kick xdut.tank_p 0.1p\n"
-        self.run(name, self.circuit(code, tune, kick),
-                 f"{self.hot_varactor}\nsave xdut.tank_p xdut.tank_n\ntran 2p 30n 0 4p\n"
-                 f"wrdata {name}.txt v(xdut.tank_p)-v(xdut.tank_n)")
-        t, v = read_wrdata(self.folder / f"{name}.txt")
-        keep = t >= 18e-9
-        frequency = carrier_frequency(t[keep], v[keep])
+        t, (difference,) = self.transient(name, code, tune, "", TUNE_STOP_S,
+                                          {"difference": f"v({TANK[0]})-v({TANK[1]})"})
+        frequency = carrier_frequency(t, difference)
         print(f"code {code} vtune {tune:.4f} V: {frequency / 1e9:.4f} GHz", flush=True)
         return frequency
 
     def tune(self):
-        """Band code and tuning voltage for the target, as the PLL would find them."""
-        code, visited = 4, set()
-        while True:
-            if code in visited or not 0 <= code <= 7:
+        """The first band code and tuning voltage for the target, as the PLL would find them."""
+        return self.tune_all(first=True)[0]
+
+    def tune_all(self, first=False):
+        """Every band code whose tuning range reaches the target, with its tuning voltage.
+
+        The search walks from code 4 towards the target, then takes the neighbours
+        of the first band that reaches it for as long as they reach it too."""
+        ends = {}
+
+        def reaches(code):
+            if code not in ends:
+                ends[code] = tuple(self.frequency(code, tune) for tune in TUNE_RANGE)
+            return ends[code][0] <= TARGET_HZ <= ends[code][1]
+
+        code = 4
+        while not reaches(code):
+            following = code - 1 if ends[code][1] < TARGET_HZ else code + 1
+            if following not in CODES or following in ends:
                 raise BenchError(f"{TARGET_HZ / 1e9} GHz lies in no band")
-            visited.add(code)
-            low, high = (self.frequency(code, tune) for tune in TUNE_RANGE)
-            if low <= TARGET_HZ <= high:
-                break
-            code += -1 if high < TARGET_HZ else 1
-        return code, *self.solve_tune(code, low, high)
+            code = following
+        found = [code]
+        for step in () if first else (-1, 1):
+            other = code + step
+            while other in CODES and reaches(other):
+                found.append(other)
+                other += step
+        found.sort()
+        print(f"codes reaching {TARGET_HZ / 1e9:g} GHz: {', '.join(map(str, found))}", flush=True)
+        return [(code, *self.solve_tune(code, *ends[code])) for code in found]
 
     def solve_tune(self, code, f_low, f_high):
         """Regula falsi on vtune, frequency rising with vtune."""
@@ -108,18 +361,14 @@ class Bench:
 
     # sidebands of a tone injected into top
     def injection(self, code, tune, fm):
-        stop = SETTLE_S + 2 / fm + 2e-9
-        extra = ("vkick kick 0 pwl(0 0 0.5n 0 0.55n 0.6)\nckick kick xdut.tank_p 0.1p\n"
-                 f"vinj inj 0 sin(0 {INJECTION_V} {fm})\ncinj inj inj_c 100p\nrinj inj_c inj_r 1k\n"
-                 "vprobe inj_r xdut.xcore.top 0\n")
-        self.run("inject", self.circuit(code, tune, extra),
-                 f"{self.hot_varactor}\nsave xdut.tank_p xdut.tank_n vprobe#branch vtune xdut.xcore.top\n"
-                 f"tran 2p {stop:.4g} 0 4p\n"
-                 "wrdata inject.txt v(xdut.tank_p)-v(xdut.tank_n) i(vprobe) v(vtune) "
-                 "(v(xdut.tank_p)+v(xdut.tank_n))/2 v(xdut.xcore.top)")
-        t, difference, current, vtune, common, top = read_wrdata(self.folder / "inject.txt", columns=10)
-        keep = t >= SETTLE_S
-        t, difference, current, vtune, common, top = (x[keep] for x in (t, difference, current, vtune, common, top))
+        """KI from the sidebands over the last two whole periods of fm."""
+        stop = SETTLE_S + 2 / fm + 1e-9
+        extra = (f"vinj inj 0 sin(0 {INJECTION_V} {fm})\ncinj inj inj_c 100p\nrinj inj_c inj_r 1k\n"
+                 f"vprobe inj_r {self.core.top} 0\n")
+        vectors = {"difference": f"v({TANK[0]})-v({TANK[1]})", "current": "i(vprobe)", "vtune": "v(vtune)",
+                   "common": f"(v({TANK[0]})+v({TANK[1]}))/2", "top": f"v({self.core.top})"}
+        t, (difference, current, vtune, common, top) = self.transient("inject", code, tune, extra, stop, vectors,
+                                                                      ("vprobe#branch", "vtune"))
         bands = sidebands(t, difference, fm)
         beta, _ = modulation(bands)
         window = t >= t[-1] - 2 / fm
@@ -127,36 +376,49 @@ class Bench:
         follow = abs(tones(t[window], vtune[window], [fm])[0]) / abs(tones(t[window], common[window], [fm])[0])
         return {
             "f0": bands.f0, "swing": abs(bands.carrier), "ki": ki_from_beta(beta, fm, amplitude),
-            "current": amplitude, "follow": follow, "top": float(np.mean(top[window])),
+            "current": amplitude, "follow": follow, "top": _average(t[window], top[window]),
         }
 
     # quiescent .noise and tank admittance
-    def quiescent(self, code, tune, f0, pair_devices):
-        gm = " ".join(f"@{device}[gm]" for device in pair_devices)
-        text = self.run("quiescent", self.circuit(code, tune, "iz xdut.tank_n xdut.tank_p dc 0 ac 1\n"),
-                        f"{self.hot_varactor}\nop\nprint v(xdut.xcore.xtail.{TAIL_DRAIN}) v(xdut.xcore.top) {gm}\n"
+    def quiescent(self, code, tune, f0):
+        pair = [f"@n.{device.path}.n{device.cell}[gm]" for device in self.core.pair]
+        drain, top = f"v({self.core.tail_drain})", f"v({self.core.top})"
+        text = self.run(f"quiescent_{code}", self.circuit(code, tune, f"iz {TANK[1]} {TANK[0]} dc 0 ac 1\n"),
+                        f"op\nprint {drain} {top} {' '.join(pair)}\n"
                         f"ac lin 5 {f0 * 0.99} {f0 * 1.01}\n"
-                        "let zr = real(v(xdut.tank_p)-v(xdut.tank_n))\nlet zi = imag(v(xdut.tank_p)-v(xdut.tank_n))\n"
-                        "wrdata impedance.txt zr zi\n"
-                        f"noise v(xdut.tank_p, xdut.tank_n) iz lin 3 {f0 * 0.999} {f0 * 1.001} 1\n"
-                        "setplot noise1\nset wr_vecnames\nset wr_singlescale\nwrdata contributions.txt all")
-        values = dict(re.findall(r"(?m)^(\S+) = ([-+\d.eE]+)\s*$", text))
-        drain = _value(values, f"v(xdut.xcore.xtail.{TAIL_DRAIN})")
-        top = _value(values, "v(xdut.xcore.top)")
-        gms = [_value(values, f"@{device}[gm]") for device in pair_devices]
-        freqs, (real, imag) = read_table(self.folder / "impedance.txt", columns=4, min_points=5)
-        return {"vsd": self.vdd - drain, "top": top, "gm": gms, "freqs": freqs, "z": real + 1j * imag,
-                "contributions": read_contributions(self.folder / "contributions.txt")}
+                        f"let zr = real(v({TANK[0]})-v({TANK[1]}))\nlet zi = imag(v({TANK[0]})-v({TANK[1]}))\n"
+                        f"wrdata impedance_{code}.txt zr zi\n"
+                        f"noise v({TANK[0]}, {TANK[1]}) iz lin 3 {f0 * 0.999} {f0 * 1.001} 1\n"
+                        f"setplot noise1\nset wr_vecnames\nset wr_singlescale\nwrdata contributions_{code}.txt all")
+        values = _printed(text)
+        gms = {}
+        for device, name in zip(self.core.pair, pair):
+            gms.setdefault(device.cell, []).append(_value(values, name))
 
-    # tail noise current with top held at its oscillating average
+        # Each kind sits on both sides of the pair, so half its summed gm is one side's.
+        gm_pair = sum(sum(kind) / 2 for kind in gms.values()) / 2
+        freqs, (real, imag) = read_table(self.folder / f"impedance_{code}.txt", columns=4, min_points=5)
+        return {"vsd": self.vdd - _value(values, drain), "top": _value(values, top), "gm_pair": gm_pair,
+                "freqs": freqs, "z": real + 1j * imag,
+                "contributions": read_contributions(self.folder / f"contributions_{code}.txt")}
+
+    # tail noise current with top held, from the vco_tail schematic
     def tail_noise(self, top, name="tail_noise"):
+        key = round(top, 4)
+        if key in self.tail_runs:
+            return self.tail_runs[key]
         body = ("vdd vdd 0 {vdd}\niref 0 iref dc 50u ac 1\nrref iref 0 1meg\ncref iref 0 1p\n"
                 "ren vdd en 1k\nrtrim1 vdd trim1 1k\nrtrim0 trim0 0 1k\n"
                 "xtail iref en trim1 trim0 top vdd 0 vco_tail\n"
                 f"vhold hold 0 {top:.6f}\nvsense top hold 0\nhsense sense 0 vsense 1\n")
         self.run(name, body, "noise v(sense) iref dec 20 100 1e10 1\nsetplot noise1\n"
-                 f"set wr_vecnames\nset wr_singlescale\nwrdata {name}.txt all")
-        return split_tail_noise(*read_spectra(self.folder / f"{name}.txt"))
+                 f"set wr_vecnames\nset wr_singlescale\nwrdata {name}.txt all", core=False)
+        self.tail_runs[key] = split_tail_noise(*read_spectra(self.folder / f"{name}.txt"))
+        return self.tail_runs[key]
+
+
+def _printed(text):
+    return dict(re.findall(r"(?m)^(\S+) = ([-+\d.eE]+)\s*$", text))
 
 
 def _value(values, name):
@@ -164,6 +426,10 @@ def _value(values, name):
         if key.lower() == name.lower():
             return float(value)
     raise BenchError(f"{name} was not printed")
+
+
+def _average(t, v):
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
 def read_contributions(path):
@@ -211,11 +477,11 @@ def split_tail_noise(freqs, columns):
     for name, density in columns:
         if name not in names:
             continue
-        owner = next((total for total in totals if name.startswith(total + "_")), None)
-        if owner is None:
+        owner_name = next((total for total in totals if name.startswith(total + "_")), None)
+        if owner_name is None:
             if LOW_FREQUENCY_PARTS.search(name):
                 low += density ** 2
-        elif not LOW_FREQUENCY_PARTS.search(owner) and re.search(r"(?i)flicker|1/f|1overf", name[len(owner):]):
+        elif not LOW_FREQUENCY_PARTS.search(owner_name) and re.search(r"(?i)flicker|1/f|1overf", name[len(owner_name):]):
             low += density ** 2
     total = spectra["onoise_spectrum"]
     if np.any(low > total ** 2 * 1.0001):
@@ -238,20 +504,31 @@ def device_totals(contributions):
     return {name: contributions[name] for name in device_names(noise_sources(contributions))}
 
 
-def pair_devices(netlist):
-    """ngspice paths of the vco_pair transistors in the quiescent deck."""
-    text = Path(netlist).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+vco_pair\b.*?$(.*?)^\.ends", text)
-    if not body:
-        raise BenchError("vco_pair is not in the netlist")
-    devices = []
-    for line in body[1].splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and len(words) > 5 and re.match(r"sg13_lv_[np]mos", words[5]):
-            devices.append(f"n.xdut.xcore.xpair.{words[0].lower()}.n{words[5].lower()}")
-    if not devices:
-        raise BenchError("vco_pair holds no transistor")
-    return devices
+def column_device(name, paths):
+    """The device path that a noise column belongs to: onoise_<letter>.<path>... or onoise_<top-level name>..."""
+    rest = name[len("onoise_"):]
+    inner = re.match(r"[a-z]\.(.+)", rest)
+    return owner(inner[1], paths) if inner else owner(rest, paths)
+
+
+def noise_groups(contributions, core):
+    """The squared noise densities of the pair, the tail group and the loss, device totals only.
+
+    Every source column must belong to a device of the deck, and no group may be empty."""
+    paths = [device.path for device in core.devices]
+    pair, tail = {device.path for device in core.pair}, {device.path for device in core.tail}
+    unowned = [name for name in noise_sources(contributions) if column_device(name, paths) is None]
+    if unowned:
+        raise BenchError(f"{len(unowned)} noise columns belong to no device of the deck, first {unowned[0]}")
+    groups = {"pair": {}, "tail": {}, "loss": {}}
+    for name, density in device_totals(contributions).items():
+        path = column_device(name, paths)
+        group = "pair" if path in pair else "tail" if path in tail else "loss"
+        groups[group][name] = density ** 2
+    empty = [group for group, members in groups.items() if not members]
+    if empty:
+        raise BenchError(f"no noise source in the {' and '.join(empty)} of the .noise table")
+    return groups
 
 
 def tank_figures(freqs, impedance, gm_pair):
@@ -269,7 +546,7 @@ def tank_figures(freqs, impedance, gm_pair):
     return 1 / conductance, omega[middle] * slope / 2 / conductance
 
 
-def rerun_bench(folder):
+def rerun_bench(folder, view):
     """A bench in a new folder beside an earlier signoff run, with that run's header and cells."""
     folder = Path(folder).resolve()
     header = (folder / "header.spice").read_text()
@@ -283,41 +560,47 @@ def rerun_bench(folder):
     os.environ["SPICE_USERINIT_DIR"] = str(spice.parent)
     target = folder / "ki_fm"
     target.mkdir(exist_ok=True)
-    return Bench(Path.cwd(), target, folder / "header.spice", folder / "cells.spice", float(vdd[1]), float(temp[1]))
+    return Bench(Path.cwd(), target, folder / "header.spice", folder / "cells.spice", float(vdd[1]), float(temp[1]),
+                 view)
 
 
 def compare_fm(bench, tones_hz):
-    """KI at each injected tone, at the tuned point."""
+    """KI at each injected tone, at the first tuned point."""
     code, tune, _ = bench.tune()
-    return {f"ki_{fm / 1e6:g}mhz_mhz_per_ma": bench.injection(code, tune, fm)["ki"] * 1e-9 for fm in tones_hz}
+    return [(f"ki_{fm / 1e6:g}mhz_mhz_per_ma", bench.injection(code, tune, fm)["ki"] * 1e-9) for fm in tones_hz]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--fm", type=float, default=20e6, help="injected tone, Hz")
+    parser.add_argument("--core-view", choices=VIEWS, default="extracted",
+                        help="the view of vco_core that the sign-off netlist must hold")
     parser.add_argument("--rerun", metavar="FOLDER",
                         help="compare KI at --fm and 20 MHz, reusing the header and cells of an earlier pn run")
     options = parser.parse_args(argv)
+    started = time.monotonic()
     try:
         if options.rerun:
-            bench = rerun_bench(options.rerun)
+            bench = rerun_bench(options.rerun, options.core_view)
         else:
             environment = os.environ
             bench = Bench(Path.cwd(), environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"],
                           environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]),
-                          float(environment["SIGNOFF_TEMP"]))
+                          float(environment["SIGNOFF_TEMP"]), options.core_view)
     except KeyError as error:
         print(f"error: {error} is not set; run this as a signoff command bench", file=sys.stderr)
         return 2
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     try:
         figures = compare_fm(bench, (options.fm, 20e6)) if options.rerun else estimate(bench, options.fm)
-    except (BenchError, WaveformError, ValueError) as error:
+    except (BenchError, WaveformError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    print(f"{bench.runs} ngspice runs, {bench.seconds:.0f} s in ngspice, {time.monotonic() - started:.0f} s in all",
+          flush=True)
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 
@@ -351,37 +634,31 @@ def noise_figures(f0, q_loaded, power, noise_factor_db, temp_k, ki, freqs, total
     return figures
 
 
-def estimate(bench, fm):
-    # tune to the target
-    print("tuning to 2.5 GHz", flush=True)
-    code, tune, _ = bench.tune()
-
+def estimate_code(bench, code, tune, fm):
+    """The figures of one tuned point."""
     # sidebands, swing and the oscillating V(top)
-    print(f"injecting {fm / 1e6:g} MHz into top", flush=True)
+    print(f"code {code}: injecting {fm / 1e6:g} MHz into top", flush=True)
     injected = bench.injection(code, tune, fm)
 
     # quiescent noise and tank
-    print("quiescent .noise and tank admittance", flush=True)
-    devices = pair_devices(bench.netlist)
-    quiet = bench.quiescent(code, tune, injected["f0"], devices)
-    nmos = [gm for device, gm in zip(devices, quiet["gm"]) if "nmos" in device]
-    pmos = [gm for device, gm in zip(devices, quiet["gm"]) if "pmos" in device]
-    gm_pair = (np.mean(nmos) + np.mean(pmos)) / 2
-    resistance, q_loaded = tank_figures(quiet["freqs"], quiet["z"], gm_pair)
+    print(f"code {code}: quiescent .noise and tank admittance", flush=True)
+    quiet = bench.quiescent(code, tune, injected["f0"])
+    resistance, q_loaded = tank_figures(quiet["freqs"], quiet["z"], quiet["gm_pair"])
 
     # tail noise at the oscillating V(top)
-    print(f"tail .noise with top held at {injected['top']:.4f} V", flush=True)
-    freqs, tail, tail_low = bench.tail_noise(injected["top"])
+    print(f"code {code}: tail .noise of the vco_tail schematic with top held at {injected['top']:.4f} V", flush=True)
+    freqs, tail, tail_low = bench.tail_noise(injected["top"], f"tail_noise_{code}")
 
     # The same at the quiescent V(top), for comparison only: at ss_cold the tail sits
     # in triode there and its noise reads low.
-    quiescent_freqs, quiescent_tail, _ = bench.tail_noise(quiet["top"], "tail_noise_quiescent")
+    print(f"code {code}: tail .noise of the vco_tail schematic with top held at {quiet['top']:.4f} V", flush=True)
+    quiescent_freqs, quiescent_tail, _ = bench.tail_noise(quiet["top"], f"tail_noise_quiescent_{code}")
 
     # F: pair and tail at the tank against the tank loss, both at f0
-    totals = device_totals(quiet["contributions"])
+    groups = noise_groups(quiet["contributions"], bench.core)
     transimpedance = abs(quiet["z"][len(quiet["z"]) // 2])
-    active = sum(v ** 2 for name, v in totals.items() if ".xpair." in name or ".xtail." in name)
-    loss = sum(v ** 2 for name, v in totals.items() if ".xpair." not in name and ".xtail." not in name)
+    active = sum(groups["pair"].values()) + sum(groups["tail"].values())
+    loss = sum(groups["loss"].values())
     # Tail noise near 2 f0 is mixed down by the commutating pair with the square wave's
     # fundamental, so (2/pi)^2 of its power appears at the tank.
     commutated = (2 / math.pi) ** 2 * phase_noise.noise_at_hz(freqs, tail, 2 * injected["f0"]) ** 2 * transimpedance ** 2
@@ -390,14 +667,18 @@ def estimate(bench, fm):
     power = phase_noise.tank_power_w(injected["swing"], resistance)
     figures = noise_figures(injected["f0"], q_loaded, power, phase_noise.db(noise_factor), bench.temp_k,
                             injected["ki"], freqs, tail, tail_low)
-    return figures | {
+    in_500k = phase_noise.noise_at_hz(freqs, tail, 5e5)
+    in_low_500k = phase_noise.noise_at_hz(freqs, tail_low, 5e5)
+    return list((figures | {
         "f_db": phase_noise.db(noise_factor),
         "ps_dbm": 10 * math.log10(power / 1e-3),
         "q_loaded": q_loaded,
         "ki_mhz_per_ma": injected["ki"] * 1e-9,
-        "in_500k_pa": phase_noise.noise_at_hz(freqs, tail, 5e5) * 1e12,
-        "in_low_500k_pa": phase_noise.noise_at_hz(freqs, tail_low, 5e5) * 1e12,
+        "in_500k_pa": in_500k * 1e12,
+        "in_low_500k_pa": in_low_500k * 1e12,
         "in_500k_quiescent_pa": phase_noise.noise_at_hz(quiescent_freqs, quiescent_tail, 5e5) * 1e12,
+        "ki_in_500k_hz": injected["ki"] * in_500k,
+        "ki_in_flicker_500k_hz": injected["ki"] * in_low_500k,
         "vtune_follow_pct": 100 * injected["follow"],
         "vsd_tail_quiescent_mv": 1e3 * quiet["vsd"],
         "pn_f0_ghz": injected["f0"] / 1e9,
@@ -405,8 +686,17 @@ def estimate(bench, fm):
         "pn_vtune_v": tune,
         "pn_swing_v": injected["swing"],
         "pn_top_v": injected["top"],
-        "pn_runs": bench.runs,
-    }
+    }).items())
+
+
+def estimate(bench, fm):
+    print(f"tuning to {TARGET_HZ / 1e9:g} GHz", flush=True)
+    points = bench.tune_all()
+    figures = []
+    for code, tune, _ in points:
+        figures += estimate_code(bench, code, tune, fm)
+    return figures + [("gate_shift_mv", max(bench.gate_shifts)), ("pn_core_devices", len(bench.core.inside)),
+                      ("pn_runs", bench.runs)]
 
 
 if __name__ == "__main__":

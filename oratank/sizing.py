@@ -87,9 +87,11 @@ def restore(text):
 
 
 def cell_netlist(folder):
-    paths = sorted(Path(folder).glob("*.spice"))
-    if not paths:
-        raise BenchError(f"no cell netlists in {folder}; run make netlists")
+    """The schematic core with its blocks, and the buffer."""
+    paths = [Path(folder) / name for name in ("vco_core.spice", "vco_buffer.spice")]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise BenchError(f"no cell netlist {', '.join(missing)}; run make netlists")
     return "".join(restore(path.read_text()) for path in paths)
 
 
@@ -187,8 +189,8 @@ def match(function, target, low, high, iterations=ITERATIONS, tolerance=GM_TOLER
 
 class SizingBench(Bench):
     def __init__(self, root, folder, header_path, netlist, corner, iref_ua, stop):
-        super().__init__(root, folder, header_path, netlist, corner.vdd, corner.temp)
         self.iref_ua, self.stop = iref_ua, stop
+        super().__init__(root, folder, header_path, netlist, corner.vdd, corner.temp, view="schematic")
 
     def run(self, name, body, control):
         if self.stop.is_set():

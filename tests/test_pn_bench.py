@@ -1,4 +1,4 @@
-# Tests of the phase-noise bench's own arithmetic
+# Tests of the phase-noise bench's own arithmetic and core classification
 
 import math
 
@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from oratank import pn_bench
+from oratank.netlist import read_lines
 from oratank.waveform import WaveformError
 
 HEADER = ("frequency frequency inoise_spectrum onoise_n.xdut.xcore.xpair.xmn1.nsg13_lv_nmos "
@@ -41,17 +42,233 @@ def test_contributions_missing_file_fails(tmp_path):
         pn_bench.read_contributions(tmp_path / "none.txt")
 
 
-def test_pair_devices_come_from_the_netlist(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vco_pair tank_p tank_n top vss\n"
-                       "XMP1 tank_p tank_n top top sg13_lv_pmos w=448u l=0.13u ng=64 m=1\n"
-                       "XMN1 tank_p tank_n vss vss sg13_lv_nmos w=192u l=0.13u ng=32 m=1\n"
-                       ".ends\n.subckt other a\nXMQ a a a a sg13_lv_nmos w=1u l=1u\n.ends\n")
-    assert pn_bench.pair_devices(netlist) == ["n.xdut.xcore.xpair.xmp1.nsg13_lv_pmos",
-                                              "n.xdut.xcore.xpair.xmn1.nsg13_lv_nmos"]
-    netlist.write_text(".subckt other a\n.ends\n")
-    with pytest.raises(pn_bench.BenchError):
-        pn_bench.pair_devices(netlist)
+# A small oscillator: the schematic core calls its blocks, the extracted one is flat with
+# renumbered devices, Magic's net names and a coupling capacitor from top to the band bank.
+BLOCKS = """.subckt vco_pair tank_p tank_n top vss
+XMP1 tank_p tank_n top top sg13_lv_pmos w=448u l=0.13u ng=64
+XMP2 tank_n tank_p top top sg13_lv_pmos w=448u l=0.13u ng=64
+XMN1 tank_p tank_n vss vss sg13_lv_nmos w=192u l=0.13u ng=32
+XMN2 tank_n tank_p vss vss sg13_lv_nmos w=192u l=0.13u ng=32
+.ends
+.subckt vco_tail iref en top vdd vss
+XMref iref iref vss vss sg13_lv_nmos w=40u l=4u
+XMmirror bias_filtered iref vss vss sg13_lv_nmos w=800u l=4u
+XCfilter bias_filtered vdd cap_cmim w=73u l=73u
+XMtail tail_drain bias_filtered vdd vdd sg13_hv_pmos w=4440u l=1u
+XMenable top switch_gate tail_drain vdd sg13_lv_pmos w=1100u l=0.13u
+XMinv switch_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt vco_varactor tank_p tank_n vtune vss
+XCV1 tank_p vtune tank_n vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
+.ends
+.subckt vco_band_bank tank_p tank_n band0 vss
+XCP1 tank_p a1 cap_cmim w=19.5u l=19.5u
+XMS1 a1 band0 c1 vss sg13_lv_nmos w=120u l=0.13u
+XCN1 tank_n c1 cap_cmim w=19.5u l=19.5u
+XRP1 a1 off0 vss rppd w=0.5u l=100u
+XMI off0 band0 vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+SCHEMATIC_CORE = """.subckt vco_core tank_p tank_n vtune band0 en iref vdd vss
+xpair tank_p tank_n top vss vco_pair
+xtail iref en top vdd vss vco_tail
+xvar tank_p tank_n vtune vss vco_varactor
+xbank tank_p tank_n band0 vss vco_band_bank
+.ends
+"""
+
+FLAT_CORE = """.subckt vco_core tank_p tank_n vtune band0 en iref vdd vss
+XM1 a_10_20# band0 a_10_40# vss sg13_lv_nmos w=120u l=0.13u
+XM2 tank_n tank_p top top sg13_lv_pmos w=448u l=0.13u ng=64
+XM3 top a_30_5# tail_drain vdd sg13_lv_pmos w=1100u l=0.13u
+XM4 tank_p tank_n vss vss sg13_lv_nmos w=192u l=0.13u ng=32
+XM5 bias_filtered iref vss vss sg13_lv_nmos w=800u l=4u
+XM6 tail_drain bias_filtered vdd vdd sg13_hv_pmos w=4440u l=1u
+XM7 tank_n tank_p vss vss sg13_lv_nmos w=192u l=0.13u ng=32
+XM8 a_30_5# en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM9 tank_p tank_n top top sg13_lv_pmos w=448u l=0.13u ng=64
+XM10 iref iref vss vss sg13_lv_nmos w=40u l=4u
+XM11 a_50_5# band0 vss vss sg13_lv_nmos w=1u l=0.13u
+XCV1 tank_p vtune tank_n vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
+X12 tank_p a_10_20# cap_cmim w=19.5u l=19.5u
+X13 tank_n a_10_40# cap_cmim w=19.5u l=19.5u
+X14 a_10_20# a_50_5# vss rppd w=0.5u l=100u
+X15 bias_filtered vdd cap_cmim w=73u l=73u
+Cw0 top a_10_20# 0.4f
+Cw1 tank_p vss 12f
+.ends
+"""
+
+OSCILLATOR = """.subckt coil a b vss
+L1 a mid 1.32n
+R1 mid b 2
+.ends
+.subckt oratank vdd vss iref en band0 vtune
+xcore tank_p tank_n vtune band0 en iref vdd vss vco_core
+xcoil tank_p tank_n vss coil
+.ends
+xdut vdd 0 iref en band0 vtune oratank
+vdd vdd 0 1.2
+rref iref 0 1meg
+"""
+
+
+def core_of(folder, core, blocks=BLOCKS):
+    path = folder / "deck.sp"
+    path.write_text("* oscillator\n" + blocks + core + OSCILLATOR)
+    print(f"classifying {path}")
+    return pn_bench.find_core(read_lines(path))
+
+
+def paths(devices):
+    return sorted(device.path for device in devices)
+
+
+def test_flat_core_with_renumbered_devices_is_classified(tmp_path):
+    core = core_of(tmp_path, FLAT_CORE)
+    assert core.path == "xdut.xcore"
+    assert paths(core.pair) == ["xdut.xcore.xm2", "xdut.xcore.xm4", "xdut.xcore.xm7", "xdut.xcore.xm9"]
+    assert paths(core.tail) == ["xdut.xcore.cw0", "xdut.xcore.x15", "xdut.xcore.xm3", "xdut.xcore.xm5",
+                                "xdut.xcore.xm6", "xdut.xcore.xm8"]
+    assert (core.top, core.tail_drain, core.bias_filtered) == ("xdut.xcore.top", "xdut.xcore.tail_drain",
+                                                               "xdut.xcore.bias_filtered")
+    assert len(core.inside) == 18
+
+
+def test_hierarchical_core_is_classified(tmp_path):
+    core = core_of(tmp_path, SCHEMATIC_CORE)
+    assert paths(core.pair) == ["xdut.xcore.xpair.xmn1", "xdut.xcore.xpair.xmn2", "xdut.xcore.xpair.xmp1",
+                                "xdut.xcore.xpair.xmp2"]
+    assert paths(core.tail) == ["xdut.xcore.xtail.xcfilter", "xdut.xcore.xtail.xmenable", "xdut.xcore.xtail.xminv",
+                                "xdut.xcore.xtail.xmmirror", "xdut.xcore.xtail.xmtail"]
+    assert (core.top, core.tail_drain, core.bias_filtered) == ("xdut.xcore.top", "xdut.xcore.xtail.tail_drain",
+                                                               "xdut.xcore.xtail.bias_filtered")
+
+
+def test_unlabelled_tail_nets_are_found_by_their_devices(tmp_path):
+    core = core_of(tmp_path, FLAT_CORE.replace("tail_drain", "a_70_5#").replace("bias_filtered", "a_90_5#"))
+    assert (core.tail_drain, core.bias_filtered) == ("xdut.xcore.a_70_5#", "xdut.xcore.a_90_5#")
+
+
+@pytest.mark.parametrize("core", [FLAT_CORE, SCHEMATIC_CORE])
+def test_a_core_without_its_pmos_pair_fails(tmp_path, core):
+    blocks = "\n".join(line for line in BLOCKS.splitlines() if not line.startswith("XMP"))
+    core = "\n".join(line for line in core.splitlines() if "tank_n top top" not in line and "tank_p top top" not in line)
+    with pytest.raises(pn_bench.BenchError, match="pair"):
+        core_of(tmp_path, core + "\n", blocks + "\n")
+
+
+@pytest.mark.parametrize("core", [FLAT_CORE, SCHEMATIC_CORE])
+def test_a_core_without_a_tail_fails(tmp_path, core):
+    blocks = "\n".join(line for line in BLOCKS.splitlines() if not line.startswith(("XMenable", "XMtail")))
+    core = "\n".join(line for line in core.splitlines() if not line.startswith(("XM3 ", "XM6 ")))
+    with pytest.raises(pn_bench.BenchError, match="reached from"):
+        core_of(tmp_path, core + "\n", blocks + "\n")
+
+
+def test_core_view_tells_flat_from_hierarchical(tmp_path):
+    path = tmp_path / "cells.spice"
+    for text, view in ((BLOCKS + FLAT_CORE, "extracted"), (BLOCKS + SCHEMATIC_CORE, "schematic")):
+        path.write_text("* cells\n" + text)
+        assert pn_bench.core_view(read_lines(path)) == view
+    for text in (BLOCKS, BLOCKS + FLAT_CORE + FLAT_CORE):
+        path.write_text("* cells\n" + text)
+        with pytest.raises(pn_bench.BenchError, match="defines"):
+            pn_bench.core_view(read_lines(path))
+
+
+def test_noise_columns_go_to_their_devices(tmp_path):
+    core = core_of(tmp_path, FLAT_CORE)
+    names = ["onoise_n.xdut.xcore.xm2.nsg13_lv_pmos", "onoise_n.xdut.xcore.xm2.nsg13_lv_pmos_idid",
+             "onoise_n.xdut.xcore.xm6.nsg13_hv_pmos", "onoise_n.xdut.xcore.xm6.nsg13_hv_pmos_flicker",
+             "onoise_r.xdut.xcoil.r1", "onoise_r.xdut.xcoil.r1_thermal",
+             "onoise_n.xdut.xcore.xm10.nsg13_lv_nmos", "onoise_n.xdut.xcore.xm10.nsg13_lv_nmos_idid",
+             "onoise_rref", "onoise_rref_thermal", "onoise_spectrum"]
+    groups = pn_bench.noise_groups({name: 2e-9 for name in names}, core)
+    assert set(groups["pair"]) == {"onoise_n.xdut.xcore.xm2.nsg13_lv_pmos"}
+    assert set(groups["tail"]) == {"onoise_n.xdut.xcore.xm6.nsg13_hv_pmos"}
+    assert set(groups["loss"]) == {"onoise_r.xdut.xcoil.r1", "onoise_n.xdut.xcore.xm10.nsg13_lv_nmos", "onoise_rref"}
+    assert groups["pair"]["onoise_n.xdut.xcore.xm2.nsg13_lv_pmos"] == pytest.approx(4e-18)
+
+    # a column of no device, and an empty loss group
+    with pytest.raises(pn_bench.BenchError, match="no device"):
+        pn_bench.noise_groups({name: 2e-9 for name in names + ["onoise_n.xdut.xcore.xm99.nsg13_lv_nmos"]}, core)
+    without_loss = [name for name in names if "xcoil" not in name and "xm10" not in name and "rref" not in name]
+    with pytest.raises(pn_bench.BenchError, match="loss"):
+        pn_bench.noise_groups({name: 2e-9 for name in without_loss}, core)
+    without_tail = [name for name in names if ".xm6." not in name]
+    with pytest.raises(pn_bench.BenchError, match="tail"):
+        pn_bench.noise_groups({name: 2e-9 for name in without_tail}, core)
+
+
+def bench_without_ngspice(frequencies):
+    """A bench whose transients are a table of (code, vtune) to frequency."""
+    bench = object.__new__(pn_bench.Bench)
+    bench.runs = 0
+
+    def frequency(code, tune):
+        bench.runs += 1
+        low, high = frequencies[code]
+        return low + (high - low) * (tune - 0.2) / 0.7
+
+    bench.frequency = frequency
+    return bench
+
+
+def test_tune_all_finds_every_code_that_reaches_the_target(capsys):
+    bands = {code: (2.75e9 - 0.09e9 * code, 2.9e9 - 0.09e9 * code) for code in range(8)}
+    points = bench_without_ngspice(bands).tune_all()
+    print(points)
+    assert [code for code, _, _ in points] == [3, 4]
+    for code, tune, frequency in points:
+        assert abs(frequency - 2.5e9) <= pn_bench.TOLERANCE_HZ
+        assert 0.2 <= tune <= 0.9
+    assert "codes reaching 2.5 GHz: 3, 4" in capsys.readouterr().out
+    assert [code for code, _, _ in bench_without_ngspice(bands).tune_all(first=True)] == [4]
+
+
+def test_tune_all_fails_outside_every_band():
+    bands = {code: (2.0e9, 2.2e9) for code in range(8)}
+    with pytest.raises(pn_bench.BenchError, match="no band"):
+        bench_without_ngspice(bands).tune_all()
+
+
+def test_start_point_takes_the_nearest_earlier_run():
+    bench = object.__new__(pn_bench.Bench)
+    bench.starts = {}
+    assert bench.start_point(3, 0.5) == pn_bench.FIRST_START
+    bench.starts = {(4, 0.2): (0.91, 0.45), (3, 0.9): (0.88, 0.47), (3, 0.2): (0.87, 0.44)}
+    assert bench.start_point(3, 0.6) == (0.88, 0.47)
+    assert bench.start_point(5, 0.9) == (0.91, 0.45)
+
+
+def test_copies_take_the_core_from_the_sign_off_netlist_alone(tmp_path):
+    root, folder = tmp_path / "root", tmp_path / "run"
+    for name in ("cells", "benches", "build/cells"):
+        (root / name).mkdir(parents=True)
+    folder.mkdir()
+    (root / "cells" / "oratank.spice").write_text("* IP\n.include vco_core.spice\n.subckt oratank a\n.ends\n")
+    (root / "benches" / "fixture.spice").write_text("* fixture\n.include ../cells/oratank.spice\n.include div2.spice\n")
+    (root / "build" / "cells" / "vco_tail.spice").write_text(
+        "** sch_path: vco_tail.sch\n**.subckt vco_tail a b\nR1 a b 1k\n**.ends\n.end\n")
+    bench = object.__new__(pn_bench.Bench)
+    bench.root, bench.folder = root, folder
+    bench.copy_cells()
+    assert ".include" not in (folder / "oratank.spice").read_text()
+    fixture = (folder / "fixture.spice").read_text().splitlines()
+    assert fixture[1:] == [".include oratank.spice", f".include {root / 'benches' / 'div2.spice'}"]
+    tail = (folder / "vco_tail.spice").read_text()
+    assert ".subckt vco_tail a b" in tail and "\n.ends" in tail and ".end\n" not in tail.replace(".ends", "")
+
+    # a second core include or a missing tail netlist stops the bench
+    (root / "cells" / "oratank.spice").write_text("* IP\n.include vco_core.spice\n.include other.spice\n")
+    with pytest.raises(pn_bench.BenchError, match="include"):
+        bench.copy_cells()
+    (root / "cells" / "oratank.spice").write_text("* IP\n.include vco_core.spice\n")
+    (root / "build" / "cells" / "vco_tail.spice").unlink()
+    with pytest.raises(pn_bench.BenchError, match="make netlists"):
+        bench.copy_cells()
 
 
 def parallel_rlc(freqs, resistance, inductance, capacitance, negative=0.0):

@@ -38,11 +38,13 @@ def test_restore_uncomments_the_top_subckt_and_drops_end():
     assert "**" not in text.replace("** sch_path", "")
 
 
-def test_cell_netlist_joins_every_cell(tmp_path):
-    (tmp_path / "vco_pair.spice").write_text(XSCHEM)
+def test_cell_netlist_joins_the_core_and_the_buffer(tmp_path):
+    (tmp_path / "vco_core.spice").write_text(".subckt vco_core a\n.ends\n" + XSCHEM)
+    (tmp_path / "vco_buffer.spice").write_text("**.subckt vco_buffer a\n**.ends\n.end\n")
     (tmp_path / "vco_tail.spice").write_text("**.subckt vco_tail a\n**.ends\n.end\n")
     text = sizing.cell_netlist(tmp_path)
-    assert ".subckt vco_pair" in text and ".subckt vco_tail a" in text
+    assert ".subckt vco_pair" in text and ".subckt vco_buffer a" in text and ".subckt vco_core a" in text
+    assert "vco_tail" not in text
     assert ".end" not in text.splitlines()
 
 

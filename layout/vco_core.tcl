@@ -1,0 +1,999 @@
+# VCO core layout
+
+set root [pwd]
+set out $root/build/layout
+file mkdir $out
+
+# Read device sizes from the netlisted schematics
+proc spice_um {value} {
+    if {[regexp {^([-0-9.eE+]+)u$} $value -> number]} {return [expr {double($number)}]}
+    if {[regexp {^[-0-9.eE+]+$} $value]} {return [expr {$value * 1e6}]}
+    error "cannot read the size '$value'"
+}
+
+proc read_cell {cell} {
+    global root sizes
+    set path $root/build/cells/$cell.spice
+    if {![file exists $path]} {error "missing netlist $path: run make netlists"}
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+        set words [split [regsub -all {\s+} [string trim $rest] " "] " "]
+        set params [dict create]
+        set nets {}
+        foreach word $words {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set params model [lindex $nets end]
+        dict set params nets [lrange $nets 0 end-1]
+        set sizes($cell,$name) $params
+    }
+    close $handle
+}
+
+proc size {cell name key} {
+    global sizes
+    if {![info exists sizes($cell,$name)]} {error "device $name is missing from $cell"}
+    if {![dict exists $sizes($cell,$name) $key]} {error "device $name of $cell has no $key"}
+    set value [dict get $sizes($cell,$name) $key]
+    if {$key in {w l}} {return [spice_um $value]}
+    return $value
+}
+
+proc count {cell pattern} {
+    global sizes
+    set found [llength [array names sizes $cell,$pattern]]
+    if {$found == 0} {error "no device $pattern in $cell"}
+    return $found
+}
+
+foreach cell {vco_pair vco_tail vco_varactor vco_band_bank} {read_cell $cell}
+units microns
+
+# Drawing helpers (micrometres)
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {cut x1 y1 x2 y2} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5} $cut]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6} $cut]
+    set outer [expr {$cut eq "via5" ? 0.35 : 0.05}]
+    rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $upper [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+proc stack {from to x1 y1 x2 y2} {
+    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6}
+    for {set i [lsearch $layers $from]} {$i < [lsearch $layers $to]} {incr i 2} {
+        via [lindex $layers [expr {$i + 1}]] $x1 $y1 $x2 $y2
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+proc place {cell x y {orient 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+}
+
+proc ptap {x1 y1 x2 y2} {
+    rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect psc $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
+    rect nsd [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    rect nsc $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
+# Generated device cells, with their outline
+proc device {kind args} {
+    global outline
+    set cell [magic::gencell_makecell sg13g2::$kind {*}$args]
+    if {![info exists outline($cell)]} {
+        set current [cellname list self]
+        load $cell
+        select top cell
+        set outline($cell) [box values]
+        load $current
+    }
+    return $cell
+}
+
+# With strip_vias 0 the source and drain strips stay on Metal1 and get Via1
+# only under their buses, which takes the Metal2 strips' sidewall capacitance
+# off the drains.
+proc mos {kind w l nf {strip_vias 100}} {
+    global params
+    set cell [device $kind w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 topc 1 botc [expr {$nf > 1}] viasrc $strip_vias viadrn $strip_vias]
+    set params($cell) [list $kind $w $l $nf $strip_vias]
+    return $cell
+}
+
+# Row of MOS units. Each unit is {cell a b g}: a on the even strips (the outer
+# ones), b on the odd strips, g on the gate. Every net of buses gets an M3 bus
+# across the row, over the devices or under them (below 1). A gate goes to its
+# bus, else to the M2 rail over the gates, or with gate_mode stack up to M4.
+proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
+    global outline params
+    set n [llength $buses]
+    set half 0.0
+    foreach unit $units {
+        lassign $outline([lindex $unit 0]) x1 y1 x2 y2
+        set half [expr {max($half, ($y2 - $y1) / 2.0)}]
+    }
+    set gate [expr {$y + $half - 0.15}]
+    set span [expr {$half - 1.1}]
+    set step [expr {2.0 * $span / $n}]
+    set busy [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        if {$below} {
+            set yb [expr {$y - $half - 0.3 - $width / 2 - $i * ($width + 0.5)}]
+        } else {
+            set yb [expr {$y - $span + ($i + 0.5) * $step}]
+        }
+        dict set busy [lindex $buses $i] $yb
+    }
+    set rail ""
+    set xc $x0
+    set left [expr {$x0 - $pitch / 2.0}]
+    foreach unit $units {
+        lassign $unit cell a b g
+        lassign $params($cell) kind w l nf strip_vias
+        set p [expr {$l + 0.38}]
+        lassign $outline($cell) x1 y1 x2 y2
+        set gate [expr {$y + ($y2 - $y1) / 2.0 - 0.15}]
+        # The thick-oxide outline reaches 0.25 um past the gate contacts
+        if {[string match *hv* $kind]} {set gate [expr {$gate - 0.25}]}
+        place $cell $xc $y
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
+            set net [expr {$k % 2 == 0 ? $a : $b}]
+            set yb [dict get $busy $net]
+            if {$below} {
+                rect metal2 [expr {$xs - 0.1}] [expr {$yb - 0.2}] [expr {$xs + 0.1}] [expr {$y - $w / 2.0 + 0.5}]
+            }
+            via via2 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
+            if {$strip_vias == 0} {
+                via via1 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
+            }
+        }
+        set g1 [expr {$xc - ($nf / 2.0 - 0.5) * $p - 0.1}]
+        set g2 [expr {$xc + ($nf / 2.0 - 0.5) * $p + 0.1}]
+        if {$nf == 1} {
+            set g1 [expr {$xc - 0.35}]
+            set g2 [expr {$xc + 0.35}]
+        }
+        rect metal1 $g1 [expr {$gate - 0.105}] $g2 [expr {$gate + 0.45}]
+        if {$nf > 1} {
+            set under [expr {2 * $y - $gate}]
+            rect metal1 $g1 [expr {$under - 0.45}] $g2 [expr {$under + 0.105}]
+        }
+        if {$gate_mode eq "stack"} {
+            stack metal1 metal4 [expr {$xc - 0.3}] [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
+        } elseif {[dict exists $busy $g]} {
+            set xv [expr {$xc - 0.3}]
+            stack metal1 metal4 $xv [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
+            set yb [dict get $busy $g]
+            rect metal4 [expr {$xc - 0.35}] [expr {$yb - 0.35}] [expr {$xc + 0.35}] [expr {$gate + 0.45}]
+            via via3 [expr {$xc - 0.25}] [expr {$yb - 0.25}] [expr {$xc + 0.25}] [expr {$yb + 0.25}]
+        } else {
+            via via1 [expr {$g1 + 0.05}] [expr {$gate + 0.2}] [expr {$g2 - 0.05}] [expr {$gate + 0.4}]
+            set rail $g
+        }
+        set xc [expr {$xc + $pitch}]
+    }
+    set right [expr {$xc - $pitch / 2.0}]
+    dict for {net yb} $busy {
+        rect metal3 $left [expr {$yb - $width / 2}] $right [expr {$yb + $width / 2}]
+    }
+    if {$rail ne ""} {
+        rect metal2 $left [expr {$gate + 0.15}] $right [expr {$gate + 0.45}]
+    }
+    set bottom [expr {$below ? [dict get $busy [lindex $buses end]] - $width / 2 : $y - $half}]
+    return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom $bottom]
+}
+
+# Draw the varactor with the PDK's KLayout PCell, because Magic's SVaricap
+# fails the PDK's DRC deck (Cnt.j, Gat.f, NW.e1)
+set varactor_w [size vco_varactor CV1 w]
+set varactor_l [size vco_varactor CV1 l]
+set varactor_nx [size vco_varactor CV1 nx]
+set script [open $out/varactor.py w]
+puts $script "import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell('varactor_unit')
+unit = layout.create_cell('SVaricap', 'SG13_dev', {'w': '${varactor_w}u', 'l': '${varactor_l}u', 'Nx': $varactor_nx})
+top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans()))
+layout.write('$out/varactor.gds')"
+close $script
+exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $out/varactor.py
+gds readonly true
+gds read $out/varactor.gds
+
+cellname create vco_core
+load vco_core
+
+# Tank straps on TopMetal1, mirrored about x = 0
+set strap 50.0
+set tank_side {tank_p -1 tank_n 1}
+
+proc to_strap {net yb {height 1.0}} {
+    global strap tank_side
+    set x [expr {[dict get $tank_side $net] * $strap}]
+    stack metal3 metal6 [expr {$x - 0.5}] [expr {$yb - $height / 2}] [expr {$x + 0.5}] [expr {$yb + $height / 2}]
+}
+
+# Cross-coupled pairs: four units a device, common centroid, dummies at the ends
+proc pair_rows {kind device1 device2 source y0} {
+    set ng [size vco_pair $device1 ng]
+    if {$ng % 4 || $ng != [size vco_pair $device2 ng]} {error "$device1 and $device2 need equal fingers, a multiple of 4"}
+    set finger [expr {[size vco_pair $device1 w] / $ng}]
+    set length [size vco_pair $device1 l]
+    set nf [expr {$ng / 4}]
+    set unit [mos $kind $finger $length $nf 0]
+    set dummy [mos $kind $finger $length 2]
+    set a [list $unit $source tank_p tank_n]
+    set b [list $unit $source tank_n tank_p]
+    set d [list $dummy $source $source $source]
+    set pitch [expr {$nf * ($length + 0.38) + 2.0}]
+    set x0 [expr {-2.5 * $pitch}]
+    set height [expr {$finger + 3.0}]
+    set rows {}
+    foreach order [list [list $d $a $b $b $a $d] [list $d $b $a $a $b $d]] y [list $y0 [expr {$y0 + $height}]] {
+        set row [mos_row $order $x0 $y [expr {$pitch}] [list $source tank_p tank_n] 0.8]
+        lappend rows $row
+        lappend ::source_y($source) [dict get $row busy $source]
+        set left [dict get $row left]
+        set right [dict get $row right]
+        dict for {net yb} [dict get $row busy] {
+            if {$net eq $source} {
+                rect metal3 [expr {$left - 1.4}] [expr {$yb - 0.4}] [expr {$right + 1.4}] [expr {$yb + 0.4}]
+                foreach x [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
+                    stack metal1 metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
+                }
+            } elseif {$net eq "tank_p"} {
+                rect metal3 [expr {-$::strap - 0.6}] [expr {$yb - 0.4}] $right [expr {$yb + 0.4}]
+                to_strap tank_p $yb
+            } else {
+                rect metal3 $left [expr {$yb - 0.4}] [expr {$::strap + 0.6}] [expr {$yb + 0.4}]
+                to_strap tank_n $yb
+            }
+        }
+    }
+    # Body ties above, between and below the rows, joined at both ends
+    set left [expr {[dict get [lindex $rows 0] left] - 1.0}]
+    set right [expr {[dict get [lindex $rows 0] right] + 1.0}]
+    set ties [list [expr {$y0 - $height / 2}] [expr {$y0 + $height / 2}] [expr {$y0 + 1.5 * $height}]]
+    foreach y $ties {
+        if {$kind eq "sg13_lv_nmos"} {
+            ptap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        } else {
+            ntap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        }
+    }
+    foreach x [list $left $right] {
+        rect metal1 [expr {$x - 0.3}] [lindex $ties 0] [expr {$x + 0.3}] [lindex $ties end]
+    }
+    if {$kind ne "sg13_lv_nmos"} {
+        rect nwell [expr {$left - 1.0}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + 1.0}] [expr {[lindex $ties end] + 1.0}]
+    }
+    return [list $left [expr {[lindex $ties 0] - 1.0}] $right [expr {[lindex $ties end] + 1.0}]]
+}
+
+# The NMOS rows sit 4 um above the top varactor bar, so the vss ties and
+# their strip do not run beside tank_n
+set nmos_box [pair_rows sg13_lv_nmos MN1 MN2 vss 233.0]
+set pmos_box [pair_rows sg13_lv_pmos MP1 MP2 top [expr {[lindex $nmos_box 3] + 6.0}]]
+
+# Varactors: rows of three a side, mirrored about x = 0, gates on the bars
+# (bottom bar tank_p, top bar tank_n), wells on vtune through the axis
+set varactors [count vco_varactor CV*]
+if {$varactors % 6} {error "the varactor count $varactors is no multiple of 6"}
+set var_pitch_x 13.55
+set var_pitch_y 13.5
+set var_y0 182.0
+for {set row 0} {$row < $varactors / 6} {incr row} {
+    set y [expr {$var_y0 + $row * $var_pitch_y}]
+    set ends {}
+    for {set i 0} {$i < 3} {incr i} {
+        set x [expr {-1.0 - 12.05 - $i * $var_pitch_x}]
+        place varactor_unit $x $y
+        place varactor_unit [expr {-$x}] $y h
+        foreach {x1 x2} [list [expr {$x + 0.8}] [expr {$x + 11.41}] [expr {-$x - 11.41}] [expr {-$x - 0.8}]] {
+            via via1 $x1 [expr {$y + 0.04}] $x2 [expr {$y + 0.24}]
+            via via1 $x1 [expr {$y + 10.53}] $x2 [expr {$y + 10.73}]
+        }
+        foreach {x1 x2} [list [expr {$x + 0.29}] [expr {$x + 0.49}] [expr {-$x - 0.49}] [expr {-$x - 0.29}]] {
+            stack metal1 metal3 $x1 [expr {$y + 5.0}] $x2 [expr {$y + 5.77}]
+        }
+    }
+    set edge [expr {-1.0 - 12.05 - 2 * $var_pitch_x}]
+    rect metal2 [expr {-$strap - 0.6}] [expr {$y - 0.35}] [expr {-$edge}] [expr {$y + 0.35}]
+    rect metal2 $edge [expr {$y + 10.28}] [expr {$strap + 0.6}] [expr {$y + 10.98}]
+    stack metal2 metal6 [expr {-$strap - 0.5}] [expr {$y - 0.5}] [expr {-$strap + 0.5}] [expr {$y + 0.5}]
+    stack metal2 metal6 [expr {$strap - 0.5}] [expr {$y + 10.13}] [expr {$strap + 0.5}] [expr {$y + 11.13}]
+    rect metal3 [expr {$edge + 0.2}] [expr {$y + 5.1}] [expr {-$edge - 0.2}] [expr {$y + 5.67}]
+    via via3 -0.25 [expr {$y + 5.14}] 0.25 [expr {$y + 5.63}]
+}
+set var_top [expr {$var_y0 + ($varactors / 6 - 1) * $var_pitch_y + 11.4}]
+rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
+
+# Band bank: switch on the axis, caps and bias resistors mirrored about it
+set band_x {band0 -4.0 band1 0.0 band2 4.0}
+set off_x {off0 20.7 off1 21.9 off2 23.1}
+set bank_units [count vco_band_bank MS*]
+set bank_probes {}
+set bank_top 164.0
+set bank_pitch 25.0
+set segments 5
+
+proc resistor_chain {cell x0 step y length {segments 0}} {
+    if {$segments == 0} {set segments $::segments}
+    for {set j 0} {$j < $segments} {incr j} {
+        place $cell [expr {$x0 + $j * $step}] $y
+    }
+    for {set j 0} {$j < $segments - 1} {incr j} {
+        set x1 [expr {$x0 + $j * $step}]
+        set x2 [expr {$x1 + $step}]
+        set side [expr {$j % 2 ? -1 : 1}]
+        set y1 [expr {$y + $side * ($length / 2 + 0.05)}]
+        set y2 [expr {$y + $side * ($length / 2 + 0.385)}]
+        rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {min($y1, $y2)}] [expr {max($x1, $x2) + 0.23}] [expr {max($y1, $y2)}]
+    }
+}
+
+for {set unit 1} {$unit <= $bank_units} {incr unit} {
+    set y [expr {$bank_top - ($unit - 1) * $bank_pitch}]
+    lassign [size vco_band_bank MS$unit nets] a band c
+    set off [lindex [size vco_band_bank RP$unit nets] 1]
+    if {[lindex [size vco_band_bank CP$unit nets] 0] ne "tank_p" || [lindex [size vco_band_bank CN$unit nets] 0] ne "tank_n"} {
+        error "band unit $unit: the caps must have their top plates on the tank"
+    }
+    set ng [size vco_band_bank MS$unit ng]
+    set switch [mos sg13_lv_nmos [expr {[size vco_band_bank MS$unit w] / $ng}] [size vco_band_bank MS$unit l] $ng]
+    set row [mos_row [list [list $switch $a $c $band]] 0.0 $y 14.0 [list $a $c] 0.8]
+    set gate [dict get $row gate]
+    set xb [dict get $band_x $band]
+    stack metal2 metal4 [expr {$xb - 0.25}] [expr {$gate + 0.2}] [expr {$xb + 0.25}] [expr {$gate + 0.4}]
+    set half [expr {[dict get $row top] - $y}]
+    foreach side {-1 1} {
+        ptap -8.8 [expr {$y + $side * ($half + 0.8) - 0.15}] 8.8 [expr {$y + $side * ($half + 0.8) + 0.15}]
+    }
+
+    set capacitor [device cap_cmim w [size vco_band_bank CP$unit w] l [size vco_band_bank CP$unit l]]
+    set length [expr {[size vco_band_bank RP$unit l] / $segments}]
+    set resistor [device rppd w [size vco_band_bank RP$unit w] l $length bar 0 guard 0 vias 0]
+    foreach side {-1 1} node [list $a $c] {
+        set yb [dict get $row busy $node]
+        if {$unit in {1 2 4}} {
+            lappend bank_probes $node [expr {$side * 8.0 - 0.4}] [expr {$yb - 0.4}] [expr {$side * 8.0 + 0.4}] [expr {$yb + 0.4}]
+        }
+        set edge [expr {$side * 24.4}]
+        rect metal3 [expr {min($edge, 7.0 * $side)}] [expr {$yb - 0.4}] [expr {max($edge, 7.0 * $side)}] [expr {$yb + 0.4}]
+        set xv [expr {$side * 24.1}]
+        stack metal3 metal5 [expr {$xv - 0.25}] [expr {$yb - 0.4}] [expr {$xv + 0.25}] [expr {$yb + 0.4}]
+        rect metal5 [expr {min($side * 24.7, $xv + 0.3 * $side)}] [expr {$yb - 0.45}] [expr {max($side * 24.7, $xv + 0.3 * $side)}] [expr {$yb + 0.45}]
+        place $capacitor [expr {$side * 35.0}] $y
+        rect metal6 [expr {min($side * $strap, $side * 35.0)}] [expr {$y - 2.0}] [expr {max($side * $strap, $side * 35.0)}] [expr {$y + 2.0}]
+
+        set x0 [expr {$side * 11.5}]
+        resistor_chain $resistor $x0 [expr {$side * 2.0}] $y $length
+        set ylow [expr {$y - $length / 2 - 0.33}]
+        stack metal1 metal3 [expr {$x0 - 0.18}] $ylow [expr {$x0 + 0.18}] [expr {$ylow + 0.23}]
+        rect metal3 [expr {$x0 - 0.3}] [expr {$ylow - 0.05}] [expr {$x0 + 0.3}] [expr {$yb + 0.4}]
+        set xe [expr {$x0 + $side * 2.0 * ($segments - 1)}]
+        set yhigh [expr {$y + $length / 2 + 0.1}]
+        stack metal1 metal3 [expr {$xe - 0.18}] $yhigh [expr {$xe + 0.18}] [expr {$yhigh + 0.23}]
+        set xo [expr {$side * [dict get $off_x $off]}]
+        rect metal3 [expr {min($xe, $xo) - 0.3}] [expr {$yhigh - 0.05}] [expr {max($xe, $xo) + 0.3}] [expr {$yhigh + 0.28}]
+        via via3 [expr {$xo - 0.25}] [expr {$yhigh - 0.05}] [expr {$xo + 0.25}] [expr {$yhigh + 0.28}]
+    }
+}
+set bank_bottom [expr {$bank_top - ($bank_units - 1) * $bank_pitch - 13.0}]
+foreach x {-8.5 8.5} {
+    rect metal1 [expr {$x - 0.3}] [expr {$bank_bottom - 12.0}] [expr {$x + 0.3}] [expr {$bank_top + 4.0}]
+}
+
+# Band inverters under the bank, each under its band line
+set inverters_n {}
+set inverters_p {}
+foreach band {band0 band1 band2} {
+    set found 0
+    for {set k 0} {[info exists sizes(vco_band_bank,MNI$k)]} {incr k} {
+        if {[lindex [size vco_band_bank MNI$k nets] 1] ne $band} continue
+        set off [lindex [size vco_band_bank MNI$k nets] 0]
+        set nmos [mos sg13_lv_nmos [size vco_band_bank MNI$k w] [size vco_band_bank MNI$k l] [size vco_band_bank MNI$k ng]]
+        set pmos [mos sg13_lv_pmos [size vco_band_bank MPI$k w] [size vco_band_bank MPI$k l] [size vco_band_bank MPI$k ng]]
+        lappend inverters_n [list $nmos vss $off $band]
+        lappend inverters_p [list $pmos [lindex [size vco_band_bank MPI$k nets] 2] $off $band]
+        set found 1
+    }
+    if {!$found} {error "no inverter drives $band"}
+}
+set offs {off0 off1 off2}
+set y_n [expr {$bank_bottom - 4.0}]
+set row_n [mos_row $inverters_n -4.0 $y_n 4.0 [list vss {*}$offs] 0.5 1 stack]
+set y_p [expr {[dict get $row_n bottom] - 4.0}]
+set level [lindex $inverters_p 0 1]
+set row_p [mos_row $inverters_p -4.0 $y_p 4.0 [list $level {*}$offs] 0.5 1 stack]
+ptap -8.8 [expr {$y_n + 2.6}] 8.8 [expr {$y_n + 2.9}]
+foreach row [list $row_n $row_p] supply [list vss $level] {
+    dict for {net yb} [dict get $row busy] {
+        if {$net eq $supply} {
+            rect metal3 -8.8 [expr {$yb - 0.25}] 8.8 [expr {$yb + 0.25}]
+            continue
+        }
+        rect metal3 [expr {-[dict get $off_x $net] - 0.3}] [expr {$yb - 0.25}] [expr {[dict get $off_x $net] + 0.3}] [expr {$yb + 0.25}]
+        foreach side {-1 1} {
+            set xo [expr {$side * [dict get $off_x $net]}]
+            via via3 [expr {$xo - 0.25}] [expr {$yb - 0.2}] [expr {$xo + 0.25}] [expr {$yb + 0.2}]
+        }
+    }
+}
+foreach x {-8.5 8.5} {
+    stack metal1 metal3 [expr {$x - 0.25}] [expr {[dict get $row_n busy vss] - 0.2}] [expr {$x + 0.25}] [expr {[dict get $row_n busy vss] + 0.2}]
+}
+set inverter_bottom [expr {[dict get $row_p bottom] - 2.5}]
+ntap -8.8 [expr {$inverter_bottom + 0.5}] 8.8 [expr {$inverter_bottom + 1.5}]
+rect nwell -10.0 [expr {$inverter_bottom - 0.5}] 10.0 [expr {$y_p + 3.0}]
+ntap -17.3 [expr {$inverter_bottom + 0.5}] -8.8 [expr {$inverter_bottom + 1.5}]
+rect nwell -18.5 [expr {$inverter_bottom - 0.5}] -9.0 [expr {$inverter_bottom + 2.5}]
+
+# Off-level divider and its capacitor under the inverters
+set divider [lsort -dictionary [lmap name [array names sizes vco_band_bank,RD*] {lindex [split $name ,] 1}]]
+set pieces 2
+set piece [expr {[size vco_band_bank RD1 l] / $pieces}]
+set resistor [device rppd w [size vco_band_bank RD1 w] l $piece bar 0 guard 0 vias 0]
+set count [expr {[llength $divider] * $pieces}]
+set x_div [expr {-($count - 1.0)}]
+set y_div [expr {$inverter_bottom - 6.0 - $piece / 2}]
+resistor_chain $resistor $x_div 2.0 $y_div $piece $count
+set taps 0
+foreach name $divider {
+    incr taps
+    if {[lindex [size vco_band_bank $name nets] 1] eq $level} break
+}
+set y_head [expr {$y_div - $piece / 2 - 0.33}]
+set y_rail [expr {$y_head - 3.0}]
+set x_tap [expr {$x_div + 2.0 * ($taps * $pieces - 1)}]
+set x_end [expr {$x_div + 2.0 * ($count - 1)}]
+foreach x [list $x_div $x_tap $x_end] {
+    stack metal1 metal3 [expr {$x - 0.18}] $y_head [expr {$x + 0.18}] [expr {$y_head + 0.23}]
+}
+via via3 [expr {$x_tap - 0.18}] $y_head [expr {$x_tap + 0.18}] [expr {$y_head + 0.23}]
+rect metal4 [expr {$x_tap - 0.3}] [expr {$y_rail - 8.0}] [expr {$x_tap + 0.3}] [expr {[dict get $row_p busy $level] + 0.25}]
+via via3 [expr {$x_tap - 0.25}] [expr {[dict get $row_p busy $level] - 0.2}] [expr {$x_tap + 0.25}] [expr {[dict get $row_p busy $level] + 0.2}]
+rect metal3 [expr {$x_div - 0.3}] [expr {$y_rail - 0.3}] [expr {$x_div + 0.3}] [expr {$y_head + 0.28}]
+rect metal3 [expr {$x_end - 0.3}] [expr {$y_rail - 2.3}] [expr {$x_end + 0.3}] [expr {$y_head + 0.28}]
+rect metal3 -45.0 [expr {$y_rail - 0.3}] [expr {$x_div + 0.3}] [expr {$y_rail + 0.3}]
+rect metal3 6.7 [expr {$y_rail - 2.3}] 45.0 [expr {$y_rail - 1.7}]
+set y_vss [dict get $row_n busy vss]
+rect metal4 6.7 [expr {$y_rail - 2.3}] 7.3 [expr {$y_vss + 0.25}]
+via via3 6.75 [expr {$y_rail - 2.25}] 7.25 [expr {$y_rail - 1.75}]
+via via3 6.75 [expr {$y_vss - 0.2}] 7.25 [expr {$y_vss + 0.2}]
+rect metal1 -17.6 $y_rail -17.0 [expr {$inverter_bottom + 1.5}]
+stack metal1 metal3 -17.55 [expr {$y_rail - 0.25}] -17.05 [expr {$y_rail + 0.25}]
+
+set capacitor [device cap_cmim w [size vco_band_bank CD w] l [size vco_band_bank CD l]]
+if {[lindex [size vco_band_bank CD nets] 0] ne $level} {error "CD must have its top plate on $level"}
+set x_cap 31.0
+set y_cap [expr {$y_rail - 2.0}]
+set cap_half [expr {[size vco_band_bank CD w] / 2}]
+place $capacitor $x_cap $y_cap
+set xv [expr {$x_cap - $cap_half - 1.4}]
+stack metal3 metal5 $xv [expr {$y_cap - 0.3}] [expr {$xv + 0.5}] [expr {$y_cap + 0.3}]
+rect metal5 [expr {$xv - 0.05}] [expr {$y_cap - 0.45}] [expr {$x_cap - $cap_half}] [expr {$y_cap + 0.45}]
+rect metal6 [expr {$x_tap - 0.8}] [expr {$y_cap - 5.0}] $x_cap [expr {$y_cap - 2.0}]
+stack metal4 metal6 [expr {$x_tap - 0.5}] [expr {$y_cap - 4.5}] [expr {$x_tap + 0.5}] [expr {$y_cap - 3.5}]
+set layout_bottom [expr {$y_cap - $cap_half - 2.0}]
+dict for {band xb} $band_x {
+    rect metal4 [expr {$xb - 0.25}] [expr {$inverter_bottom - 3.0}] [expr {$xb + 0.25}] [expr {$bank_top + 4.0}]
+}
+dict for {off xo} $off_x {
+    foreach side {-1 1} {
+        rect metal4 [expr {$side * $xo - 0.25}] [expr {[dict get $row_p busy $off] - 0.3}] [expr {$side * $xo + 0.25}] [expr {$bank_top + 11.0}]
+    }
+}
+
+# Tank straps from the bank to the pair
+set strap_top [expr {[lindex $pmos_box 3] + 2.0}]
+foreach net {tank_p tank_n} {
+    set x [expr {[dict get $tank_side $net] * $strap}]
+    rect metal6 [expr {$x - 1.5}] [expr {$bank_bottom - 2.0}] [expr {$x + 1.5}] $strap_top
+    pin $net metal6 [expr {$x - 1.5}] [expr {$strap_top - 4.0}] [expr {$x + 1.5}] $strap_top
+}
+
+# Tail block above the PMOS pair
+proc hbar {layer x1 x2 y width} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+}
+
+proc vbar {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
+proc spot {from to x y {half 0.25}} {
+    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc finger {name} {
+    expr {[size vco_tail $name w] / [size vco_tail $name ng]}
+}
+
+proc units_of {name per} {
+    set ng [size vco_tail $name ng]
+    if {$ng % $per} {error "$name has $ng fingers, no multiple of $per"}
+    return [expr {$ng / $per}]
+}
+
+set base [lindex $pmos_box 3]
+set side_vdd 118.0
+set side_vss 130.0
+set filtered_x -125.0
+
+# Check the thick-oxide devices share one finger
+set hv_l [size vco_tail Mtail l]
+set hv_w [finger Mtail]
+foreach name {Mseg0 Mseg1 Mdiode} {
+    if {[size vco_tail $name l] != $hv_l || [finger $name] != $hv_w} {error "$name differs from Mtail in finger or length"}
+}
+set hv_nf [size vco_tail Mseg0 ng]
+set tail_units [units_of Mtail $hv_nf]
+if {$tail_units % 2} {error "Mtail needs an even number of $hv_nf-finger units"}
+if {[units_of Mseg1 $hv_nf] != 2} {error "Mseg1 must be two $hv_nf-finger units"}
+set hv_unit [mos sg13_hv_pmos $hv_w $hv_l $hv_nf]
+set diode_nf [expr {[size vco_tail Mdiode ng] / 2}]
+if {$diode_nf % 2} {error "Mdiode needs two units of an even finger count"}
+set diode_unit [mos sg13_hv_pmos $hv_w $hv_l $diode_nf]
+
+# Place the enable and trim switches
+set y_enable [expr {$base + 14.5}]
+set enable [mos sg13_lv_pmos [finger Menable] [size vco_tail Menable l] [size vco_tail Menable ng]]
+set row_enable [mos_row [list [list $enable tail_drain top switch_gate]] 0.0 $y_enable 60.0 {top tail_drain} 3.5]
+set y_switch [expr {$base + 30.5}]
+set switch_rows {}
+foreach name {Mswitch1 Mswitch0} xs {-25.0 25.0} {
+    lassign [size vco_tail $name nets] drain gate source
+    set cell [mos sg13_lv_pmos [finger $name] [size vco_tail $name l] [size vco_tail $name ng]]
+    lappend switch_rows [mos_row [list [list $cell $drain $source $gate]] $xs $y_switch 24.0 [list $drain $source] 3.5]
+}
+foreach y [list [expr {$base + 6.5}] [expr {$y_enable + 8.0}] [expr {$y_switch + 8.0}]] {
+    ntap -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]
+}
+rect nwell -40.0 [expr {$base + 4.0}] 40.0 [expr {$base + 50.0}]
+
+# Place the thick-oxide rows (tail, segments, diode)
+set hv_pitch 115.0
+set hv_rows {}
+set y [expr {$base + 58.5}]
+for {set k 0} {$k < $tail_units / 2} {incr k} {
+    set units [list [list $hv_unit vdd tail_drain bias_filtered] [list $hv_unit vdd tail_drain bias_filtered]]
+    lappend hv_rows [mos_row $units [expr {-$hv_pitch / 2}] $y $hv_pitch {vdd tail_drain} 3.5]
+    set y [expr {$y + 16.0}]
+}
+set tail_rows $hv_rows
+set row_seg1 [mos_row [list [list $hv_unit vdd seg1_drain bias_filtered] [list $hv_unit vdd seg1_drain bias_filtered]] [expr {-$hv_pitch / 2}] $y $hv_pitch {vdd seg1_drain} 3.5]
+lappend hv_rows $row_seg1
+set y [expr {$y + 16.0}]
+set row_seg0 [mos_row [list [list $hv_unit vdd seg0_drain bias_filtered]] [expr {$hv_pitch / 2}] $y $hv_pitch {vdd seg0_drain} 3.5]
+lappend hv_rows $row_seg0
+set y [expr {$y + 16.0}]
+set y_diode $y
+set row_diode [mos_row [list [list $diode_unit vdd bias_diode bias_diode] [list $diode_unit vdd bias_diode bias_diode]] [expr {-$hv_pitch / 2}] $y $hv_pitch {vdd bias_diode} 3.5]
+lappend hv_rows $row_diode
+set hv_bottom [expr {$base + 50.5}]
+set hv_top [expr {$y_diode + 8.0}]
+for {set y $hv_bottom} {$y <= $hv_top + 0.1} {set y [expr {$y + 16.0}]} {
+    ntap -121.0 [expr {$y - 0.15}] 121.0 [expr {$y + 0.15}]
+    foreach x [list -$side_vdd $side_vdd] {
+        spot metal1 metal6 $x $y 0.6
+    }
+}
+rect nwell -122.0 [expr {$hv_bottom - 1.0}] 122.0 [expr {$hv_top + 1.0}]
+
+# Tie the row supplies and gate rails to the side columns
+foreach row $hv_rows {
+    set yb [dict get $row busy vdd]
+    hbar metal3 -121.0 121.0 $yb 3.5
+    foreach x [list -$side_vdd $side_vdd] {
+        stack metal3 metal6 [expr {$x - 1.5}] [expr {$yb - 1.5}] [expr {$x + 1.5}] [expr {$yb + 1.5}]
+    }
+    if {[dict get $row rail] eq "bias_filtered"} {
+        set yr [expr {[dict get $row gate] + 0.3}]
+        rect metal2 [expr {$filtered_x - 0.6}] [expr {$yr - 0.15}] [dict get $row left] [expr {$yr + 0.15}]
+        stack metal2 metal4 [expr {$filtered_x - 0.4}] [expr {$yr - 0.1}] [expr {$filtered_x + 0.4}] [expr {$yr + 0.1}]
+    }
+}
+
+# Run the drain spine from the enable switch up through the tail rows
+set spine_top [dict get [lindex $tail_rows end] busy tail_drain]
+set spine_bottom [dict get $row_enable busy tail_drain]
+vbar metal4 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
+vbar metal5 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
+foreach row [list $row_enable {*}$tail_rows] {
+    set yb [dict get $row busy tail_drain]
+    stack metal3 metal5 -3.7 [expr {$yb - 1.5}] 3.7 [expr {$yb + 1.5}]
+}
+foreach row $switch_rows xs {-25.0 25.0} {
+    set yb [dict get $row busy tail_drain]
+    hbar metal3 $xs 0.0 $yb 3.5
+    stack metal3 metal5 -3.7 [expr {$yb - 1.5}] 3.7 [expr {$yb + 1.5}]
+}
+
+# Route the segment drains to their switches
+foreach row $switch_rows xs {-25.0 25.0} net {seg1_drain seg0_drain} target [list $row_seg1 $row_seg0] {
+    set y1 [dict get $row busy $net]
+    set y2 [dict get $target busy $net]
+    vbar metal4 $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
+    vbar metal5 $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
+    foreach yb [list $y1 $y2] {
+        stack metal3 metal5 [expr {$xs - 1.7}] [expr {$yb - 1.5}] [expr {$xs + 1.7}] [expr {$yb + 1.5}]
+    }
+}
+
+# Strap top from the pair's source buses to the enable switch. The widths
+# come from a static estimate at 3.6 mA, with the extraction deck's 88 mohm/sq
+# on Metal2 to Metal5 and 18 mohm/sq on TopMetal1. Straps (M4+M5, 3 um by
+# 31 um, two in parallel) 0.23 ohm, 0.8 mV. Enable switch buses (M3, 3.5 um,
+# 68 um, fed at both ends and the middle) 1 mV. Drain spine (M4+M5, 8 um,
+# 42 um to the first tail row) 0.23 ohm, 1.1 mV with the rows above it. Tail
+# row buses (M3, 3.5 um, 110 um a half row, 0.4 mA each half, drain and source)
+# 0.8 mV. Supply columns (TopMetal1, 6 um) 0.5 ohm at 1.8 mA, 0.9 mV. The tail
+# path drops about 4.6 mV. The mirror's 1 mA leg (riser M4+M5, 3 um by 40 um,
+# then 2 um M3 buses across the rows) drops about 2 mV.
+set y_top [dict get $row_enable busy top]
+foreach side {-1 1} {
+    set xs [expr {$side * 32.4}]
+    hbar metal3 [expr {$side * 29.0}] [expr {$side * 33.9}] $y_top 3.5
+    foreach yb $source_y(top) {
+        rect metal3 [expr {$xs - 1.5}] [expr {$yb - 0.4}] [expr {$xs + 1.5}] [expr {$yb + 0.4}]
+        stack metal3 metal5 [expr {$xs - 1.4}] [expr {$yb - 0.3}] [expr {$xs + 1.4}] [expr {$yb + 0.3}]
+    }
+    stack metal3 metal5 [expr {$xs - 1.4}] [expr {$y_top - 1.5}] [expr {$xs + 1.4}] [expr {$y_top + 1.5}]
+    vbar metal4 $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
+    vbar metal5 $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
+}
+
+# Place the mirror, its reference and the bypass switch
+set mirror_units [units_of Mmirror 4]
+set mirror [mos sg13_lv_nmos [finger Mmirror] [size vco_tail Mmirror l] $mirror_units]
+set reference [mos sg13_lv_nmos [finger Mref] [size vco_tail Mref l] [size vco_tail Mref ng]]
+set bypass [mos sg13_lv_nmos [finger Mbypass] [size vco_tail Mbypass l] [size vco_tail Mbypass ng]]
+lassign [size vco_tail Mmirror nets] drain gate
+set y [expr {$y_diode + 23.0}]
+set mirror_rows {}
+foreach k {0 1} {
+    set units [list [list $mirror vss $drain $gate] [list $mirror vss $drain $gate]]
+    lappend mirror_rows [mos_row $units -45.5 $y 91.0 [list vss $drain $gate] 2.0]
+    set y [expr {$y + 17.0}]
+}
+set row_reference [mos_row [list [list $reference vss iref iref]] -45.5 $y 20.0 {vss iref} 3.5]
+set y_bypass [expr {$y + 16.0}]
+lassign [size vco_tail Mbypass nets] drain gate source
+set row_bypass [mos_row [list [list $bypass $drain $source $gate]] 45.5 $y_bypass 30.0 [list $drain $source] 1.2]
+set nmos_ties [list [expr {$y_diode + 15.0}] [expr {$y_diode + 31.5}] [expr {$y_diode + 48.5}] [expr {$y_diode + 65.0}] [expr {$y_bypass + 5.5}]]
+foreach y $nmos_ties {
+    ptap -93.0 [expr {$y - 0.15}] 133.0 [expr {$y + 0.15}]
+    spot metal1 metal6 $side_vss $y 0.6
+}
+foreach row [list {*}$mirror_rows $row_reference] {
+    set yb [dict get $row busy vss]
+    hbar metal3 [dict get $row left] 133.0 $yb [expr {$row eq $row_reference ? 3.5 : 2.0}]
+    stack metal3 metal6 [expr {$side_vss - 1.5}] [expr {$yb - 0.8}] [expr {$side_vss + 1.5}] [expr {$yb + 0.8}]
+    set yb [dict get $row busy iref]
+    hbar metal3 -96.0 [dict get $row left] $yb 1.0
+    spot metal3 metal4 -95.0 $yb 0.3
+}
+set iref_low [dict get [lindex $mirror_rows 0] busy iref]
+set iref_high [dict get $row_reference busy iref]
+vbar metal4 -95.0 [expr {$iref_low - 0.5}] [expr {$iref_high + 2.0}] 1.0
+
+# Raise bias_diode from the diode row to the filter chain
+set diode_x 95.0
+foreach row [list $row_diode {*}$mirror_rows $row_bypass] {
+    set yb [dict get $row busy bias_diode]
+    hbar metal3 [expr {min([dict get $row right], 90.0)}] 96.6 $yb [expr {$row eq $row_bypass ? 1.2 : 2.0}]
+    stack metal3 metal5 [expr {$diode_x - 1.4}] [expr {$yb - 0.4}] [expr {$diode_x + 1.4}] [expr {$yb + 0.4}]
+}
+set yb [dict get $row_bypass busy bias_filtered]
+hbar metal3 [expr {$filtered_x - 0.6}] [dict get $row_bypass left] $yb 1.2
+spot metal3 metal4 $filtered_x $yb 0.4
+
+# Draw the filter chain and its capacitors
+set pieces 10
+set piece [expr {[size vco_tail Rfilter1 l] / $pieces}]
+set filter_count [llength [array names sizes vco_tail,Rfilter*]]
+set resistor [device rppd w [size vco_tail Rfilter1 w] l $piece bar 0 guard 0 vias 0]
+set y_filter [expr {$y_bypass + 12.0 + $piece / 2}]
+set count [expr {$filter_count * $pieces}]
+set x_first 76.0
+set x_last [expr {$x_first - 2.0 * ($count - 1)}]
+resistor_chain $resistor $x_first -2.0 $y_filter $piece $count
+set y_head [expr {$y_filter - $piece / 2 - 0.33}]
+foreach x [list $x_first $x_last] {
+    stack metal1 metal3 [expr {$x - 0.18}] $y_head [expr {$x + 0.18}] [expr {$y_head + 0.23}]
+}
+rect metal3 [expr {$x_first - 0.3}] [expr {$y_head - 0.35}] 96.6 [expr {$y_head + 0.28}]
+set diode_top [expr {$y_head + 0.28}]
+stack metal3 metal5 [expr {$diode_x - 1.4}] [expr {$y_head - 0.3}] [expr {$diode_x + 1.4}] [expr {$y_head + 0.23}]
+vbar metal4 $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
+vbar metal5 $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
+rect metal3 [expr {$filtered_x - 0.6}] [expr {$y_head - 0.35}] [expr {$x_last + 0.3}] [expr {$y_head + 0.28}]
+spot metal3 metal4 $filtered_x [expr {$y_head - 0.05}] 0.25
+
+set filter_caps [llength [array names sizes vco_tail,Cfilter*]]
+if {$filter_caps != 8} {error "the filter array is drawn for 8 capacitors, not $filter_caps"}
+set capacitor [device cap_cmim w [size vco_tail Cfilter1 w] l [size vco_tail Cfilter1 l]]
+set cap_half [expr {[size vco_tail Cfilter1 w] / 2}]
+set cap_pitch [expr {2 * $cap_half + 5.0}]
+set y_cap [expr {$y_filter + $piece / 2 + 12.0 + $cap_half}]
+set cap_xs [list [expr {-1.5 * $cap_pitch}] [expr {-0.5 * $cap_pitch}] [expr {0.5 * $cap_pitch}] [expr {1.5 * $cap_pitch}]]
+set cap_ys [list $y_cap [expr {$y_cap + $cap_pitch}]]
+foreach yc $cap_ys {
+    foreach xc $cap_xs {
+        place $capacitor $xc $yc
+    }
+    hbar metal6 [lindex $cap_xs 0] [lindex $cap_xs end] $yc 4.0
+    foreach xc [lrange $cap_xs 1 end] {
+        rect metal5 [expr {$xc - $cap_pitch + $cap_half - 0.5}] [expr {$yc - 10.0}] [expr {$xc - $cap_half + 0.5}] [expr {$yc + 10.0}]
+    }
+}
+foreach xc $cap_xs {
+    vbar metal6 $xc [lindex $cap_ys 0] [lindex $cap_ys 1] 4.0
+    rect metal5 [expr {$xc - 10.0}] [expr {$y_cap + $cap_half - 0.5}] [expr {$xc + 10.0}] [expr {$y_cap + $cap_pitch - $cap_half + 0.5}]
+}
+set x_edge [expr {[lindex $cap_xs end] + $cap_half}]
+set y_strip [expr {$y_cap - $cap_half - 3.0}]
+rect metal5 -$x_edge [expr {$y_strip - 2.5}] $x_edge [expr {$y_cap - $cap_half + 0.5}]
+stack metal5 metal6 [expr {$side_vdd - 2.0}] [expr {$y_strip - 2.0}] [expr {$side_vdd + 2.0}] [expr {$y_strip}]
+set x_plate [lindex $cap_xs 0]
+set y_feed [expr {$y_strip - 6.0}]
+vbar metal4 $filtered_x [dict get [lindex $tail_rows 0] gate] [expr {$y_feed + 1.0}] 1.0
+stack metal4 metal6 [expr {$filtered_x - 0.5}] [expr {$y_feed - 0.5}] [expr {$filtered_x + 0.5}] [expr {$y_feed + 0.5}]
+rect metal6 [expr {$filtered_x - 1.0}] [expr {$y_feed - 1.5}] [expr {$x_plate + 1.5}] [expr {$y_feed + 1.5}]
+vbar metal6 $x_plate $y_feed $y_cap 3.0
+
+# Place the enable, trim and delay logic beside the enable switch
+set logic_columns {
+    {Mtrim0an Mtrim0ap} {Mtrim1an Mtrim1ap} {Mlogic1n Mlogic1p} {Mlogic2n Mlogic2p}
+    {Mlogic3n Mlogic3p} {Mdischarge Mcharge} {Mdelay1n Mdelay1p} {Mdelay2n Mdelay2p} {Mdelay3n Mdelay3p}
+}
+set units_n {}
+set units_p {}
+set inputs {}
+set outputs_n {}
+set outputs_p {}
+foreach column $logic_columns {
+    lassign $column name_n name_p
+    lassign [size vco_tail $name_n nets] drain_n gate_n source_n
+    lassign [size vco_tail $name_p nets] drain_p gate_p source_p
+    if {$gate_n ne $gate_p || $source_n ne "vss" || $source_p ne "vdd"} {error "$name_n and $name_p are no inverter pair"}
+    lappend units_n [list [mos sg13_lv_nmos [size vco_tail $name_n w] [size vco_tail $name_n l] 1] vss $drain_n $gate_n]
+    lappend units_p [list [mos sg13_lv_pmos [size vco_tail $name_p w] [size vco_tail $name_p l] 1] vdd $drain_p $gate_p]
+    lappend inputs $gate_n
+    if {$drain_n ni $outputs_n} {lappend outputs_n $drain_n}
+    if {$drain_p ni $outputs_p} {lappend outputs_p $drain_p}
+}
+set shared {}
+foreach net [concat $outputs_n $outputs_p] {
+    if {$net ni $shared} {lappend shared $net}
+}
+set x_logic 62.0
+set y_logic_n [expr {$base + 18.5}]
+set y_logic_p [expr {$base + 38.5}]
+set row_n [mos_row $units_n $x_logic $y_logic_n 4.0 [list vss {*}$outputs_n] 0.5 1 stack]
+set row_p [mos_row $units_p $x_logic $y_logic_p 4.0 [list vdd {*}$shared] 0.5 1 stack]
+set logic_left [dict get $row_n left]
+set logic_right [dict get $row_n right]
+ptap [expr {$logic_left - 1.0}] [expr {$y_logic_n + 3.45}] [expr {$logic_right + 0.5}] [expr {$y_logic_n + 3.75}]
+rect metal1 [expr {$logic_left - 1.3}] [dict get $row_n busy vss] [expr {$logic_left - 0.7}] [expr {$y_logic_n + 3.8}]
+spot metal1 metal3 [expr {$logic_left - 1.0}] [dict get $row_n busy vss] 0.2
+ntap [expr {$logic_left - 1.0}] [expr {$y_logic_p + 5.85}] [expr {$logic_right + 0.5}] [expr {$y_logic_p + 6.15}]
+rect nwell [expr {$logic_left - 2.0}] [expr {$y_logic_p - 5.5}] [expr {$logic_right + 2.0}] [expr {$hv_bottom}]
+hbar metal3 [expr {$logic_left - 1.3}] $side_vss [dict get $row_n busy vss] 0.5
+spot metal3 metal6 $side_vss [dict get $row_n busy vss] 0.6
+hbar metal3 $logic_right $side_vdd [dict get $row_p busy vdd] 0.5
+spot metal3 metal6 $side_vdd [dict get $row_p busy vdd] 0.6
+rect metal1 [expr {$logic_right + 0.2}] [dict get $row_p busy vdd] [expr {$logic_right + 0.8}] [expr {$y_logic_p + 6.2}]
+spot metal1 metal3 [expr {$logic_right + 0.5}] [dict get $row_p busy vdd] 0.2
+
+# Join the outputs of both rows at the right end
+set x_join [expr {$logic_right + 2.0}]
+foreach net $shared {
+    if {$net ni $outputs_n} continue
+    set y1 [dict get $row_n busy $net]
+    set y2 [dict get $row_p busy $net]
+    hbar metal3 $logic_right [expr {$x_join + 0.3}] $y1 0.5
+    hbar metal3 $logic_right [expr {$x_join + 0.3}] $y2 0.5
+    vbar metal4 $x_join $y1 $y2 0.5
+    foreach yb [list $y1 $y2] {via via3 [expr {$x_join - 0.2}] [expr {$yb - 0.2}] [expr {$x_join + 0.2}] [expr {$yb + 0.2}]}
+    set x_join [expr {$x_join + 1.2}]
+}
+
+# Run each gate line from the NMOS to the PMOS, tapped on its input
+set ports_at {}
+set xc $x_logic
+foreach unit_n $units_n unit_p $units_p input $inputs {
+    lassign $outline([lindex $unit_n 0]) x1 y1 x2 y2
+    set gate_low [expr {$y_logic_n + ($y2 - $y1) / 2 + 0.0}]
+    lassign $outline([lindex $unit_p 0]) x1 y1 x2 y2
+    set gate_high [expr {$y_logic_p + ($y2 - $y1) / 2 + 0.3}]
+    if {[dict exists [dict get $row_p busy] $input]} {
+        set yb [dict get $row_p busy $input]
+        via via3 [expr {$xc - 0.2}] [expr {$yb - 0.2}] [expr {$xc + 0.2}] [expr {$yb + 0.2}]
+    } else {
+        set gate_low [expr {$base + 3.0}]
+        dict set ports_at $input $xc
+    }
+    vbar metal4 $xc $gate_low $gate_high 0.5
+    set xc [expr {$xc + 4.0}]
+}
+
+# Route the logic outputs to the switches' gate rails
+proc rail_y {row} {expr {[dict get $row gate] + 0.3}}
+set y_out [dict get $row_n busy switch_gate]
+hbar metal3 52.0 $logic_left $y_out 0.5
+rect metal2 30.0 [expr {[rail_y $row_enable] - 0.15}] 52.3 [expr {[rail_y $row_enable] + 0.15}]
+spot metal2 metal4 52.0 [rail_y $row_enable] 0.2
+vbar metal4 52.0 [expr {$y_out - 0.25}] [expr {[rail_y $row_enable] + 0.25}] 0.5
+via via3 51.8 [expr {$y_out - 0.2}] 52.2 [expr {$y_out + 0.2}]
+
+set row_switch0 [lindex $switch_rows 1]
+set y_out [dict get $row_n busy trim0_n]
+hbar metal3 48.0 $logic_left $y_out 0.5
+rect metal2 37.0 [expr {[rail_y $row_switch0] - 0.15}] 48.3 [expr {[rail_y $row_switch0] + 0.15}]
+spot metal2 metal4 48.0 [rail_y $row_switch0] 0.2
+vbar metal4 48.0 [expr {$y_out - 0.25}] [expr {[rail_y $row_switch0] + 0.25}] 0.5
+via via3 47.8 [expr {$y_out - 0.2}] 48.2 [expr {$y_out + 0.2}]
+
+set row_switch1 [lindex $switch_rows 0]
+set y_out [dict get $row_n busy trim1_n]
+set y_cross [expr {$y_switch + 11.0}]
+hbar metal3 46.0 $logic_left $y_out 0.5
+vbar metal4 46.0 [expr {$y_out - 0.25}] [expr {$y_cross + 0.25}] 0.5
+via via3 45.8 [expr {$y_out - 0.2}] 46.2 [expr {$y_out + 0.2}]
+hbar metal3 -40.0 46.25 $y_cross 0.5
+via via3 45.8 [expr {$y_cross - 0.2}] 46.2 [expr {$y_cross + 0.2}]
+via via3 -40.2 [expr {$y_cross - 0.2}] -39.8 [expr {$y_cross + 0.2}]
+vbar metal4 -40.0 [expr {[rail_y $row_switch1] - 0.25}] [expr {$y_cross + 0.25}] 0.5
+rect metal2 -40.3 [expr {[rail_y $row_switch1] - 0.15}] -37.0 [expr {[rail_y $row_switch1] + 0.15}]
+spot metal2 metal4 -40.0 [rail_y $row_switch1] 0.2
+
+# Route the bypass gate up to its switch
+set bypass_x 110.0
+set y_out [dict get $row_p busy bypass]
+hbar metal3 $logic_right [expr {$bypass_x + 0.3}] $y_out 0.5
+via via3 [expr {$bypass_x - 0.2}] [expr {$y_out - 0.2}] [expr {$bypass_x + 0.2}] [expr {$y_out + 0.2}]
+vbar metal4 $bypass_x [expr {$y_out - 0.25}] [expr {[rail_y $row_bypass] + 0.25}] 0.5
+rect metal2 [dict get $row_bypass right] [expr {[rail_y $row_bypass] - 0.15}] [expr {$bypass_x + 0.3}] [expr {[rail_y $row_bypass] + 0.15}]
+spot metal2 metal4 $bypass_x [rail_y $row_bypass] 0.2
+
+# Draw the delay resistor and capacitor right of the supply columns
+set delay_pieces 20
+set piece [expr {[size vco_tail Rdelay l] / $delay_pieces}]
+set resistor [device rppd w [size vco_tail Rdelay w] l $piece bar 0 guard 0 vias 0]
+set x_delay 140.0
+set y_delay [expr {$base + 33.5}]
+resistor_chain $resistor $x_delay 2.0 $y_delay $piece $delay_pieces
+set y_head [expr {$y_delay - $piece / 2 - 0.33}]
+set x_end [expr {$x_delay + 2.0 * ($delay_pieces - 1)}]
+foreach x [list $x_delay $x_end] {
+    stack metal1 metal3 [expr {$x - 0.18}] $y_head [expr {$x + 0.18}] [expr {$y_head + 0.23}]
+}
+lassign [size vco_tail Rdelay nets] charge node
+set y_out [dict get $row_p busy $charge]
+hbar metal3 $logic_right [expr {$x_delay + 0.3}] $y_out 0.5
+via via3 [expr {$x_delay - 0.2}] [expr {$y_out - 0.2}] [expr {$x_delay + 0.2}] [expr {$y_out + 0.2}]
+vbar metal4 $x_delay [expr {$y_head - 0.05}] [expr {$y_out + 0.25}] 0.5
+via via3 [expr {$x_delay - 0.18}] $y_head [expr {$x_delay + 0.18}] [expr {$y_head + 0.23}]
+
+set capacitor [device cap_cmim w [size vco_tail Cdelay w] l [size vco_tail Cdelay l]]
+set delay_cap_half [expr {[size vco_tail Cdelay w] / 2}]
+set x_cdelay 162.0
+set y_cdelay [expr {$y_delay + $piece / 2 + 4.0 + $delay_cap_half}]
+place $capacitor $x_cdelay $y_cdelay
+set x_node [expr {$x_end + 3.5}]
+set y_out [dict get $row_p busy $node]
+hbar metal3 $logic_right [expr {$x_node + 1.0}] $y_out 0.5
+stack metal3 metal6 [expr {$x_node - 0.8}] [expr {$y_out - 0.5}] [expr {$x_node + 0.8}] [expr {$y_out + 0.5}]
+rect metal3 [expr {$x_end - 0.3}] [expr {$y_head - 0.35}] [expr {$x_node + 0.8}] [expr {$y_head + 0.5}]
+stack metal3 metal6 [expr {$x_node - 0.8}] [expr {$y_head - 0.5}] [expr {$x_node + 0.8}] [expr {$y_head + 0.5}]
+vbar metal6 $x_node [expr {$y_head - 0.85}] $y_cdelay 3.0
+rect metal6 [expr {$x_cdelay - 1.5}] [expr {$y_cdelay - 1.5}] [expr {$x_node + 1.5}] [expr {$y_cdelay + 1.5}]
+rect metal5 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 2.0}] [expr {$x_cdelay - $delay_cap_half + 0.5}] [expr {$y_cdelay + 2.0}]
+stack metal5 metal6 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 1.5}] [expr {$side_vss + 1.0}] [expr {$y_cdelay + 1.5}]
+
+# Draw the supply columns on TopMetal1, vdd on both sides of the tail block
+# and vss on the right from the divider to the mirror
+set vdd_low [expr {$base + 1.5}]
+vbar metal6 -$side_vdd $vdd_low [expr {$hv_top + 7.0}] 6.0
+vbar metal6 $side_vdd $vdd_low $y_strip 6.0
+hbar metal6 -$side_vdd $side_vdd [expr {$hv_top + 4.0}] 6.0
+set vss_low [expr {$y_rail - 2.3}]
+set vss_high [expr {[lindex $nmos_ties end] + 1.0}]
+vbar metal6 $side_vss $vss_low $vss_high 6.0
+
+# Run the vdd trunk down the left side to the divider, 28 um off the tank_p
+# strap, where the strap's sidewall coupling to it is negligible
+set trunk_x -80.0
+vbar metal6 $trunk_x [expr {$y_rail - 3.0}] [expr {$vdd_low + 6.0}] 6.0
+hbar metal6 -$side_vdd $trunk_x [expr {$vdd_low + 3.0}] 6.0
+rect metal3 $trunk_x [expr {$y_rail - 0.3}] -45.0 [expr {$y_rail + 0.3}]
+stack metal3 metal6 [expr {$trunk_x - 1.5}] [expr {$y_rail - 0.5}] [expr {$trunk_x + 1.5}] [expr {$y_rail + 0.5}]
+
+# Join vss: divider rail to the column, pair ties along the varactors' top edge.
+# The pair's 3.6 mA returns on four layers (M2 to M5, 3 um by 112 um), 0.8 ohm
+# and 3 mV. The strip crosses both tank straps, so they stay balanced.
+rect metal3 45.0 [expr {$y_rail - 2.3}] [expr {$side_vss + 1.5}] [expr {$y_rail - 1.7}]
+stack metal3 metal6 [expr {$side_vss - 1.5}] [expr {$y_rail - 2.5}] [expr {$side_vss + 1.5}] [expr {$y_rail - 1.5}]
+set y_pair_vss [expr {[lindex $nmos_box 1] - 2.0}]
+set pair_left [lindex $nmos_box 0]
+rect metal1 [expr {$pair_left + 1.0}] [expr {$y_pair_vss - 1.5}] [expr {-$pair_left - 1.0}] [expr {[lindex $nmos_box 1] + 1.2}]
+foreach layer {metal2 metal3 metal4 metal5} {
+    hbar $layer -55.0 [expr {$side_vss + 1.5}] $y_pair_vss 3.0
+}
+stack metal1 metal2 [expr {$pair_left + 1.2}] [expr {$y_pair_vss - 1.3}] [expr {-$pair_left - 1.2}] [expr {$y_pair_vss + 1.3}]
+foreach x [list [expr {$pair_left + 4.0}] [expr {-$pair_left - 4.0}] [expr {$side_vss - 1.0}]] {
+    stack metal2 metal5 [expr {$x - 1.0}] [expr {$y_pair_vss - 1.2}] [expr {$x + 1.0}] [expr {$y_pair_vss + 1.2}]
+}
+stack metal5 metal6 [expr {$side_vss - 2.0}] [expr {$y_pair_vss - 1.2}] [expr {$side_vss + 2.0}] [expr {$y_pair_vss + 1.2}]
+
+# Label the tail ports and probes
+foreach {net xc} $ports_at {
+    pin $net metal4 [expr {$xc - 0.25}] [expr {$base + 3.0}] [expr {$xc + 0.25}] [expr {$base + 4.0}]
+}
+pin iref metal4 -95.5 [expr {$iref_high + 1.0}] -94.5 [expr {$iref_high + 2.0}]
+pin vdd metal6 [expr {$side_vdd - 3.0}] [expr {$base + 60.0}] [expr {$side_vdd + 3.0}] [expr {$base + 66.0}]
+pin vss metal6 [expr {$side_vss - 3.0}] [expr {$y_pair_vss - 1.5}] [expr {$side_vss + 3.0}] [expr {$y_pair_vss + 1.5}]
+proc probe {net layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c $layer
+}
+probe top metal4 -33.9 [expr {$y_top - 1.0}] -30.9 [expr {$y_top + 1.0}]
+probe tail_drain metal4 -4.0 [expr {$spine_bottom + 4.0}] 4.0 [expr {$spine_bottom + 6.0}]
+probe bias_filtered metal4 [expr {$filtered_x - 0.5}] [expr {$y_feed - 10.0}] [expr {$filtered_x + 0.5}] [expr {$y_feed - 9.0}]
+
+# Port and probe labels
+pin vtune metal4 -0.4 [expr {$var_top - 1.0}] 0.4 $var_top
+dict for {band xb} $band_x {
+    pin $band metal4 [expr {$xb - 0.25}] [expr {$inverter_bottom - 3.0}] [expr {$xb + 0.25}] [expr {$inverter_bottom - 2.0}]
+}
+foreach {net x1 y1 x2 y2} $bank_probes {
+    probe $net metal3 $x1 $y1 $x2 $y2
+}
+
+# Write the GDS, then add the EXTBlock that Magic leaves off the rppd resistors
+select top cell
+gds write $out/vco_magic.gds
+set script [open $out/extblock.py w]
+puts $script "import pya
+layout = pya.Layout()
+layout.read('$out/vco_magic.gds')
+top = layout.cell('vco_core')
+poly = pya.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+marked = pya.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+block = (poly + marked).merged().interacting(marked).sized(200, 180).merged()
+top.shapes(layout.layer(111, 0)).insert(block)
+layout.write('$out/vco_core.gds')"
+close $script
+exec klayout -zz -r $out/extblock.py
+file delete $out/vco_magic.gds
+puts "wrote $out/vco_core.gds"
+quit -noprompt

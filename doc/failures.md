@@ -4,7 +4,7 @@ Each entry names what failed, why, and what was changed.
 
 ## Varactor transients stop above 52 C
 
-Every transient with the varactor failed at its first time point at ff_hot ("timestep too small" on the varactor's well diode), even the varactor alone. The kit's sg13_hv_svaricap model leaves tlevc of its well-to-substrate diode at 0, so ngspice drives the 0.1 V junction potential through zero at 52.5 C and the depletion charge becomes undefined for any positive well bias. The benches now set tlevc = 1 on each varactor's diode model with altermod before every run (benches/hot_varactor.spice), which is the correction that later releases of the kit make in the model card. The kit itself is not edited.
+Every transient with the varactor failed at its first time point at ff_hot ("timestep too small" on the varactor's well diode), even the varactor alone. The kit's sg13_hv_svaricap model gives its well-to-substrate diode card (dsubw) a junction potential of 0.1 V, which ngspice's temperature scaling drives through zero at 52.47 C. The kit's own record of this failure was closed by raising vj to 0.3357 V, and the installed models do not have that change yet. An earlier workaround set tlevc = 1 instead, under the false belief that later kit releases do so, and it named the varactors by the testbench's schematic paths. The testbenches now apply the kit's fix (vj = 0.3357 V) with altermod to every varactor that `oratank/hot_varactor.py` finds in the simulated netlist. The kit itself is not edited.
 
 ## Band too low after widening the pair
 
@@ -29,3 +29,23 @@ The first phase-noise bench multiplied KI by the whole tail noise current. At 50
 ## Re-enable settling over the project's row at ff_hot
 
 With the trim segments switched at their gates, the tail current 10 us after en rose was still 0.68 % off its settled value at ff_hot, over the 0.5 % of the enable_settle_10us row. The on pass switch leaked about 0.1 nA of gate current into the filtered bias, and that drop across the 4 MOhm filter settles with the filter's 256 us time constant once the bypass opens. The trim segments now take the filtered bias on their gates directly and are switched in their drains by lv PMOS switches (10 mV drop), so no switch touches the filtered node. The error is 0.32 % at ff_hot.
+
+## Off band switches over the device limits at ff_hot
+
+An off band unit had its switch nodes biased at vdd through 52 kOhm, and the tank swing rode on that bias. At ff_hot, code 0, the node swung from 0.86 to 1.65 V against a gate at 0 V, over the 1.5 V drain-source and 1.6 V terminal limits of sg13_lv. The model cards leave SWSOA at 0, so ngspice gave no warning. The off level now comes from an rppd divider at 5/8 of vdd through the bias inverters, and the tuning testbench prints the largest voltage across any two terminals of the band switches and of the pair. It is 1.28 V at ff_hot.
+
+## Tail bias unsettled after power-up with en high
+
+With en following the supply, the 1.1 us bypass ran out before the 50 uA mirror had slewed the 90 pF of filter and tail gate, and the rest settled through 4 MOhm over 0.36 ms. The tail current was 66 % low 10 us after power-up at tt. A longer bypass timer would have needed more area and still left the re-enable kick (below) slow. The mirror now runs at 1 mA into a diode 20 times wider, which slews the filter in about 0.1 us. The error 10 us after power-up is 0.28 % at tt.
+
+## Re-enable kick still present at the whole testbench's window
+
+When en rises, the tail's drain falls from vdd to the oscillating level, and the tail's drain capacitance kicks the filtered gate. The bypassed diode restored it with a time constant of about 150 ns, so the tail was still 11 % high 40 ns after en at tt. A CMOS bypass switch was tried and dropped, because its PMOS leaked into the filtered gate at ff_hot (1.6 % error 10 us later). A dummy switch for charge cancellation made the static error worse and was dropped too. The fix is the 1 mA mirror and a 40 um NMOS bypass, which give 0.63 % at 40 ns and 0.27 % 10 us later at tt.
+
+## Tail gate kicked at the start of every oscillating run
+
+Testbenches that start from rest with en high move top by about 0.1 V as the oscillation grows, and the tail's drain capacitance moves the filtered gate by 2 mV (tt) to 7 mV (ss_cold), which the filter holds for 0.4 ms. The tuning testbench therefore read the band with about 7 % more tail current than the steady state at ss_cold. Tuning and pushing now start with top and the tank's common mode at their oscillating averages (an .ic from the previous run) and a 40 mA, 80 ps differential current kick, which puts the tank at full swing at once. The shift is under 0.6 mV, and the runs are half as long. A forced differential .ic on the tank was tried first and dropped, because the coil is a DC short and the released tank rang at several volts.
+
+## Kit varactor generator in Magic fails the DRC
+
+Magic's SVaricap generator drew varactors that the kit's KLayout deck rejects (contact, gate and well rules). The layout script draws the varactor with the kit's KLayout PCell and reads it into Magic with `gds readonly true`. Magic also writes rppd without its EXTBlock layer, so the KLayout deck found no resistors. The script adds EXTBlock to the GDS with a short KLayout step.
