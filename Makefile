@@ -75,10 +75,10 @@ clean:
 BENCH_startup_en_low := startup
 BENCH_pushing_half_step := pushing
 
-case-%: netlists
+case-%: netlists extracted
 	rm -rf build/cases/$* && mkdir -p build/cases/$*/build
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/cases/$*
-	cp -r build/cells build/cases/$*/build/
+	cp -r build/cells build/layout build/extracted build/cases/$*/build/
 	cd build/cases/$* && patch -p1 < tests/cases/$*.patch
 	cd build/cases/$* && signoff sim $(CONFIG) $(BENCH_$*) --corner tt | tee run.log
 
@@ -94,7 +94,7 @@ pushing-halfstep: case-pushing_half_step
 	grep "pushing tt" build/cases/pushing_half_step/run.log
 
 # KI at 5 MHz against 20 MHz at the typical corner
-ki-fm: netlists
+ki-fm: netlists extracted
 	signoff sim $(CONFIG) pn --corner tt
 	$(PYTHON) -m oratank.pn_bench --fm 5e6 --rerun build/signoff/oratank.sim.pn/spec/pn/tt
 
@@ -104,5 +104,5 @@ plots:
 
 # Each block's benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-crossings: netlists
+crossings: netlists extracted
 	signoff sim tests/cases/crossings.toml whole tuning startup pushing enable pn --corner $(CROSSINGS) --samples 0 | tee build/crossings.log

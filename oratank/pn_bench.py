@@ -46,6 +46,11 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     re.IGNORECASE | re.MULTILINE)
 
 
+
+# KLU, which the configuration may select for the transients, breaks .noise, so every
+# deck with a .noise analysis returns to the default solver.
+SPARSE = ".option sparse\n"
+
 class BenchError(RuntimeError):
     """A run that gives no figure."""
 
@@ -383,7 +388,7 @@ class Bench:
     def quiescent(self, code, tune, f0):
         pair = [f"@n.{device.path}.n{device.cell}[gm]" for device in self.core.pair]
         drain, top = f"v({self.core.tail_drain})", f"v({self.core.top})"
-        text = self.run(f"quiescent_{code}", self.circuit(code, tune, f"iz {TANK[1]} {TANK[0]} dc 0 ac 1\n"),
+        text = self.run(f"quiescent_{code}", self.circuit(code, tune, f"{SPARSE}iz {TANK[1]} {TANK[0]} dc 0 ac 1\n"),
                         f"op\nprint {drain} {top} {' '.join(pair)}\n"
                         f"ac lin 5 {f0 * 0.99} {f0 * 1.01}\n"
                         f"let zr = real(v({TANK[0]})-v({TANK[1]}))\nlet zi = imag(v({TANK[0]})-v({TANK[1]}))\n"
@@ -407,7 +412,7 @@ class Bench:
         key = round(top, 4)
         if key in self.tail_runs:
             return self.tail_runs[key]
-        body = ("vdd vdd 0 {vdd}\niref 0 iref dc 50u ac 1\nrref iref 0 1meg\ncref iref 0 1p\n"
+        body = (f"{SPARSE}vdd vdd 0 {{vdd}}\niref 0 iref dc 50u ac 1\nrref iref 0 1meg\ncref iref 0 1p\n"
                 "ren vdd en 1k\nrtrim1 vdd trim1 1k\nrtrim0 trim0 0 1k\n"
                 "xtail iref en trim1 trim0 top vdd 0 vco_tail\n"
                 f"vhold hold 0 {top:.6f}\nvsense top hold 0\nhsense sense 0 vsense 1\n")

@@ -23,3 +23,16 @@ The table comes from `python3 -m oratank.sizing --corner tt --out doc` (which `m
 ## Reading
 
 KI is lowest at width scale 0.7 (134.4 um N, 313.6 um P), 16.88 MHz/mA, 56 % below the 38.42 MHz/mA at full width. The minimum lies at an end of the measured range, so KI may fall further beyond it. Across the measured widths KI moves by 255 %. V(top) in oscillation is 1.024 V there against 0.856 V at full width, so the tail loses 168 mV of headroom at this corner, and the slow corner bounds how far the pair can be narrowed. The AM index per unit of KI stays within 23 % across the sweep, which suggests that KI comes from the swing's response to the tail current (an amplitude-dependent tank capacitance) rather than from the current itself.
+
+## At the slow corner
+
+The same sweep was run at ss_cold (ss, 1.14 V, 0 °C, passives wcs) with `make sweep CORNER=ss_cold`, on the schematic netlists of the drawn sizes (1.295 nH coil, 1 mA bias mirror), for width scales 0.6, 0.7, 0.85 and 1.0. The gm target there is the full-width pair's at 50 uA (33.92 mS).
+
+| Scale | Wn (um) | Wp (um) | iref (uA) | Quiescent pair current (mA) | gm (mS) | Code | vtune (V) | Swing (V) | V(top) (V) | KI (MHz/mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.60 | 115.2 | 268.8 | 200 (limit) | 1.504 | 24.69 | not reached | | | | |
+| 0.70 | 134.4 | 313.6 | 200 (limit) | 1.707 | 28.29 | not reached | | | | |
+| 0.85 | 163.2 | 380.8 | 200 (limit) | 1.987 | 33.36 | not reached | | | | |
+| 1.00 | 192 | 448 | 49.11 | 1.881 | 33.81 | 3 | 0.644 | 0.870 | 0.889 | 29.67 |
+
+A narrower pair cannot reach the full-width gm at ss_cold. The tail leaves saturation at the quiescent point, and the pair's current stops rising however much reference current is given (200 uA, four times the nominal, was the sweep's limit). The sweep therefore ends at the slow corner's headroom before KI turns up, and full width is the only width at which the pair meets its gm with the tail working. The pair keeps 192 um N and 448 um P, and the flicker term is held by the tail's low flicker noise instead (the pn testbench prints KI times the flicker part of the tail noise at 500 kHz, held to 0.6 Hz/sqrt(Hz) by a project row).
