@@ -2,8 +2,10 @@
 """The latch-up rule LU.b and the wide-line spacing rules, measured on a GDS."""
 
 import argparse
+import hashlib
 import math
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -172,12 +174,51 @@ def measure(path, top_name=None):
     return figures
 
 
+def subcircuit_lines(text, cell):
+    """The element lines of one subcircuit, without comments and in lower case (as SPICE reads them), or None."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
+    if not found:
+        return None
+    return [line.lower().split() for line in found.group(0).splitlines() if line.strip() and not line.startswith("*")]
+
+
+def same_layout(gds, top, netlist, extracted):
+    """Refuses a GDS other than the one from which the simulated netlist was extracted.
+
+    The extracted netlist carries the fingerprint of the GDS it came from; the simulated
+    netlist must hold the same subcircuit, element for element."""
+    with open(gds, "rb") as stream:
+        digest = hashlib.sha256(stream.read()).hexdigest()
+    with open(extracted, errors="replace") as stream:
+        own = stream.read()
+    found = re.findall(r"(?m)^\* Layout (\S+) sha256 ([0-9a-f]{64})$", own)
+    if not found:
+        raise LayoutError(f"{extracted} names no layout fingerprint, so it was not written by layout/write_extracted.py")
+    if found[0][1] != digest:
+        raise LayoutError(f"{gds} (sha256 {digest[:12]}) is not the layout of {extracted} ({found[0][0]}, {found[0][1][:12]})")
+    with open(netlist, errors="replace") as stream:
+        simulated = subcircuit_lines(stream.read(), top)
+    if simulated is None:
+        raise LayoutError(f"{netlist} holds no subcircuit {top}")
+    if simulated != subcircuit_lines(own, top):
+        raise LayoutError(f"the {top} of {netlist} is not the {top} of {extracted}")
+    progress(f"{gds} is the layout of {extracted}, which is the {top} simulated in {netlist}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on an SG13G2 layout")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (default: the layout's only top cell)")
+    parser.add_argument("--netlist", help="simulated netlist, which must hold the extracted netlist's top cell")
+    parser.add_argument("--extracted", help="netlist extracted from this GDS by layout/write_extracted.py")
     arguments = parser.parse_args(argv)
     try:
+        if bool(arguments.netlist) != bool(arguments.extracted):
+            raise LayoutError("--netlist and --extracted go together")
+        if arguments.netlist and not arguments.top:
+            raise LayoutError("--netlist needs --top, the subcircuit to compare")
+        if arguments.netlist:
+            same_layout(arguments.gds, arguments.top, arguments.netlist, arguments.extracted)
         figures = measure(arguments.gds, arguments.top)
     except (LayoutError, RuntimeError) as error:
         print(f"kit_rules: error: {error}", file=sys.stderr)

@@ -848,20 +848,17 @@ foreach unit_n $units_n unit_p $units_p input $inputs {
 
 # Route the logic outputs to the switches' gate rails
 proc rail_y {row} {expr {[dict get $row gate] + 0.3}}
-set y_out [dict get $row_n busy switch_gate]
-hbar metal3 52.0 $logic_left $y_out 0.5
-rect metal2 30.0 [expr {[rail_y $row_enable] - 0.15}] 52.3 [expr {[rail_y $row_enable] + 0.15}]
-spot metal2 metal4 52.0 [rail_y $row_enable] 0.2
-vbar metal4 52.0 [expr {$y_out - 0.25}] [expr {[rail_y $row_enable] + 0.25}] 0.5
-via via3 51.8 [expr {$y_out - 0.2}] 52.2 [expr {$y_out + 0.2}]
-
-set row_switch0 [lindex $switch_rows 1]
-set y_out [dict get $row_n busy trim0_n]
-hbar metal3 48.0 $logic_left $y_out 0.5
-rect metal2 37.0 [expr {[rail_y $row_switch0] - 0.15}] 48.3 [expr {[rail_y $row_switch0] + 0.15}]
-spot metal2 metal4 48.0 [rail_y $row_switch0] 0.2
-vbar metal4 48.0 [expr {$y_out - 0.25}] [expr {[rail_y $row_switch0] + 0.25}] 0.5
-via via3 47.8 [expr {$y_out - 0.2}] 48.2 [expr {$y_out + 0.2}]
+proc gate_rail {x net row rail_left} {
+    global row_n logic_left
+    set y_out [dict get $row_n busy $net]
+    hbar metal3 $x $logic_left $y_out 0.5
+    rect metal2 $rail_left [expr {[rail_y $row] - 0.15}] [expr {$x + 0.3}] [expr {[rail_y $row] + 0.15}]
+    spot metal2 metal4 $x [rail_y $row] 0.2
+    vbar metal4 $x [expr {$y_out - 0.25}] [expr {[rail_y $row] + 0.25}] 0.5
+    via via3 [expr {$x - 0.2}] [expr {$y_out - 0.2}] [expr {$x + 0.2}] [expr {$y_out + 0.2}]
+}
+gate_rail 52.0 switch_gate $row_enable 30.0
+gate_rail 48.0 trim0_n [lindex $switch_rows 1] 37.0
 
 set row_switch1 [lindex $switch_rows 0]
 set y_out [dict get $row_n busy trim1_n]

@@ -1,6 +1,7 @@
 # Extracted netlist of the drawn core
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -531,6 +532,10 @@ def run_deck(flat_gds, cell, folder):
     return netlist.read_text(errors="replace")
 
 
+def gds_digest(gds):
+    return hashlib.sha256(Path(gds).read_bytes()).hexdigest()
+
+
 def write_netlist(args):
     target = Path(args.out)
     folder = target.parent / f"{target.stem}.work"
@@ -556,6 +561,8 @@ def write_netlist(args):
     print("write_extracted: " + ", ".join(f"{a}-{b} {farads * 1e15:.3g} fF" for (a, b), farads in sorted(lone.items())), flush=True)
 
     text = assemble(args.cell, ports, args.inner, spice, ext, unit, deck, labels, areas, lone)
+    # The layout's fingerprint, by which a layout check knows that its GDS is the one simulated
+    text = f"* Layout {Path(args.gds).name} sha256 {gds_digest(args.gds)}\n" + text
     target.write_text(text)
     for line in text.splitlines():
         if line.startswith("* Varactor cells' own") or line.startswith("*   "):

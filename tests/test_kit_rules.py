@@ -245,3 +245,57 @@ def test_two_top_cells_fail(tmp_path):
 ])
 def test_empty_layer_fails(tmp_path, shapes, says):
     fails(write_gds(tmp_path / "case.gds", shapes), says=says)
+
+
+# The layout of the simulated netlist
+
+def fingerprinted(tmp_path, gds, element="XM1 d g s b sg13_lv_nmos w=1u l=0.13u"):
+    """An extracted netlist that carries gds's fingerprint, as layout/write_extracted.py writes it."""
+    import hashlib
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(f"* Layout {gds.name} sha256 {digest}\n* comment\n.subckt top d g s b\n{element}\n.ends top\n")
+    return extracted
+
+
+def test_layout_of_the_simulated_netlist(tmp_path):
+    gds = write_gds(tmp_path / "a.gds", TIE + NEAR_NPLUS)
+    extracted = fingerprinted(tmp_path, gds)
+    simulated = tmp_path / "cells.spice"
+    simulated.write_text("* The cells\n.SUBCKT top d g s b\nXM1 d g s b SG13_LV_NMOS W=1u L=0.13u\n.ENDS top\n")
+    result, figures = run(gds, "--top", "top", "--netlist", simulated, "--extracted", extracted)
+    assert result.returncode == 0, result.stderr
+    assert figures["lub_violations"] == 0
+
+
+def test_other_gds_than_the_extracted_one_fails(tmp_path):
+    gds = write_gds(tmp_path / "a.gds", TIE + NEAR_NPLUS)
+    extracted = fingerprinted(tmp_path, gds)
+    other = write_gds(tmp_path / "b.gds", TIE + [(ACTIV, (1, 0, 3, 1))])
+    fails(other, "--top", "top", "--netlist", extracted, "--extracted", extracted, says="is not the layout of")
+
+
+def test_other_simulated_netlist_fails(tmp_path):
+    gds = write_gds(tmp_path / "a.gds", TIE + NEAR_NPLUS)
+    extracted = fingerprinted(tmp_path, gds)
+    simulated = tmp_path / "cells.spice"
+    simulated.write_text(".subckt top d g s b\nXM1 d g s b sg13_lv_nmos w=2u l=0.13u\n.ends top\n")
+    fails(gds, "--top", "top", "--netlist", simulated, "--extracted", extracted, says="is not the top of")
+
+
+def test_netlist_without_fingerprint_fails(tmp_path):
+    gds = write_gds(tmp_path / "a.gds", TIE + NEAR_NPLUS)
+    plain = tmp_path / "plain.spice"
+    plain.write_text(".subckt top d g s b\nXM1 d g s b sg13_lv_nmos w=1u l=0.13u\n.ends top\n")
+    fails(gds, "--top", "top", "--netlist", plain, "--extracted", plain, says="names no layout fingerprint")
+
+
+def test_netlist_without_extracted_fails(tmp_path):
+    gds = write_gds(tmp_path / "a.gds", TIE + NEAR_NPLUS)
+    fails(gds, "--netlist", gds, says="go together")
+
+
+def test_netlist_without_top_fails(tmp_path):
+    gds = write_gds(tmp_path / "a.gds", TIE + NEAR_NPLUS)
+    extracted = fingerprinted(tmp_path, gds)
+    fails(gds, "--netlist", extracted, "--extracted", extracted, says="needs --top")

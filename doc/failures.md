@@ -49,3 +49,11 @@ Testbenches that start from rest with en high move top by about 0.1 V as the osc
 ## Kit varactor generator in Magic fails the DRC
 
 Magic's SVaricap generator drew varactors that the kit's KLayout deck rejects (contact, gate and well rules). The layout script draws the varactor with the kit's KLayout PCell and reads it into Magic with `gds readonly true`. Magic also writes rppd without its EXTBlock layer, so the KLayout deck found no resistors. The script adds EXTBlock to the GDS with a short KLayout step.
+
+## Extracted tank 10 % below the schematic
+
+The first extraction of the drawn core put 447 fF between tank_p and tank_n and about 450 fF more from each tank node to top, vss and vtune, against the 40 fF a node that the schematic had estimated. The band fell by 10 %, and its tuning ratio at ff_hot (1.26) no longer spanned 2.2 to 2.8 GHz with any coil. Two causes were found. Magic counted the varactor cells' own gate-to-gate and gate-to-well capacitance, which the kit's model card already holds (its ck_g12 coupling is 15.7 fF a device, and Magic found 22 fF inside one lone cell). The extracted netlist now takes one lone varactor cell's Magic capacitance off the same net pairs for every varactor, never below zero, and prints what it removed. The pair's source and drain strips also ran up to Metal3, and their sidewalls added about 125 fF a node. They now stay on Metal1 with vias only under their own buses. The differential equivalent fell from 676 fF to 153 fF.
+
+## Coil re-centered on the extracted band
+
+The 1.295 nH coil gave 2.2 % of margin at each band edge on the schematic, but the extracted band at ff_hot sat 1.9 % above the top edge and only 0.5 % inside the bottom one. The coil is now 1.314 nH, which leaves about 1.2 % beyond each edge of the extracted band at ff_hot, the narrowest corner. The extracted tuning ratio at ff_hot (1.30) allows no more on both edges at once.
