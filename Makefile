@@ -44,7 +44,7 @@ kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core
 
 # Main job: every bench at the typical corner, side by side
-RUN_BENCHES := whole tuning startup pushing pn
+RUN_BENCHES := whole tuning startup pushing pn enable
 run: netlists extracted
 	@mkdir -p build/run
 	$(MAKE) --no-print-directory -j $(words $(RUN_BENCHES)) $(RUN_BENCHES:%=run-%)

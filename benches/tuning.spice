@@ -18,6 +18,11 @@ ikick xdut.tank_n xdut.tank_p pwl(0 0 0.02n 40m 0.08n 40m 0.1n 0)
 save xdut.tank_p xdut.tank_n xdut.xcore.top xdut.xcore.bias_filtered band0 band1 band2
 save xdut.xcore.a1 xdut.xcore.c1 xdut.xcore.a2 xdut.xcore.c2 xdut.xcore.a4 xdut.xcore.c4
 
+* record the tail gate's true operating point once, because no DC path joins the
+* tank, the band bank or the varactor wells to the tail: it holds at every code
+op
+wrdata tuning_op.txt v(xdut.xcore.bias_filtered)
+
 * first run finds the oscillating averages of the first code
 tran 2p 12n 0 4p
 meas tran top_average avg v(xdut.xcore.top) from=6n to=12n
@@ -33,8 +38,6 @@ foreach band 0 1 2 3 4 5 6 7
     alterparam vt=$tune
     reset
     source varactor_vj.spiceinit
-    op
-    wrdata tuning_op_{$band}_{$tune}.txt v(xdut.xcore.bias_filtered)
     tran 2p 16n 0 4p
     wrdata tuning_{$band}_{$tune}.txt v(xdut.tank_p)-v(xdut.tank_n) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.top) v(xdut.xcore.bias_filtered)
     wrdata tuning_stress_{$band}_{$tune}.txt v(band0) v(band1) v(band2) v(xdut.xcore.a1) v(xdut.xcore.c1) v(xdut.xcore.a2) v(xdut.xcore.c2) v(xdut.xcore.a4) v(xdut.xcore.c4)

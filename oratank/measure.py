@@ -123,16 +123,24 @@ def gate_shift(gate, gate_dc):
     return float(np.max(np.abs(np.asarray(gate) - gate_dc)))
 
 
+def refuse_transient_op(folder):
+    """Raise if any operating point of the run fell back to a transient op."""
+    log = Path(folder) / "run.log"
+    if log.exists() and "transient op" in log.read_text(errors="replace").lower():
+        raise WaveformError("an operating point converged only through the transient fallback")
+
+
 def _tuning(folder, start=6e-9):
     folder = Path(folder)
+    refuse_transient_op(folder)
     frequencies, stress, shifts = {}, {}, []
+    _, (gate_dc,) = read_table(folder / "tuning_op.txt", min_points=1)
     for path in sorted(folder.glob("tuning_*_*.txt")):
         match = re.fullmatch(r"tuning_(\d)_([\d.]+)\.txt", path.name)
         if not match:
             continue
         t, difference, tank_p, tank_n, top, gate = read_wrdata(path, columns=10)
         frequency = settled_frequency(t, difference, start)
-        _, (gate_dc,) = read_table(folder / f"tuning_op_{match[1]}_{match[2]}.txt", min_points=1)
         keep = t >= start
         shift = gate_shift(gate[keep], gate_dc[0])
         stress_t, *levels = read_wrdata(folder / f"tuning_stress_{match[1]}_{match[2]}.txt", columns=18)
@@ -160,16 +168,14 @@ def settled_bias(gate_dc, gate_start, tolerance=1e-3):
 
 def _startup(folder, kick, window=20e-9):
     folder = Path(folder)
-    log = folder / "run.log"
-    if log.exists() and "transient op" in log.read_text(errors="replace").lower():
-        raise WaveformError("an operating point converged only through the transient fallback")
+    refuse_transient_op(folder)
     paths = sorted(folder.glob("startup_[0-9]*_*.txt"))
     if not paths:
         raise WaveformError(f"no start-up waveform in {folder}")
     shifts = []
     for path in paths:
         print(f"reading {path.name}")
-        _, (gate_dc,) = read_table(path.with_name(path.name.replace("startup_", "startup_op_")), min_points=1)
+        _, (gate_dc,) = read_table(folder / "startup_op.txt", min_points=1)
         t, difference, gate = read_wrdata(path, columns=4)
         settled_bias(gate_dc[0], gate[0])
         _print(startup_figures(t, difference, kick))
@@ -183,6 +189,7 @@ def _startup(folder, kick, window=20e-9):
 
 def _pushing(folder, step_v, start=6e-9):
     folder = Path(folder)
+    refuse_transient_op(folder)
     frequencies, shifts = [], []
     for step in ("0", "0.04"):
         t, v, gate = read_wrdata(folder / f"pushing_{step}.txt", columns=4)

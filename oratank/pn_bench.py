@@ -154,6 +154,7 @@ class Bench:
         self.vdd, self.temp_k = vdd, temp_c + 273.15
         self.runs, self.seconds = 0, 0.0
         self.starts, self.gate_shifts, self.tail_runs = {}, [], {}
+        self.gate_dc = None
 
         # the sign-off netlist's core
         try:
@@ -275,8 +276,8 @@ class Bench:
         """Run a transient from the start point; return its time and vectors after SETTLE_S.
 
         The averages of top and of the tank's common mode start later runs. The
-        tail gate's DC value comes from an op of the same deck, and its largest
-        shift over the window is kept. A run that started from another point's
+        tail gate's largest shift from its DC value (dc_gate) over the window is
+        kept. A run that started from another point's
         averages and moved the gate by more than GATE_LIMIT_MV is repeated once
         from its own."""
         own = (code, tune) in self.starts
@@ -287,14 +288,28 @@ class Bench:
         self.gate_shifts.append(shift)
         return t, columns
 
+    def dc_gate(self, code, tune):
+        """The tail gate's DC value, from one op with the default solver.
+
+        No DC path joins the tank, the band switches or the varactor wells to the
+        filtered gate, so its DC value holds for every code and vtune. The op runs
+        on the default solver because KLU's op of the extracted core fails at some
+        points and falls back to a transient op, which leaves the 4 MOhm filter
+        short of its DC value."""
+        if self.gate_dc is None:
+            gate = f"v({self.core.bias_filtered})"
+            text = self.run("dc_gate", self.circuit(code, tune, SPARSE), f"op\nprint {gate}")
+            self.gate_dc = _value(_printed(text), gate)
+        return self.gate_dc
+
     def oscillation(self, name, code, tune, extra, stop, vectors, saves):
         top, common, gate = (f"v({self.core.top})", f"(v({TANK[0]})+v({TANK[1]}))/2", f"v({self.core.bias_filtered})")
         saved = " ".join([*TANK, self.core.top, self.core.bias_filtered, *saves])
-        text = self.run(name, self.circuit(code, tune, self.start(code, tune) + extra),
-                        f"save {saved}\nop\nprint {gate}\ntran 2p {stop:.4g} 0 4p\n"
-                        f"wrdata {name}.txt {' '.join(vectors.values())}\n"
-                        f"wrdata {name}_state.txt {top} {common} {gate}")
-        dc = _value(_printed(text), gate)
+        dc = self.dc_gate(code, tune)
+        self.run(name, self.circuit(code, tune, self.start(code, tune) + extra),
+                 f"save {saved}\ntran 2p {stop:.4g} 0 4p\n"
+                 f"wrdata {name}.txt {' '.join(vectors.values())}\n"
+                 f"wrdata {name}_state.txt {top} {common} {gate}")
         t, *columns = read_wrdata(self.folder / f"{name}.txt", columns=2 * len(vectors))
         state_t, *state = read_wrdata(self.folder / f"{name}_state.txt", columns=6)
         keep, state_keep = t >= SETTLE_S, state_t >= SETTLE_S

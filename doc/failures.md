@@ -57,3 +57,11 @@ The first extraction of the drawn core put 447 fF between tank_p and tank_n and 
 ## Coil re-centered on the extracted band
 
 The 1.295 nH coil gave 2.2 % of margin at each band edge on the schematic, but the extracted band at ff_hot sat 1.9 % above the top edge and only 0.5 % inside the bottom one. The coil is now 1.314 nH, which leaves about 1.2 % beyond each edge of the extracted band at ff_hot, the narrowest corner. The extracted tuning ratio at ff_hot (1.30) allows no more on both edges at once.
+
+## Operating points lost with KLU at tt
+
+With KLU and a 1 TOhm shunt on every node, two testbenches lost their operating point at tt. The pn testbench's injection deck (code 2, vtune 0.267 V) found none by gmin or source stepping and fell back to a transient op, which left the filtered gate 2.3 mV above its DC value, so the testbench refused the run. The start-up testbench's transient from rest fell back to a transient op that had not finished after 25 minutes. Plain ops at tt converge only by source stepping, while the other corners and the crossings converge at once. The default solver finds the same operating point at once, and KLU does too when top and the tank's common mode are held at their DC values. Each testbench now takes the gate's DC value from one op (the pn testbench's on the default solver), the start-up testbench holds top and the common mode at their DC values from that op during each transient's operating point, and the tuning, start-up and pushing testbenches refuse any run whose log shows a transient op, as the pn testbench already did.
+
+## Band short of 2.2 GHz at slow transistors with fast passives
+
+The crossings run on the extracted core found code 7 at 2.209 GHz with slow transistors, 0 °C, 1.14 V and low-capacitance passives, 0.4 % above the 2.2 GHz edge. The band is centred on the specification's corners, where slow transistors come with high-capacitance passives, and at ff, 100 °C, 1.26 V with high-capacitance passives code 0 keeps 0.8 % over 2.8 GHz. A coil about 1.2 % larger would meet both crossings with about 0.2 % to spare each, at the cost of half the margin at ff_hot's top edge. It was not applied, because the crossing lies outside the specification's corners. A wider varactor or band bank is the fix that keeps the margins.
