@@ -99,8 +99,9 @@ ki-fm: netlists extracted
 	$(PYTHON) -m oratank.pn_bench --fm 5e6 --rerun build/signoff/oratank.sim.pn/spec/pn/tt
 
 # Datasheet plots from the last sign-off run
+PLOT_CAPTION ?= extracted core, buffer schematic; last sign-off run in build/signoff/oratank
 plots:
-	$(PYTHON) -m oratank.plots build/signoff/oratank --out doc/tuning.png
+	$(PYTHON) -m oratank.plots build/signoff/oratank --out doc/tuning.png --caption "$(PLOT_CAPTION)"
 
 # Each block's benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs

@@ -50,8 +50,22 @@ ctune vtune 0 220p
 vkick kick 0 pwl(0 0 0.5n 0 0.55n 0.6)
 ckick kick tank_p 0.1p
 
+* Start from rest, with top and the tank's common mode held at their DC values
+* during the transient's operating point, which KLU finds at tt only so held
+.param top_ic=0.9 cm_ic=0.46
+.ic v(xcore.top)={top_ic} v(tank_p)={cm_ic} v(tank_n)={cm_ic}
+
 .control
 .include varactor_fix.spice
+
+* take the DC values from a plain operating point
+op
+let top_dc = v(xcore.top)
+let cm_dc = (v(tank_p)+v(tank_n))/2
+alterparam top_ic=$&top_dc
+alterparam cm_ic=$&cm_dc
+reset
+source varactor_vj.spiceinit
 
 save tank_p tank_n
 tran 2p 40n 0 4p

@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LINE = re.compile(r"^code (\d) vtune ([\d.]+): ([\d.]+) GHz$")
+LINE = re.compile(r"^code (\d) vtune ([\d.]+): ([\d.]+) GHz\b")
 
 
 def read_tuning(log):
@@ -26,7 +26,7 @@ def read_tuning(log):
     return table
 
 
-def draw(tables, out):
+def draw(tables, out, caption):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for (corner, table), colour in zip(tables.items(), ("tab:blue", "tab:red", "tab:green")):
         for code in range(8):
@@ -36,7 +36,7 @@ def draw(tables, out):
     axes.axhspan(2.2, 2.8, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning, codes 0 (top) to 7, schematic", fontsize=10)
+    axes.set_title(f"Tuning, codes 0 (top) to 7\n{caption}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -47,6 +47,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff run folder, such as build/signoff/oratank")
     parser.add_argument("--out", default="doc/tuning.png")
+    parser.add_argument("--caption", required=True, help="the view and the run that made the figures")
     options = parser.parse_args(argv)
     try:
         tables = {corner: read_tuning(Path(options.run) / "spec" / "tuning" / corner / "post.log")
@@ -55,7 +56,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"drawing {options.out}")
-    draw(tables, options.out)
+    draw(tables, options.out, options.caption)
     return 0
 
 

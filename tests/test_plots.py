@@ -27,4 +27,4 @@ def test_short_tuning_log_fails(tmp_path):
 
 
 def test_missing_run_fails(tmp_path):
-    assert plots.main([str(tmp_path)]) == 1
+    assert plots.main([str(tmp_path), "--caption", "a run"]) == 1

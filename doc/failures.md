@@ -60,7 +60,7 @@ The 1.295 nH coil gave 2.2 % of margin at each band edge on the schematic, but t
 
 ## Operating points lost with KLU at tt
 
-With KLU and a 1 TOhm shunt on every node, two testbenches lost their operating point at tt. The pn testbench's injection deck (code 2, vtune 0.267 V) found none by gmin or source stepping and fell back to a transient op, which left the filtered gate 2.3 mV above its DC value, so the testbench refused the run. The start-up testbench's transient from rest fell back to a transient op that had not finished after 25 minutes. Plain ops at tt converge only by source stepping, while the other corners and the crossings converge at once. The default solver finds the same operating point at once, and KLU does too when top and the tank's common mode are held at their DC values. Each testbench now takes the gate's DC value from one op (the pn testbench's on the default solver), the start-up testbench holds top and the common mode at their DC values from that op during each transient's operating point, and the tuning, start-up and pushing testbenches refuse any run whose log shows a transient op, as the pn testbench already did.
+With KLU and a 1 TOhm shunt on every node, two testbenches lost their operating point at tt. The pn testbench's injection deck (code 2, vtune 0.267 V) found none by gmin or source stepping and fell back to a transient op, which left the filtered gate 2.3 mV above its DC value, so the testbench refused the run. The start-up testbench's transient from rest fell back to a transient op that had not finished after 25 minutes. Plain ops at tt converge only by source stepping, while the other corners and the crossings converge at once. The default solver finds the same operating point at once, and KLU does too when top and the tank's common mode are held at their DC values. Each testbench now takes the gate's DC value from one op (the pn testbench's on the default solver), the start-up testbench holds top and the common mode at their DC values from that op during each transient's operating point, and the tuning, start-up and pushing testbenches refuse any run whose log shows a transient op, as the pn testbench already did. The core configuration's core testbench fell back the same way at tt (2.3783 GHz, against 2.3775 GHz with the DC state held), and now holds top and the common mode as the start-up testbench does.
 
 ## Band short of 2.2 GHz at slow transistors with fast passives
 

@@ -26,52 +26,59 @@ The phase-noise figures are estimates, because ngspice has no periodic noise ana
 
 The kit's varactor model stops every transient above 52.47 C (see doc/failures.md). Every testbench applies the kit's own fix, vj = 0.3357 V on each varactor's well-diode card, with altermod. `benches/varactor_fix.spice` writes ngspice's expanded listing at run time and `oratank/hot_varactor.py` turns it into one altermod line per varactor found, so the fix follows the instance names of whatever netlist is simulated. The pn testbench finds the varactors in its own decks.
 
-The main configuration selects KLU, which solves the extracted core's capacitor mesh several times faster. KLU breaks `.noise`, so the pn testbench returns its noise decks to the default solver.
+The main configuration selects KLU, which solves the extracted core's capacitor mesh several times faster. KLU breaks `.noise`, so the pn testbench returns its noise decks to the default solver. KLU's operating point of the whole circuit is fragile at tt: plain ops there need source stepping, and a start from rest without help falls back to a transient op, which leaves the filtered gate millivolts from its DC value. Every testbench therefore takes the gate's DC value from one op (the pn testbench's on the default solver), which holds for every code and vtune because no DC path joins the tank, the band bank or the varactor wells to the tail. The start-up testbench holds top and the tank's common mode at their DC values from that op during each transient's operating point, and still starts from rest. A run whose log shows a transient op is refused.
 
 ## Recorded runs
 
-These runs are make targets, outside CI. Each was run once at tt on the schematic.
+These runs are make targets, outside CI. Each was run once at tt on the extracted core with the buffer's schematic, on 2026-12-25: the start-up run from the testbenches of commit 6957635, the pushing run from commit ed03330, whose pushing testbench is the same, and the KI run from commit ed03330 with the pn testbench of commit 6957635.
 
 | Run | Command | Result |
 |---|---|---|
 | Start-up with en held low | `make startup-dead` | the startup bench printed no t90 ("final swing 0.000 V is under 0.3 V: the core did not start"), so the row was not measured |
-| Pushing at half the time step | `make pushing-halfstep` | 27.28 MHz/V at a 1 ps step against 27.25 MHz/V at 2 ps, 0.1 % apart |
-| KI at 5 MHz against 20 MHz | `make ki-fm` | 38.42 MHz/mA at 5 MHz, 38.40 MHz/mA at 20 MHz (code 3, vtune 0.836 V) |
-| Current-injection sizing sweep | `make sweep` | doc/sizing.md |
+| Pushing at half the time step | `make pushing-halfstep` | 33.249 MHz/V at a 1 ps step against 33.202 MHz/V at 2 ps, 0.14 % apart |
+| KI at 5 MHz against 20 MHz | `make ki-fm` | 36.23 MHz/mA at 5 MHz, 33.89 MHz/mA at 20 MHz (code 3, vtune 0.684 V), 6.9 % apart |
+| Current-injection sizing sweep | `make sweep` | doc/sizing.md (schematic, before the core was drawn) |
 
-The tail noise that the flicker term uses is taken with top at its oscillating average. At ss_cold the CI run above gives 37.4 pA/sqrt(Hz) at 500 kHz there, against 26.6 pA/sqrt(Hz) with top at its quiescent value, where the tail sits in triode (V_SD 50 mV). The quiescent reading is printed only for comparison (in_500k_quiescent_pa).
+The tail noise that the flicker term uses is taken with top at its oscillating average, from vco_tail's schematic. At ss_cold the quiescent top leaves the tail in triode (V_SD about 50 mV) and gives a lower reading, which is printed only for comparison (in_500k_quiescent_pa).
 
-The well of the varactors follows 1.9 to 2.7 % of the tank's common mode at 20 MHz (vtune_follow_pct), a little over the plan's 2 %, because the varactor is larger than planned. KI at 5 MHz, where the 220 pF pin capacitor holds the well better, agrees with KI at 20 MHz within 0.1 %.
+The well of the varactors follows about 2.6 % of the tank's common mode at 20 MHz (vtune_follow_pct), a little over the plan's 2 %, because the varactor is larger than planned. KI at 5 MHz reads 6.9 % above KI at 20 MHz on the extracted core at tt. The flicker term acts at offsets under 1 MHz, so the 20 MHz figure reads it about 0.6 dB low. Scaled by 1.069, KI times the tail's flicker noise at 500 kHz would be at most 0.55 Hz/sqrt(Hz), at ff_hot in the CI run of commit 6957635 (limit 0.6), and the phase noise at 1 MHz would move by under 0.1 dB, because the flicker term lies 17 dB under the floor there.
 
 ## Crossings
 
-Each block's benches were run once, outside CI, at the crossings that the specification's ranges allow, with `make crossings` (configuration `tests/cases/crossings.toml`, schematic, no mismatch samples). Every row held.
+Each block's benches were run once, outside CI, at the crossings of process, supply, temperature and passives that the locked corners do not hold, with `signoff sim tests/cases/crossings.toml whole tuning startup pushing enable pn --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs --samples 0` (the command of `make crossings`), on 2026-12-25 from the project at commit ed03330: extracted core, buffer schematic, lumped coil, no mismatch samples. The enable bench runs vco_tail's schematic. One row missed: band_low at slow transistors with fast (low-capacitance) passives, by 8.6 MHz.
 
 | Row | ss, 0 °C, 1.26 V | ff, 100 °C, 1.14 V | ss, 0 °C, 1.14 V, passives bcs | ff, 100 °C, 1.26 V, passives wcs |
 |---|---|---|---|---|
-| Clock at the divide-by-2 (GHz) | 2.340 | 2.361 | 2.415 | 2.292 |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | -118.0 | -116.2 | -118.6 | -115.5 |
-| 1/f3 corner (kHz, estimate) | 64 | 86 | 80 | 63 |
-| Lowest frequency, code 7 (GHz) | 2.065 | 2.125 | 2.162 | 2.032 |
-| Highest frequency, code 0 (GHz) | 2.886 | 2.834 | 2.901 | 2.823 |
-| Least overlap (MHz) | 18.5 | 43.5 | 36.1 | 25.5 |
-| Start-up t90, worst of 4 (ns) | 5.1 | 5.1 | 7.4 | 5.8 |
-| Supply pushing (MHz/V) | 13.5 | 30.0 | 27.3 | 23.1 |
-| Duty cycle, no mismatch (%) | 50.5 | 50.0 | 50.5 | 50.2 to 50.4 |
-| Total draw (mW) | 5.93 | 6.03 | 5.31 | 6.86 |
-| Tail error 1 us / 10 us after en (%) | 0.17 / 0.08 | 0.29 / 0.28 | 0.20 / 0.20 | 0.33 / 0.11 |
+| Clock at the divide-by-2 (GHz) | 2.356 | 2.403 | 2.441 | 2.323 |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | -117.97 | -115.73 | -118.65 | -115.64 |
+| 1/f3 corner (kHz, estimate) | 61 | 74 | 75 | 58 |
+| KI times the tail's flicker noise at 500 kHz (Hz/sqrt(Hz)) | 0.35 | 0.49 | 0.36 | 0.44 |
+| Lowest frequency, code 7 (GHz) | 2.105 | 2.176 | **2.209, missed** | 2.077 |
+| Highest frequency, code 0 (GHz) | 2.874 | 2.838 | 2.896 | 2.822 |
+| Least overlap (MHz) | 28.2 | 55.2 | 48.5 | 35.1 |
+| Start-up t90, worst of 4 (ns) | 5.0 | 5.0 | 6.9 | 5.4 |
+| Supply pushing (MHz/V) | 28.8 | 30.9 | 40.7 | 23.9 |
+| Duty cycle, no mismatch (%) | 50.4 to 50.6 | 50.2 | 50.5 | 50.2 to 50.4 |
+| Total draw (mW) | 7.11 | 6.79 | 6.07 | 7.96 |
+| Largest voltage across two terminals (V) | 1.29 | 1.16 | 1.16 | 1.28 |
+| Tail error 1 us / 10 us after en, vco_tail schematic (%) | 0.25 / 0.24 | 0.17 / 0.17 | 0.29 / 0.28 | 0.10 / 0.10 |
+| Tail error 40 ns after en, vco_tail schematic (%) | 0.62 | 0.72 | 0.44 | 0.97 |
 
-The narrowest margins are band_high with fast transistors against slow passives (22 MHz) and band_low with slow transistors against fast passives (38 MHz).
+The band is centred on the specification's corners, where slow transistors come with high-capacitance passives and fast transistors with low-capacitance ones. There code 7 reaches 2.106 to 2.173 GHz and code 0 2.832 to 2.886 GHz (CI run of commit 6957635), about 1.2 % beyond both edges at ff_hot. Low-capacitance passives lift code 7 by 4.9 % with slow transistors (2.209 against 2.106 GHz), and code 7 then stops 0.4 % short of 2.2 GHz, while high-capacitance passives with fast transistors keep code 0 0.8 % over 2.8 GHz. Lowering the band by 0.6 % (a coil about 1.2 % larger) would meet both crossings with about 0.2 % to spare each and halve the margin at ff_hot's top edge. It was not done, because these crossings lie outside the specification's corners (doc/failures.md).
+
+The whole bench's tail gate moved by 1.13 mV at ff, 100 °C, 1.14 V and 1.42 mV at ff, 100 °C, 1.26 V, passives wcs, over its window; the start-up bench starts from rest and moved it by up to 7.3 mV at ss, 0 °C, 1.14 V, passives bcs. Neither figure is gated; they are printed as gate_shift_mv beside the figures they qualify.
 
 ## Bench timing
 
-Each bench was timed once at ss_cold on the schematic, inside the CI run above, which ran 8 simulations at a time on 8 cores. The whole CI run took 13.5 minutes and 97 CPU-minutes.
+Each bench was timed at ss_cold on the extracted core, inside the CI run of commit 6957635, from the file times of its run folder. The run simulated 8 benches at a time on 8 cores and took 30 minutes 14 seconds in all (162 CPU-minutes), while other simulations shared the machine for part of it.
 
 | Bench | Runs at a corner | Time at ss_cold |
 |---|---|---|
-| whole | 1, plus 20 mismatch samples | 79 s (49 to 57 s at other corners and samples) |
-| tuning | 16 transients in one deck | 344 s |
-| startup | 4 transients in one deck | 315 s |
-| pushing | 2 transients in one deck | 82 s |
-| pn | 9 transients, 1 `.op`/`.ac`/`.noise`, 2 tail `.noise` | 184 s |
-| enable | 1 transient | 14 s |
+| whole | 1, plus 20 mismatch samples | 146 s (79 to 90 s for each sample) |
+| tuning | 1 op and 17 transients in one deck | 368 s |
+| startup | 1 op and 4 transients from rest in one deck | 533 s |
+| pushing | 2 ops and 4 transients in one deck | 114 s |
+| pn | 18 decks: transients, an op, `.op`/`.ac`/`.noise` and tail `.noise` | 439 s |
+| enable | 1 transient of vco_tail | 444 s |
+
+The 63 runs of the whole testbench, mismatch samples included, take about half of the CPU time.
