@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/oratank.toml
 
-.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm startup-dead pushing-halfstep plots crossings clean
+.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm startup-dead pushing-halfstep plots datasheet-plots layout-png crossings model-osdi model-curves clean
 
 all: netlists
 
@@ -44,8 +44,8 @@ kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core
 
 # Main job: every bench at the typical corner, side by side
-RUN_BENCHES := whole tuning startup pushing pn enable
-run: netlists extracted
+RUN_BENCHES := whole tuning startup pushing pn enable model
+run: netlists extracted build/models/oratank.osdi
 	@mkdir -p build/run
 	$(MAKE) --no-print-directory -j $(words $(RUN_BENCHES)) $(RUN_BENCHES:%=run-%)
 
@@ -59,7 +59,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := signoff/oratank.toml signoff/oratank_core.toml
-signoff: netlists extracted
+signoff: netlists extracted build/models/oratank.osdi
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
@@ -75,10 +75,10 @@ clean:
 BENCH_startup_en_low := startup
 BENCH_pushing_half_step := pushing
 
-case-%: netlists extracted
+case-%: netlists extracted build/models/oratank.osdi
 	rm -rf build/cases/$* && mkdir -p build/cases/$*/build
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/cases/$*
-	cp -r build/cells build/layout build/extracted build/cases/$*/build/
+	cp -r build/cells build/layout build/extracted build/models build/cases/$*/build/
 	cd build/cases/$* && patch -p1 < tests/cases/$*.patch
 	cd build/cases/$* && signoff sim $(CONFIG) $(BENCH_$*) --corner tt | tee run.log
 
@@ -94,16 +94,45 @@ pushing-halfstep: case-pushing_half_step
 	grep "pushing tt" build/cases/pushing_half_step/run.log
 
 # KI at 5 MHz against 20 MHz at the typical corner
-ki-fm: netlists extracted
+ki-fm: netlists extracted build/models/oratank.osdi
 	signoff sim $(CONFIG) pn --corner tt
 	$(PYTHON) -m oratank.pn_bench --fm 5e6 --rerun build/signoff/oratank.sim.pn/spec/pn/tt
 
-# Datasheet plots from the last sign-off run
-PLOT_CAPTION ?= extracted core, buffer schematic; last sign-off run in build/signoff/oratank
+# Datasheet figures from a sign-off run (make datasheet-plots SIGNOFF_RUN=... RUN_NAME="...")
+SIGNOFF_RUN ?= build/signoff/oratank
+RUN_NAME ?= last sign-off run in $(SIGNOFF_RUN)
+PN_RUN ?= $(SIGNOFF_RUN)/spec/pn/ff_hot
+STARTUP_RUN ?= $(SIGNOFF_RUN)/spec/startup/ss_cold
 plots:
-	$(PYTHON) -m oratank.plots build/signoff/oratank --out doc/tuning.png --caption "$(PLOT_CAPTION)"
+	$(PYTHON) -m oratank.plots $(SIGNOFF_RUN) --out doc/tuning.png --caption "extracted core, buffer schematic; $(RUN_NAME)"
+
+datasheet-plots: plots model-curves
+	@for folder in $(PN_RUN) $(STARTUP_RUN); do \
+	  test -d $$folder || { echo "datasheet-plots: no run folder $$folder" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m oratank.pn_plot $(PN_RUN) --out doc/phase_noise.png --run "$(RUN_NAME)"
+	$(PYTHON) -m oratank.startup_plot $(STARTUP_RUN) --out doc/startup.png --run "$(RUN_NAME)"
+
+# Picture of the drawn core
+layout-png: layout
+	$(PYTHON) layout/draw_png.py build/layout/vco_core.gds --out doc/vco_core_layout.png
+
+# Compile the behavioural model for ngspice
+build/models/oratank.osdi: models/oratank.va
+	@mkdir -p build/models
+	rm -f $@
+	openvaf $< -o $@
+	@test -s $@
+
+model-osdi: build/models/oratank.osdi
+
+# Tuning curves of the fitted model at every corner, with the transistor points of the same run
+model-curves: build/models/oratank.osdi
+	@mkdir -p build/model_curves
+	$(PYTHON) -m oratank.model_curves $(SIGNOFF_RUN)/spec/model/*/model_fit.json --osdi $< --out doc/model_tuning.png \
+	  --run "$(RUN_NAME)" --transistors-run $(SIGNOFF_RUN) --work build/model_curves --csv build/model_curves/model_tuning.csv
 
 # Each block's benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-crossings: netlists extracted
+crossings: netlists extracted build/models/oratank.osdi
 	signoff sim tests/cases/crossings.toml whole tuning startup pushing enable pn --corner $(CROSSINGS) --samples 0 | tee build/crossings.log

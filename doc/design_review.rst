@@ -48,7 +48,7 @@ added the cases S1 and S2.
      - The budget counts faults and both configurations. The model fits from
        block runs. Whole runs end shortly after start-up. Each bench is timed
        once at ss_cold.
-     - the bench timing table in the datasheet
+     - the bench timing table in doc/verification.md
    * - R5
      - phase_noise and the band rows were planned on the schematic only, while
        the specification sets them on extracted transistors.
@@ -56,7 +56,7 @@ added the cases S1 and S2.
      - The drawn core's layout and extracted netlist go on vco_core in the main
        configuration. Until the core is drawn, a pending row says that those
        rows are judged on the schematic.
-     - signoff/pending (core not drawn yet)
+     - vco_core's layout and extracted netlist in signoff/oratank.toml
    * - R6
      - A start-up bench that takes its final swing at the end of a short run
        passes an oscillator that never starts, and a failed operating point
@@ -116,8 +116,7 @@ added the cases S1 and S2.
      - serious
      - The written-back varactor terminals must come from the drawn shapes and
        their nets, and the planted layout fault is a misconnected varactor gate.
-       The core is not drawn yet.
-     - signoff/pending (drawn core, layout fault)
+     - write_extracted.py; fault_layout in signoff/oratank_core.toml
 
 Review of the first cut
 -----------------------
@@ -194,12 +193,12 @@ No limit of the specification was eased.
        physical set, although their phase-noise product is.
      - minor
      - The datasheet says so beside them.
-     - datasheet
+     - doc/datasheet.md, Phase noise
    * - d3
      - The pair's own flicker noise is left out of the estimate.
      - minor
      - The datasheet states the omission beside the estimate.
-     - datasheet
+     - doc/datasheet.md, Phase noise
    * - d4
      - The enable testbench's 1 us sample at tt fell before the bypass opened.
      - minor
@@ -213,7 +212,8 @@ No limit of the specification was eased.
      - The kit's own fix (vj of the dsubw card raised to 0.3357 V) is applied by
        altermod to every varactor found in the simulated netlist by
        ``oratank/hot_varactor.py``, which an integrator can run on any netlist.
-     - every hot testbench; tests/test_hot_varactor.py
+     - every hot testbench; tests/test_hot_varactor.py; doc/datasheet.md,
+       Integration notes
    * - d6
      - Every testbench that starts from rest kicked the tail gate by up to 7 mV
        at ss_cold, about 7 % of tail current for the rest of the run.
@@ -251,12 +251,18 @@ Review of the plan for the drawn core and the model
      - serious
      - The layout script takes every size from the netlisted schematics, so a
        slip in a size moves both views. Probed nets are labelled in the top cell.
-     - fault_startup (rebuilds the layout and its extraction)
+       The model fault moves the tail current that the model refits and fails
+       the total draw.
+     - fault_startup and fault_model (each rebuilds the layout and its
+       extraction)
    * - E3
      - A model fitted from quiescent runs misses 1 to 2 % at ss_cold.
      - serious
-     - The model is fitted from driven runs of the extracted core.
-     - model testbench (not built yet, signoff/pending)
+     - The model is fitted from driven runs of the extracted core with the coil
+       replaced by a differential sine, at the amplitude where the core cancels
+       the coil's loss, found from two runs at each point. The drive carries
+       the third harmonic that the tank would hold.
+     - model (freq_error_pct at every code and corner)
    * - E4
      - CI would exceed 30 minutes with the extracted core and the faults.
      - serious
@@ -281,7 +287,7 @@ Review of the plan for the drawn core and the model
      - The tail-only runs stay on vco_tail's schematic.
      - minor
      - Their figures say so in the log and the datasheet.
-     - pn, enable
+     - pn, enable; doc/datasheet.md, Phase noise
    * - e4
      - The core testbench left the tank without its buffer load.
      - minor
@@ -293,4 +299,4 @@ Review of the plan for the drawn core and the model
      - minor
      - The tail's supply and top metal are sized from a resistance estimate of
        the drawn widths, stated in the layout script.
-     - layout/vco_core.tcl
+     - layout/vco_core.tcl; doc/datasheet.md, Integration notes

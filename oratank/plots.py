@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -24,6 +25,20 @@ def read_tuning(log):
     if len(table) != 16:
         raise ValueError(f"{log}: {len(table)} of 16 tuning points")
     return table
+
+
+def short_folder(folder):
+    """A run folder from its build/ part on, for captions."""
+    parts = Path(folder).resolve().parts
+    return "/".join(parts[parts.index("build"):]) if "build" in parts else Path(folder).name
+
+
+def save_with_caption(figure, caption, out):
+    """Write the figure with its caption under the axes, because it is read without the notes."""
+    figure.text(0.01, 0.01, textwrap.fill(caption, 150), fontsize=8, va="bottom")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
 
 
 def draw(tables, out, caption):

@@ -321,9 +321,9 @@ class Bench:
         return t, columns, shift
 
     # frequency at one code and tuning voltage
-    def frequency(self, code, tune):
+    def frequency(self, code, tune, stop=TUNE_STOP_S):
         name = f"tune_{code}_{tune:.4f}"
-        t, (difference,) = self.transient(name, code, tune, "", TUNE_STOP_S,
+        t, (difference,) = self.transient(name, code, tune, "", stop,
                                           {"difference": f"v({TANK[0]})-v({TANK[1]})"})
         frequency = carrier_frequency(t, difference)
         print(f"code {code} vtune {tune:.4f} V: {frequency / 1e9:.4f} GHz", flush=True)
@@ -590,23 +590,18 @@ def compare_fm(bench, tones_hz):
     return [(f"ki_{fm / 1e6:g}mhz_mhz_per_ma", bench.injection(code, tune, fm)["ki"] * 1e-9) for fm in tones_hz]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--fm", type=float, default=20e6, help="injected tone, Hz")
-    parser.add_argument("--core-view", choices=VIEWS, default="extracted",
-                        help="the view of vco_core that the sign-off netlist must hold")
-    parser.add_argument("--rerun", metavar="FOLDER",
-                        help="compare KI at --fm and 20 MHz, reusing the header and cells of an earlier pn run")
-    options = parser.parse_args(argv)
+def from_environment(kind=Bench, **options):
+    """A bench of the given kind in the signoff run's folder, header and netlist."""
+    environment = os.environ
+    return kind(Path.cwd(), environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), **options)
+
+
+def run_command(make_bench, work):
+    """Make a bench, run work on it and print its figures; return the exit code."""
     started = time.monotonic()
     try:
-        if options.rerun:
-            bench = rerun_bench(options.rerun, options.core_view)
-        else:
-            environment = os.environ
-            bench = Bench(Path.cwd(), environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"],
-                          environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]),
-                          float(environment["SIGNOFF_TEMP"]), options.core_view)
+        bench = make_bench()
     except KeyError as error:
         print(f"error: {error} is not set; run this as a signoff command bench", file=sys.stderr)
         return 2
@@ -614,7 +609,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     try:
-        figures = compare_fm(bench, (options.fm, 20e6)) if options.rerun else estimate(bench, options.fm)
+        figures = work(bench)
     except (BenchError, WaveformError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -623,6 +618,20 @@ def main(argv=None):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--fm", type=float, default=20e6, help="injected tone, Hz")
+    parser.add_argument("--core-view", choices=VIEWS, default="extracted",
+                        help="the view of vco_core that the sign-off netlist must hold")
+    parser.add_argument("--rerun", metavar="FOLDER",
+                        help="compare KI at --fm and 20 MHz, reusing the header and cells of an earlier pn run")
+    options = parser.parse_args(argv)
+    if options.rerun:
+        return run_command(lambda: rerun_bench(options.rerun, options.core_view),
+                           lambda bench: compare_fm(bench, (options.fm, 20e6)))
+    return run_command(lambda: from_environment(view=options.core_view), lambda bench: estimate(bench, options.fm))
 
 
 def noise_figures(f0, q_loaded, power, noise_factor_db, temp_k, ki, freqs, total, low, offset=1e6,

@@ -65,3 +65,7 @@ With KLU and a 1 TOhm shunt on every node, two testbenches lost their operating 
 ## Band short of 2.2 GHz at slow transistors with fast passives
 
 The crossings run on the extracted core found code 7 at 2.209 GHz with slow transistors, 0 °C, 1.14 V and low-capacitance passives, 0.4 % above the 2.2 GHz edge. The band is centred on the specification's corners, where slow transistors come with high-capacitance passives, and at ff, 100 °C, 1.26 V with high-capacitance passives code 0 keeps 0.8 % over 2.8 GHz. A coil about 1.2 % larger would meet both crossings with about 0.2 % to spare each, at the cost of half the margin at ff_hot's top edge. It was not applied, because the crossing lies outside the specification's corners. A wider varactor or band bank is the fix that keeps the margins.
+
+## Model fitted from a pure sine read the top band high
+
+The first model testbench drove the core with a pure differential sine at the balance amplitude and took the tank capacitance from the quadrature part of the fundamental current. At tt the model then ran 1.24 % above the transistors at code 0, falling to 0.14 % at code 7. The oscillating tank carries a third harmonic of 5.5 % at code 0 (1.6 % at code 7), and the pair's and varactors' nonlinear capacitance follows the whole waveform: a drive with the oscillator's own third harmonic read 2.1 % more capacitance than the pure sine at the same amplitude, while moving the drive frequency by 1.3 % changed it by under 0.1 %. The drive now carries the third harmonic that the tank impedance gives the core's third-harmonic current, carried from each balance point to the next, and the worst code at tt agrees within 0.18 %.

@@ -13,6 +13,7 @@ The testbenches simulate the drawn core from its extracted netlist (`make extrac
 | pn | tunes to 2.5 GHz as a PLL would in every code that reaches it, then per code one injection transient, a quiescent `.noise` and `.ac`, and `.noise` runs of vco_tail | see below |
 | enable | vco_tail with top held at 0.84 V: en high, low and high again against a settled copy, and a power-up with en following the supply; the whole IP held off | current error 40 ns after en rises (the whole testbench's window), 1 us after the bypass opens and 10 us after en rises, 10 us after the supply is up; both clock outputs while off |
 | core | the extracted core with the coil, the buffer and both divide-by-2 loads, mid code and mid tune, 40 ns | carrier over 16 whole periods after 30 ns, only from a swing of at least 0.3 V that moves less than 2 % |
+| model | an op with en low and a quiescent op; at each code at vtune 0.55 V, two 8 ns driven runs with the coil replaced by a differential sine and its third harmonic; two more at each of four vtune points at code 4; the fitted model at every code; the transistor oscillator at every code, 12 ns from near its final state | fundamental admittance over whole drive periods after 4 ns, balance point between the two runs (doc/datasheet.md, Behavioural model); carrier from zero crossings after 6 ns (transistors) and 15 ns (model); freq_error_pct for each code |
 | kit_rules | `layout/kit_rules.py` on the core's GDS | farthest point of N+ active outside NWell from a substrate tie, and counts of wide-metal spacing violations |
 
 Tuning, pushing and pn start each oscillating run with `top` and the tank's common mode at their oscillating averages (an `.ic` carried over from the previous run) and a 40 mA, 80 ps differential current kick, which puts the tank near full swing at once. Starting from rest moved `top` by about 0.1 V, and the tail's drain capacitance kicked the filtered gate by up to 7 mV at ss_cold, which the 4 MOhm filter holds for 0.4 ms. Each of these testbenches prints the gate's largest shift from its DC value over its window (gate_shift_mv). The start-up testbench must start from rest, so it prints the shift and is read with it.
