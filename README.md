@@ -1,6 +1,6 @@
 # Oratank
 
-Oratank is a 2.5 GHz complementary cross-coupled LC VCO for the core-clock PLL of an inference accelerator. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V and works from 1.14 to 1.26 V and 0 to 100 °C. An NMOS and a PMOS cross-coupled pair of equal gm drive a tank made of a lumped 1.314 nH coil (Q = 10), an accumulation-mode varactor pair and a 3-bit binary band bank. A thick-oxide PMOS tail, fed from the bench's 50 µA reference through a 1 mA mirror and a 4 MΩ, 64 pF filter, sets about 3.6 mA at trim code 2. A differential-to-CMOS buffer delivers complementary clocks to the PLL's divide-by-2. The core (pair, tail, varactors and band bank) is drawn, and every testbench simulates it from its extracted netlist.
+Oratank is a 2.5 GHz complementary cross-coupled LC VCO for the core-clock PLL of an inference accelerator. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V and works from 1.14 to 1.26 V and 0 to 100 °C. An NMOS and a PMOS cross-coupled pair of equal gm drive a tank made of a lumped 1.314 nH coil (Q = 10), an accumulation-mode varactor pair and a 3-bit binary band bank. A thick-oxide PMOS tail, fed from the bench's 50 µA reference through a 1 mA mirror and a 4 MΩ, 64 pF filter, sets about 3.7 mA at trim code 2. A differential-to-CMOS buffer delivers complementary clocks to the PLL's divide-by-2. The core (pair, tail, varactors and band bank) is drawn, and every testbench simulates it from its extracted netlist.
 
 The pair, tail and bias were sized by current-injection sizing: a small tone injected into the tail node raises FM sidebands, whose ratio to the carrier gives the tail-current-to-frequency sensitivity KI. The phase noise is an estimate from Leeson's formula, with F taken from `.noise` at quiescent bias and a low-frequency term of KI squared times the tail's noise current.
 
@@ -18,7 +18,7 @@ The pair, tail and bias were sized by current-injection sizing: a small tone inj
 
 ## Results
 
-All figures below come from the sign-off run of CI (`make check`) on a clean clone of commit 6957635, run on 2026-12-25. Every testbench simulates the core extracted from its layout and the buffer from its schematic, with the lumped coil. signoff words such rows "met on the schematic", because the buffer is not drawn. The enable rows and the tail noise of the pn testbench come from vco_tail's schematic. No figure comes from a model, which is not built yet. Corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.14 V, 0 °C, passives wcs) and ff_hot (ff, 1.26 V, 100 °C, passives bcs). Phase-noise figures are estimates.
+All figures below come from the sign-off run of CI (`make check`) on a clean clone of commit 91421d8, run on 2026-12-25, which ended SIGNOFF PASS for both configurations. Every testbench simulates the core extracted from its layout and the buffer from its schematic, with the lumped coil. signoff words such rows "met on the schematic", because the buffer is not drawn. The enable rows and the tail noise of the pn testbench come from vco_tail's schematic. Only the model row compares the Verilog-A model, fitted in the same run, with the transistors. Corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.14 V, 0 °C, passives wcs) and ff_hot (ff, 1.26 V, 100 °C, passives bcs). Phase-noise figures are estimates.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ All figures below come from the sign-off run of CI (`make check`) on a clean clo
 | Total draw | at most 10 mW | 6.87 mW | tt | tt only |
 | Stretch: phase noise at 1 MHz | at most -115 dBc/Hz | -116.90 dBc/Hz | tt | tt only |
 | Stretch: 1/f3 corner | at most 200 kHz | 69 kHz | tt | tt only |
-| Model frequency against transistors | at most 1 % | not measured | | the model is not built yet |
+| Model frequency against transistors, every code | at most 1 % | 0.37 % | ss_cold, code 0 | 0.00 to 0.37 |
 | Core alone with the coil, mid code and mid tune (`signoff/oratank_core.toml`) | 2.2 to 2.8 GHz | 2.356 GHz | ss_cold | 2.356 to 2.397 |
 
 ![Tuning curves of every code at tt, ss_cold and ff_hot](doc/tuning.png)
@@ -43,19 +43,7 @@ The tuning curves come from the tuning testbench of the same run (extracted core
 
 The project's own rows from the same run all hold. The tail current is within 0.25 % of its settled value 1 us after the filter bypass opens and 10 us after en rises (limits 1 % and 0.5 %), within 0.77 % 40 ns after en rises, where the whole testbench reads its figures (limit 1 %), and within 0.25 % 10 us after the supply comes up with en following it (limit 1 %), all on vco_tail's schematic. Both clocks stay under 0.01 mV while en is low (limit 50 mV). No band switch or pair transistor sees more than 1.28 V across two terminals (limit 1.5 V). The tail gate moves by at most 0.46, 0.18 and 0.74 mV from its DC value over the tuning, pushing and pn windows (limit 1 mV), and KI times the tail's flicker noise at 500 kHz is at most 0.52 Hz/sqrt(Hz) (limit 0.6). Over the whole testbench's window, which no row holds, the gate moves by 0.77, 0.83 and 1.21 mV at tt, ss_cold and ff_hot.
 
-| Phase-noise detail (pn testbench, worst code) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Band code, vtune at 2.5 GHz | 3, 0.684 V | 3, 0.742 V | 2, 0.280 V |
-| Phase noise at 1 MHz (dBc/Hz) | -116.90 | -118.74 | -115.65 |
-| KI (MHz/mA) | 33.9 | 27.7 | 34.7 |
-| Tail noise at 500 kHz, total / flicker part (pA/sqrt(Hz)), vco_tail schematic | 40.1 / 12.5 | 37.7 / 11.1 | 42.7 / 13.7 |
-| F (dB) | 10.4 | 9.9 | 10.2 |
-| Loaded Q | 6.9 | 7.5 | 6.6 |
-| Ps (dBm) | 4.1 | 4.0 | 3.5 |
-| Differential swing, peak (V) | 0.86 | 0.88 | 0.80 |
-| Tail V_SD in oscillation, whole testbench (mV) | 359 | 247 | 502 |
-
-The detail is that of the code with the highest phase noise at each corner. Every code that reaches 2.5 GHz is estimated, two at each corner here.
+The datasheet, doc/datasheet.md, gives the pins, every row at each corner, the phase-noise estimate and its limits, the behavioural model and its fitted parameters, the changes against the sizing method, and the notes for integrating the IP.
 
 ## Blocks
 
@@ -69,25 +57,6 @@ The detail is that of the code with the highest phase noise at each corner. Ever
 | vco_core | tank_p tank_n vtune band2 band1 band0 trim1 trim0 en iref vdd vss | pair, tail, varactors and band bank (hand-written SPICE), drawn by `layout/vco_core.tcl` |
 | oratank | vdd vss iref en trim1 trim0 band2 band1 band0 vtune clk_p clk_n | core, buffer and the lumped coil (hand-written SPICE) |
 
-| Pin | Use |
-|---|---|
-| iref | 50 µA into the pin from the bench |
-| en | high runs the VCO; low stops the tail and the buffer, holds clk_p and clk_n low and keeps the bias filter charged. The filter settles after power-up whatever en does during the supply ramp, so no sequencing is needed |
-| trim1 trim0 | tail current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3; every row holds at code 2 |
-| band2 band1 band0 | code 0 has every band switch open (highest band), code 7 every switch closed |
-| vtune | 0.2 to 0.9 V from the loop filter, mid tune 0.55 V |
-| clk_p clk_n | complementary CMOS clocks to the divide-by-2 |
-
-## Changes against the method
-
-The sizing method comes from *Design of the CMOS Voltage-Controlled Oscillator*, section 4.5. The port changes five things.
-
-- Headroom. At 1.14 V and 0 °C the pair needs about 1.1 V of Vgs at quiescent bias, so the tail sits in triode there (V_SD about 50 mV) and regains saturation in oscillation (about 250 mV in the whole testbench).
-- Tail. The lowest gm²/W at fixed current is bounded by the tail's V_SD in oscillation at the slow corner. The tail, its trim segments and the bias diode are thick-oxide, because a thin-oxide tail of that area leaks 4 to 9 nA of gate current across the 4 MΩ filter at 100 °C. A length of 1 µm halves the tail's output conductance, which sets the supply pushing.
-- Varactors. The only accumulation-mode varactor is the thick-oxide sg13_hv_svaricap. Its gates sit on the tank, so the tank's common mode moves its bias and adds to KI.
-- Coil. With a lumped coil of fixed Q, L²gL² is 1/(Qω)² whatever L is, so the L²gL²/Ibias step cannot choose L. L = 1.314 nH was set by the band coverage of the extracted core, which keeps about 1.2 % beyond each band edge at ff_hot, the narrowest corner.
-- Sizing sweep. The current-injection sweep (doc/sizing.md) shows KI falling as the pair narrows at constant gm at tt. At ss_cold a narrower pair cannot reach the full-width gm with the tail working, so the pair stays at full width and the phase-noise rows are met through the tail's low flicker noise instead.
-
 ## Layout
 
 ![The drawn core](doc/vco_core_layout.png)
@@ -98,16 +67,16 @@ The sizing method comes from *Design of the CMOS Voltage-Controlled Oscillator*,
 
 ## Commands
 
-You need the PDK under `$PDK_ROOT` (ihp-sg13g2), ngspice, xschem, Magic, KLayout with its Python module, netgen, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which is the project's sign-off tool. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need the PDK under `$PDK_ROOT` (ihp-sg13g2), ngspice, xschem, Magic, KLayout with its Python module, netgen, OpenVAF, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which is the project's sign-off tool. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make run` | netlists the cells, draws and extracts the core, and runs the whole, tuning, startup, pushing, pn and enable testbenches at the typical corner, side by side |
 | `make check` | runs the tests, then `signoff run` on `signoff/oratank.toml` and `signoff/oratank_core.toml`, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make check`. The CI run of commit 6957635 took 30 minutes 14 seconds on 8 cores (162 CPU-minutes), 14 seconds over the 30-minute aim, while other simulations shared the machine for part of it.
+CI runs `.ci/run`, which installs what is missing and calls `make check`. The CI run of commit 91421d8 took 26 minutes 58 seconds on 8 cores (170 CPU-minutes), with nothing else running.
 
-More make targets: `make layout` and `make extracted` draw and extract the core, `make kit-rules` measures the kit rules on it, `make plots` draws doc/tuning.png from the last sign-off run, `make sweep` runs the current-injection sizing sweep (doc/sizing.md), `make crossings` runs each block's testbenches at the crossings of the specification's ranges, and `make ki-fm`, `make startup-dead` and `make pushing-halfstep` make the recorded runs of doc/verification.md.
+More make targets: `make layout` and `make extracted` draw and extract the core, `make kit-rules` measures the kit rules on it, `make model-osdi` compiles the Verilog-A model, `make datasheet-plots` draws the datasheet's figures from the last sign-off run (`make plots` and `make model-curves` draw parts of them), `make layout-png` draws the core's picture, `make sweep` runs the current-injection sizing sweep (doc/sizing.md), `make crossings` runs each block's testbenches at the crossings of the specification's ranges, and `make ki-fm`, `make startup-dead` and `make pushing-halfstep` make the recorded runs of doc/verification.md.
 
 More detail is in doc/verification.md (how each testbench measures, recorded runs, crossings, bench timing), doc/sizing.md, doc/design_review.rst and doc/failures.md.
 
@@ -116,10 +85,10 @@ More detail is in doc/verification.md (how each testbench measures, recorded run
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells (`vco_pair`, `vco_tail`, `vco_band_bank`, `vco_varactor`, `vco_buffer`), the SPICE levels above them (`vco_core`, `oratank`) and the writer of the array schematics |
-| `layout/` | the Magic script that draws the core, the writer of its extracted netlist and the kit-rule script |
-| `models/` | the lumped coil |
+| `layout/` | the Magic script that draws the core, the writer of its extracted netlist, the kit-rule script and the layout picture |
+| `models/` | the lumped coil and the Verilog-A model of the VCO |
 | `benches/` | ngspice testbenches and the divide-by-2 load |
-| `oratank/` | measurement code: sidebands, phase noise, bench figures, the pn testbench and the sizing sweep |
+| `oratank/` | measurement code: sidebands, phase noise, bench figures, the pn and model testbenches, the sizing sweep and the datasheet figures |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `doc/` | verification notes, sizing, design review, design failures and the figures |
 | `tests/` | pytest tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |

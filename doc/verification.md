@@ -31,7 +31,7 @@ The main configuration selects KLU, which solves the extracted core's capacitor 
 
 ## Recorded runs
 
-These runs are make targets, outside CI. Each was run once at tt on the extracted core with the buffer's schematic, on 2026-12-25: the start-up run from the testbenches of commit 6957635, the pushing run from commit ed03330, whose pushing testbench is the same, and the KI run from commit ed03330 with the pn testbench of commit 6957635.
+These runs are make targets, outside CI. The first three were run once at tt on the extracted core with the buffer's schematic, on 2026-12-25: the start-up run from the testbenches of commit 6957635, the pushing run from commit ed03330, whose pushing testbench is the same, and the KI run from commit ed03330 with the pn testbench of commit 6957635.
 
 | Run | Command | Result |
 |---|---|---|
@@ -39,6 +39,7 @@ These runs are make targets, outside CI. Each was run once at tt on the extracte
 | Pushing at half the time step | `make pushing-halfstep` | 33.249 MHz/V at a 1 ps step against 33.202 MHz/V at 2 ps, 0.14 % apart |
 | KI at 5 MHz against 20 MHz | `make ki-fm` | 36.23 MHz/mA at 5 MHz, 33.89 MHz/mA at 20 MHz (code 3, vtune 0.684 V), 6.9 % apart |
 | Current-injection sizing sweep | `make sweep` | doc/sizing.md (schematic, before the core was drawn) |
+| Datasheet figures | `make datasheet-plots SIGNOFF_RUN=... RUN_NAME=...` and `make layout-png` | doc/tuning.png, doc/model_tuning.png, doc/phase_noise.png, doc/startup.png and doc/vco_core_layout.png, from the CI sign-off run of commit 91421d8; the model curves run the fitted model at 15 vtune points for every code and corner |
 
 The tail noise that the flicker term uses is taken with top at its oscillating average, from vco_tail's schematic. At ss_cold the quiescent top leaves the tail in triode (V_SD about 50 mV) and gives a lower reading, which is printed only for comparison (in_500k_quiescent_pa).
 
@@ -69,17 +70,30 @@ The band is centred on the specification's corners, where slow transistors come 
 
 The whole bench's tail gate moved by 1.13 mV at ff, 100 °C, 1.14 V and 1.42 mV at ff, 100 °C, 1.26 V, passives wcs, over its window; the start-up bench starts from rest and moved it by up to 7.3 mV at ss, 0 °C, 1.14 V, passives bcs. Neither figure is gated; they are printed as gate_shift_mv beside the figures they qualify.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds and runs against one row or check.
+
+| Fault | Slip | Rebuilds | Caught by |
+|---|---|---|---|
+| fault_startup | the bias mirror 80 µm wide instead of 800 µm, which cuts the tail current tenfold | netlists, layout and extraction | function_typ at tt: the VCO does not start |
+| fault_model | the buffer's amplifier and slicer stages ten times too wide | netlists | power at tt (11.28 mW); the tank capacitance that the model refits rises by 37 to 42 fF at every code |
+| fault_layout | a varactor row's tank_n gate bar strapped to tank_p in the layout script | layout | LVS of the core configuration |
+
+fault_model first widened the mirror's reference transistor instead, which doubled the mirror current and raised the tail current that the model refits from 3.67 to 6.2 mA. Run alone it failed the total draw at tt (11.32 mW), but when signoff ran it beside fault_startup, which rebuilds the same layout, the fault copy's extraction check found the reference transistor at its unpatched width and refused the run, which is no catch. The cause was not found. A fault in the buffer, which is simulated from its schematic, rebuilds no layout. The figures in this table come from runs of the patched project at tt on 2026-12-25.
+
 ## Bench timing
 
-Each bench was timed at ss_cold on the extracted core, inside the CI run of commit 6957635, from the file times of its run folder. The run simulated 8 benches at a time on 8 cores and took 30 minutes 14 seconds in all (162 CPU-minutes), while other simulations shared the machine for part of it.
+Each bench was timed at ss_cold on the extracted core, inside the CI run of commit 91421d8, from the file times of its run folder. The run simulated 8 benches at a time on 8 cores, with nothing else running, and took 26 minutes 58 seconds in all (170 CPU-minutes). signoff started the model and enable benches after the whole testbench's mismatch samples, about 16 minutes into the run, so those two end the sign-off.
 
 | Bench | Runs at a corner | Time at ss_cold |
 |---|---|---|
-| whole | 1, plus 20 mismatch samples | 146 s (79 to 90 s for each sample) |
-| tuning | 1 op and 17 transients in one deck | 368 s |
-| startup | 1 op and 4 transients from rest in one deck | 533 s |
-| pushing | 2 ops and 4 transients in one deck | 114 s |
-| pn | 18 decks: transients, an op, `.op`/`.ac`/`.noise` and tail `.noise` | 439 s |
-| enable | 1 transient of vco_tail | 444 s |
+| whole | 1, plus 20 mismatch samples | 91 s (63 to 90 s for each sample) |
+| tuning | 1 op and 17 transients in one deck | 230 s |
+| startup | 1 op and 4 transients from rest in one deck | 446 s |
+| pushing | 2 ops and 4 transients in one deck | 106 s |
+| pn | 18 decks: transients, an op, `.op`/`.ac`/`.noise` and tail `.noise` | 309 s |
+| model | 38 decks: 3 ops, 26 driven runs, the model and 8 oscillator runs | 355 s |
+| enable | 1 transient of vco_tail and the IP held off | 398 s |
 
-The 63 runs of the whole testbench, mismatch samples included, take about half of the CPU time.
+The 63 runs of the whole testbench, mismatch samples included, take nearly half of the CPU time of the benches.
