@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -133,15 +132,10 @@ class ModelBench(Bench):
         return _value(_printed(text), probe)
 
     # small-signal gm of the pair at quiescent bias
-    def pair_gm(self):
-        names = [f"@n.{device.path}.n{device.cell}[gm]" for device in self.core.pair]
-        text = self.run("pair_gm", self.circuit(VARACTOR_CODE, MID_TUNE, SPARSE), f"op\nprint {' '.join(names)}")
-        values = _printed(text)
-        kinds = {}
-        for device, name in zip(self.core.pair, names):
-            kinds.setdefault(device.cell, []).append(_value(values, name))
-        # each kind sits on both sides, so half its sum is one side's gm
-        return sum(sum(gms) / 2 for gms in kinds.values()) / 2
+    def quiescent_gm(self):
+        text = self.run("pair_gm", self.circuit(VARACTOR_CODE, MID_TUNE, SPARSE),
+                        f"op\nprint {' '.join(self.pair_gm_vectors())}")
+        return self.pair_gm(_printed(text))
 
     # one driven run
     def driven(self, code, tune, amplitude, frequency, bias, third=0j):
@@ -272,29 +266,22 @@ class ModelBench(Bench):
 
     # run the compiled model
     def model_frequencies(self, params, codes, tune):
-        lines = [f"* model run\n.include {self.header}",
-                 ".model oratank_fit oratank_vco " + " ".join(f"{key}={value:.8g}" for key, value in params.items()),
-                 ".param code=0 vt=0.55",
-                 ".param band2_level={floor(code/4)} band1_level={floor(code/2)-2*floor(code/4)} "
-                 "band0_level={code-2*floor(code/2)}",
-                 "vtune vtune 0 {vt}", "vband2 band2 0 {vdd*band2_level}", "vband1 band1 0 {vdd*band1_level}",
-                 "vband0 band0 0 {vdd*band0_level}", "vtrim1 trim1 0 {vdd}", "vtrim0 trim0 0 0",
-                 "nvco tank_p tank_n vtune band2 band1 band0 trim1 trim0 0 oratank_fit",
-                 f".ic v(tank_p)={params['v_cm'] + 0.05:.4f} v(tank_n)={params['v_cm'] - 0.05:.4f}"]
+        """The model's frequency and swing at each code. The deck carries the tail
+        schematic, as every deck without the core does, and leaves it unused."""
+        body = "\n".join([
+            ".model oratank_fit oratank_vco " + " ".join(f"{key}={value:.8g}" for key, value in params.items()),
+            ".param code=0 vt=0.55",
+            ".param band2_level={floor(code/4)} band1_level={floor(code/2)-2*floor(code/4)} "
+            "band0_level={code-2*floor(code/2)}",
+            "vtune vtune 0 {vt}", "vband2 band2 0 {vdd*band2_level}", "vband1 band1 0 {vdd*band1_level}",
+            "vband0 band0 0 {vdd*band0_level}", "vtrim1 trim1 0 {vdd}", "vtrim0 trim0 0 0",
+            "nvco tank_p tank_n vtune band2 band1 band0 trim1 trim0 0 oratank_fit",
+            f".ic v(tank_p)={params['v_cm'] + 0.05:.4f} v(tank_n)={params['v_cm'] - 0.05:.4f}"])
         control = []
         for code in codes:
             control += [f"alterparam code={code}", f"alterparam vt={tune}", "reset",
                         f"tran 1p {MODEL_STOP_S:.4g} 0 1p uic", f"wrdata model_{code}.txt v(tank_p)-v(tank_n)"]
-        deck = self.folder / "model.sp"
-        deck.write_text("\n".join(lines) + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
-        self.runs += 1
-        log = self.folder / "model.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?im)^\s*error\b", text):
-            raise BenchError(f"ngspice failed on the model; see {log}")
+        self.run("model", body, "\n".join(control), core=False)
         found = {}
         for code in codes:
             t, v = read_wrdata(self.folder / f"model_{code}.txt")
@@ -309,7 +296,7 @@ def fit(bench):
     """Model parameters of one corner, and the comparison with the transistors."""
     coil = bench.coil
     bias = bench.bias_current()
-    gm = bench.pair_gm()
+    gm = bench.quiescent_gm()
     print(f"core bias branches with en low {bias * 1e3:.3f} mA, pair gm {gm * 1e3:.2f} mS", flush=True)
 
     # capacitance, tail current and loss per code at mid tune

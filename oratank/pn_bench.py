@@ -400,8 +400,20 @@ class Bench:
         }
 
     # quiescent .noise and tank admittance
+    def pair_gm_vectors(self):
+        return [f"@n.{device.path}.n{device.cell}[gm]" for device in self.core.pair]
+
+    def pair_gm(self, values):
+        """(gm_n + gm_p)/2 of one side from the printed gm of every pair device."""
+        kinds = {}
+        for device, name in zip(self.core.pair, self.pair_gm_vectors()):
+            kinds.setdefault(device.cell, []).append(_value(values, name))
+
+        # Each kind sits on both sides of the pair, so half its summed gm is one side's.
+        return sum(sum(kind) / 2 for kind in kinds.values()) / 2
+
     def quiescent(self, code, tune, f0):
-        pair = [f"@n.{device.path}.n{device.cell}[gm]" for device in self.core.pair]
+        pair = self.pair_gm_vectors()
         drain, top = f"v({self.core.tail_drain})", f"v({self.core.top})"
         text = self.run(f"quiescent_{code}", self.circuit(code, tune, f"{SPARSE}iz {TANK[1]} {TANK[0]} dc 0 ac 1\n"),
                         f"op\nprint {drain} {top} {' '.join(pair)}\n"
@@ -411,12 +423,7 @@ class Bench:
                         f"noise v({TANK[0]}, {TANK[1]}) iz lin 3 {f0 * 0.999} {f0 * 1.001} 1\n"
                         f"setplot noise1\nset wr_vecnames\nset wr_singlescale\nwrdata contributions_{code}.txt all")
         values = _printed(text)
-        gms = {}
-        for device, name in zip(self.core.pair, pair):
-            gms.setdefault(device.cell, []).append(_value(values, name))
-
-        # Each kind sits on both sides of the pair, so half its summed gm is one side's.
-        gm_pair = sum(sum(kind) / 2 for kind in gms.values()) / 2
+        gm_pair = self.pair_gm(values)
         freqs, (real, imag) = read_table(self.folder / f"impedance_{code}.txt", columns=4, min_points=5)
         return {"vsd": self.vdd - _value(values, drain), "top": _value(values, top), "gm_pair": gm_pair,
                 "freqs": freqs, "z": real + 1j * imag,
