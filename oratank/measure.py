@@ -172,10 +172,10 @@ def _startup(folder, kick, window=20e-9):
     paths = sorted(folder.glob("startup_[0-9]*_*.txt"))
     if not paths:
         raise WaveformError(f"no start-up waveform in {folder}")
+    _, (gate_dc,) = read_table(folder / "startup_op.txt", min_points=1)
     shifts = []
     for path in paths:
         print(f"reading {path.name}")
-        _, (gate_dc,) = read_table(folder / "startup_op.txt", min_points=1)
         t, difference, gate = read_wrdata(path, columns=4)
         settled_bias(gate_dc[0], gate[0])
         _print(startup_figures(t, difference, kick))

@@ -12,15 +12,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from oratank.pn_bench import (CODES, FIRST_START, GATE_LIMIT_MV, SPARSE, TANK, Bench, BenchError, _average, _printed, _value,
-                               from_environment, run_command)
+from oratank.pn_bench import (CODES, GATE_LIMIT_MV, SPARSE, TANK, Bench, BenchError, _average, _printed, _value,
+                               from_environment, nearest_start, run_command)
 from oratank.sideband import carrier_frequency, tones
 from oratank.waveform import read_wrdata
 
 MID_TUNE = 0.55
 VARACTOR_TUNES = (0.2, 0.375, 0.725, 0.9)
 VARACTOR_CODE = 4
-TRIM_SCALE = (0.75, 0.875, 1.0, 1.125)
 FIRST_DRIVE = (0.9, 2.75e9)
 DRIVEN_STOP_S = 8e-9
 DRIVEN_SETTLE_S = 4e-9
@@ -159,7 +158,7 @@ class ModelBench(Bench):
 
     def drive(self, code, tune, amplitude, frequency, bias, third):
         name = f"driven_{code}_{tune:.4f}_{amplitude:.4f}"
-        top, common = self.driven_start(code, tune, amplitude)
+        top, common = nearest_start(self.driven_starts, (code, tune, amplitude))
         gate = f"v({self.core.bias_filtered})"
 
         # fundamental and third harmonic in series; a phasor P is |P| sin(wt + angle(P) + pi/2)
@@ -195,13 +194,6 @@ class ModelBench(Bench):
         print(f"{name}: C {result['c'] * 1e15:.2f} fF, G {result['g'] * 1e3:.3f} mS, tail {result['i_tail'] * 1e3:.3f} mA,"
               f" top {result['top']:.4f} V, gate shift {shift:.3f} mV", flush=True)
         return result
-
-    def driven_start(self, code, tune, amplitude):
-        if not self.driven_starts:
-            return FIRST_START
-        nearest = min(self.driven_starts,
-                      key=lambda point: (abs(point[0] - code), abs(point[1] - tune), abs(point[2] - amplitude)))
-        return self.driven_starts[nearest]
 
     def tank_third(self, run):
         """The third harmonic that the tank gives the core's third-harmonic current of a driven run.

@@ -6,7 +6,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -18,6 +17,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from oratank import pn_bench  # noqa: E402
 from oratank.measure import carrier_frequency, read_wrdata  # noqa: E402
 from oratank.waveform import WaveformError  # noqa: E402
 
@@ -40,8 +40,6 @@ CORNER_MARKERS = ("o", "s", "^", "D")
 TABLE_FIELDS = ("corner", "code", "vtune", "freq_ghz", "kvco_mhz_per_v", "swing_v")
 
 PARAMETER = re.compile(r"\bparameter\s+real\s+(\w+)\s*=\s*([^;]*?)\s+from\b")
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot compute|unrecognized parameter",
-                    re.IGNORECASE | re.MULTILINE)
 
 
 class ModelError(RuntimeError):
@@ -124,18 +122,10 @@ def wave_name(corner, code, tune):
 
 def run_deck(folder, name, text):
     """Write and run one deck; return its log, or raise on any ngspice error."""
-    path = Path(folder) / f"{name}.sp"
-    log = path.with_suffix(".log")
-    path.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, check=False)
-    output = log.read_text(errors="replace")
-    found = ERRORS.search(output)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise ModelError(f"ngspice failed in {name}: {reason}; see {log}")
-    return output
+    try:
+        return pn_bench.run_deck(folder, name, text)
+    except pn_bench.BenchError as error:
+        raise ModelError(str(error)) from None
 
 
 def settled_point(path):

@@ -42,8 +42,8 @@ MOS = re.compile(r"sg13_(lv|hv)_[np]mos$")
 CAPACITORS = ("c", "cap_cmim", "cap_rfcmim", "cparasitic")
 TAIL_SCHEMATIC = Path("build/cells/vco_tail.spice")
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot compute|undefined parameter",
-                    re.IGNORECASE | re.MULTILINE)
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot compute|undefined parameter"
+                    r"|unrecognized parameter", re.IGNORECASE | re.MULTILINE)
 
 
 
@@ -147,6 +147,29 @@ def core_view(lines):
     return "schematic" if calls(lines, CORE) & set(BLOCKS) else "extracted"
 
 
+def run_deck(folder, name, text):
+    """Write one deck to folder, run it in ngspice and return its log; raise on any ngspice error."""
+    deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, check=False)
+    output = log.read_text(errors="replace")
+    found = ERRORS.search(output)
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
+    return output
+
+
+def nearest_start(starts, point):
+    """The averages of the nearest earlier run to point, compared key by key in order, or FIRST_START."""
+    if not starts:
+        return FIRST_START
+    nearest = min(starts, key=lambda key: tuple(abs(a - b) for a, b in zip(key, point)))
+    return starts[nearest]
+
+
 class Bench:
     def __init__(self, root, folder, header, netlist, vdd, temp_c, view="extracted"):
         self.root, self.folder = Path(root).resolve(), Path(folder).resolve()
@@ -233,20 +256,10 @@ class Bench:
                 fixes = altermod_lines(varactor_paths(lines))
             except NetlistError as error:
                 raise BenchError(f"{name}: {error}") from None
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(f"* pn bench {name}\n.include {name}.cir\n.control\n" + "\n".join(fixes + [control]) +
-                        "\n.endc\n.end\n")
         start = time.monotonic()
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
+        text = run_deck(self.folder, name, f"* pn bench {name}\n.include {name}.cir\n.control\n" +
+                        "\n".join(fixes + [control]) + "\n.endc\n.end\n")
         self.seconds += time.monotonic() - start
-        text = log.read_text(errors="replace")
-        found = ERRORS.search(text)
-        if done.returncode != 0 or found:
-            reason = found[0].strip() if found else f"exit code {done.returncode}"
-            raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
         if "transient op" in text.lower():
             raise BenchError(f"{name}: the operating point converged only through the transient fallback")
         return text
@@ -267,19 +280,15 @@ class Bench:
 
     def start_point(self, code, tune):
         """The averages of the nearest earlier transient, in code first and then in vtune."""
-        if not self.starts:
-            return FIRST_START
-        nearest = min(self.starts, key=lambda point: (abs(point[0] - code), abs(point[1] - tune)))
-        return self.starts[nearest]
+        return nearest_start(self.starts, (code, tune))
 
     def transient(self, name, code, tune, extra, stop, vectors, saves=()):
         """Run a transient from the start point; return its time and vectors after SETTLE_S.
 
         The averages of top and of the tank's common mode start later runs. The
         tail gate's largest shift from its DC value (dc_gate) over the window is
-        kept. A run that started from another point's
-        averages and moved the gate by more than GATE_LIMIT_MV is repeated once
-        from its own."""
+        kept. A run that started from another point's averages and moved the gate
+        by more than GATE_LIMIT_MV is repeated once from its own."""
         own = (code, tune) in self.starts
         t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves)
         if shift > GATE_LIMIT_MV and not own:
