@@ -43,14 +43,25 @@ build/cells/vco_core.spice: cells/vco_core.spice $(CORE_CELLS:%=build/cells/%.sp
 kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core
 
-# Main job: every bench at the typical corner, side by side
+# Main job: every bench at the typical corner, side by side, then the rows at tt
 RUN_BENCHES := whole tuning startup pushing pn enable model
 run: netlists extracted build/models/oratank.osdi
 	@mkdir -p build/run
-	$(MAKE) --no-print-directory -j $(words $(RUN_BENCHES)) $(RUN_BENCHES:%=run-%)
+	@echo "run: $(words $(RUN_BENCHES)) benches at tt side by side ($(RUN_BENCHES)), logs in build/run/"
+	@status=0; $(MAKE) --no-print-directory -k -j $(words $(RUN_BENCHES)) $(RUN_BENCHES:%=run-%) || status=1; \
+	  echo "--- rows at tt, from build/signoff/oratank.sim.BENCH/spec/table.md ---"; \
+	  echo "| Bench | Row | Limit | Value | Unit | Where | Least | Greatest | Status |"; \
+	  echo "|---|---|---|---|---|---|---|---|---|"; \
+	  for bench in $(RUN_BENCHES); do \
+	    table=build/signoff/oratank.sim.$$bench/spec/table.md; \
+	    if [ -s $$table ]; then tail -n +3 $$table | sed "s/^|/| $$bench |/"; \
+	    else echo "| $$bench | no table: the bench did not finish | | | | | | | failed |"; status=1; fi; \
+	  done; exit $$status
 
 run-%:
-	signoff sim $(CONFIG) $* --corner tt > build/run/$*.log 2>&1; status=$$?; cat build/run/$*.log; exit $$status
+	@echo "run: $* started at $$(date +%T)"
+	@start=$$(date +%s); signoff sim $(CONFIG) $* --corner tt > build/run/$*.log 2>&1; status=$$?; \
+	  echo "run: $* ended at $$(date +%T) after $$(($$(date +%s) - start)) s with status $$status"; exit $$status
 
 # Tests, then the whole sign-off run
 check: test signoff
@@ -103,19 +114,28 @@ SIGNOFF_RUN ?= build/signoff/oratank
 RUN_NAME ?= last sign-off run in $(SIGNOFF_RUN)
 PN_RUN ?= $(SIGNOFF_RUN)/spec/pn/ff_hot
 STARTUP_RUN ?= $(SIGNOFF_RUN)/spec/startup/ss_cold
-plots:
-	$(PYTHON) -m oratank.plots $(SIGNOFF_RUN) --out doc/tuning.png --caption "extracted core, buffer schematic; $(RUN_NAME)"
 
-datasheet-plots: plots model-curves
-	@for folder in $(PN_RUN) $(STARTUP_RUN); do \
+# Tuning curves of the last make run, or of any run folder (make plots PLOT_RUN=...).
+# Only datasheet-plots writes into doc/.
+PLOT_RUN ?= build/signoff/oratank.sim.tuning
+PLOT_DIR ?= build/plots
+plots:
+	@mkdir -p $(PLOT_DIR)
+	$(PYTHON) -m oratank.plots $(PLOT_RUN) --out $(PLOT_DIR)/tuning.png --caption "extracted core, buffer schematic; run in $(PLOT_RUN)"
+
+datasheet-plots:
+	@for folder in $(SIGNOFF_RUN) $(PN_RUN) $(STARTUP_RUN); do \
 	  test -d $$folder || { echo "datasheet-plots: no run folder $$folder" >&2; exit 1; }; \
 	done
+	$(MAKE) --no-print-directory model-curves layout-png PLOT_DIR=doc
+	$(PYTHON) -m oratank.plots $(SIGNOFF_RUN) --out doc/tuning.png --caption "extracted core, buffer schematic; $(RUN_NAME)"
 	$(PYTHON) -m oratank.pn_plot $(PN_RUN) --out doc/phase_noise.png --run "$(RUN_NAME)"
 	$(PYTHON) -m oratank.startup_plot $(STARTUP_RUN) --out doc/startup.png --run "$(RUN_NAME)"
 
 # Picture of the drawn core
 layout-png: layout
-	$(PYTHON) layout/draw_png.py build/layout/vco_core.gds --out doc/vco_core_layout.png
+	@mkdir -p $(PLOT_DIR)
+	$(PYTHON) layout/draw_png.py build/layout/vco_core.gds --out $(PLOT_DIR)/vco_core_layout.png
 
 # Compile the behavioural model for ngspice
 build/models/oratank.osdi: models/oratank.va
@@ -129,7 +149,8 @@ model-osdi: build/models/oratank.osdi
 # Tuning curves of the fitted model at every corner, with the transistor points of the same run
 model-curves: build/models/oratank.osdi
 	@mkdir -p build/model_curves
-	$(PYTHON) -m oratank.model_curves $(SIGNOFF_RUN)/spec/model/*/model_fit.json --osdi $< --out doc/model_tuning.png \
+	@mkdir -p $(PLOT_DIR)
+	$(PYTHON) -m oratank.model_curves $(SIGNOFF_RUN)/spec/model/*/model_fit.json --osdi $< --out $(PLOT_DIR)/model_tuning.png \
 	  --run "$(RUN_NAME)" --transistors-run $(SIGNOFF_RUN) --work build/model_curves --csv build/model_curves/model_tuning.csv
 
 # Each block's benches at the crossings of the specification's ranges

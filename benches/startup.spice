@@ -1,6 +1,6 @@
 * Oratank start-up testbench
 .include fixture.spice
-.param code=0 vt=0.2
+.param code=0 vt=0.25
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -29,7 +29,7 @@ alterparam top_ic=$&top_dc
 alterparam cm_ic=$&cm_dc
 
 foreach band 0 7
-  foreach tune 0.2 0.9
+  foreach tune 0.25 0.85
     alterparam code=$band
     alterparam vt=$tune
     reset

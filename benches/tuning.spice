@@ -1,6 +1,6 @@
 * Oratank tuning range testbench
 .include fixture.spice
-.param code=0 vt=0.2
+.param code=0 vt=0.25
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -33,7 +33,7 @@ alterparam top_ic=$&top_average
 alterparam cm_ic=$&cm_average
 
 foreach band 0 1 2 3 4 5 6 7
-  foreach tune 0.2 0.9
+  foreach tune 0.25 0.55 0.85
     alterparam code=$band
     alterparam vt=$tune
     reset

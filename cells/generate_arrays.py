@@ -14,7 +14,9 @@ PORTS = {
     "vco_varactor": "tank_p tank_n vtune vss",
 }
 
-VARACTORS = 18
+VARACTORS = 24
+UNIT_PLATE = "20.9u"
+SWITCH_WIDTH, SWITCH_FINGERS = "138u", 24
 BAND_UNITS = {0: 1, 1: 2, 2: 4}
 DIVIDER_TOP, DIVIDER_BOTTOM = 3, 5
 
@@ -78,8 +80,13 @@ def varactor():
         if index == 0:
             sheet.text("l 0.3u: largest Cmax/Cmin", x - 60, y + 50)
     sheet.text(f"{VARACTORS} x (9.74u x 0.3u, Nx=10): shortest gate for the largest Cmax/Cmin,\n"
-               "count set so the tuning range is at least 1.3 band steps at the largest swing", 0, 500)
+               "count set so the range over 0.25 to 0.85 V exceeds a band step by the overlap", 0, 500)
     sheet.write("vco_varactor")
+
+
+def step_pf():
+    side = float(UNIT_PLATE.rstrip("u"))
+    return side * side * 1.5e-3 / 2
 
 
 def band_bank():
@@ -108,18 +115,19 @@ def band_bank():
         for _ in range(count):
             unit += 1
             x = 350 * (unit - 1)
-            cmim(sheet, f"CP{unit}", x, 0, "tank_p", f"a{unit}", "19.5u")
-            cmim(sheet, f"CN{unit}", x + 100, 0, "tank_n", f"c{unit}", "19.5u")
-            nmos(sheet, f"MS{unit}", x + 50, 150, f"a{unit}", f"band{bit}", f"c{unit}", "vss", "120u", "0.13u", 24)
+            cmim(sheet, f"CP{unit}", x, 0, "tank_p", f"a{unit}", UNIT_PLATE)
+            cmim(sheet, f"CN{unit}", x + 100, 0, "tank_n", f"c{unit}", UNIT_PLATE)
+            nmos(sheet, f"MS{unit}", x + 50, 150, f"a{unit}", f"band{bit}", f"c{unit}", "vss", SWITCH_WIDTH, "0.13u", SWITCH_FINGERS)
             rppd(sheet, f"RP{unit}", x, 300, f"a{unit}", f"off{bit}", "0.5u", "100u")
             rppd(sheet, f"RN{unit}", x + 100, 300, f"c{unit}", f"off{bit}", "0.5u", "100u")
             if unit == 1:
-                sheet.text("19.5u: 0.29 pF step, 1/1.3 of the varactor span", x - 40, -60)
-                sheet.text("120u: Q 45 when on", x + 80, 140)
+                sheet.text(f"{UNIT_PLATE}: {step_pf():.2f} pF step, less than the varactor span by the overlap", x - 40, -60)
+                sheet.text(f"{SWITCH_WIDTH}: Q about 45 when on", x + 80, 140)
                 sheet.text("52k: under 2 % of the tank loss", x + 20, 340)
     sheet.text("Unit (bit 0 one, bit 1 two, bit 2 four, repeated for matching):\n"
-               "19.5u MIM per side, 0.29 pF differential on, set for a step of 1/1.3 of the varactor range;\n"
-               "120u switch for Q of 45 on at 2.5 GHz;\n"
+               f"{UNIT_PLATE} MIM per side, {step_pf():.2f} pF differential on, a step short of the varactor range\n"
+               "over 0.25 to 0.85 V by the overlap that adjacent codes need;\n"
+               f"{SWITCH_WIDTH} switch, wide enough for a Q of about 45 on at 2.5 GHz;\n"
                "52k rppd bias to 0 V when on and to off_level when off, which keeps the off switch reverse biased\n"
                "and costs under 2 % of the tank's parallel resistance", 0, 500)
     sheet.write("vco_band_bank")

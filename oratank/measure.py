@@ -13,7 +13,8 @@ from oratank.sideband import carrier_frequency
 from oratank.waveform import WaveformError, read_table, read_wrdata
 
 CODES = range(8)
-TUNE_LOW, TUNE_HIGH = "0.2", "0.9"
+TUNE_LOW, TUNE_MID, TUNE_HIGH = "0.25", "0.55", "0.85"
+TUNES = {"low": TUNE_LOW, "mid": TUNE_MID, "high": TUNE_HIGH}
 
 
 def settled_frequency(t, v, start):
@@ -30,15 +31,18 @@ def tuning_figures(frequencies):
     A code's range runs from its high-capacitance end (lowest tuning voltage) to
     its low-capacitance end. Code k+1 carries more capacitance than code k, so
     the overlap of the pair is f(k+1, high tune) minus f(k, low tune)."""
-    missing = [(code, tune) for code in CODES for tune in (TUNE_LOW, TUNE_HIGH) if (code, tune) not in frequencies]
+    missing = [(code, tune) for code in CODES for tune in TUNES.values() if (code, tune) not in frequencies]
     if missing:
         raise WaveformError(f"no frequency for code and tuning voltage {missing}")
     overlaps = [frequencies[(code + 1, TUNE_HIGH)] - frequencies[(code, TUNE_LOW)] for code in CODES if code < 7]
-    return {
+    figures = {
         "f_low_ghz": frequencies[(7, TUNE_LOW)] / 1e9,
         "f_high_ghz": frequencies[(0, TUNE_HIGH)] / 1e9,
         "overlap_min_mhz": min(overlaps) / 1e6,
     }
+    for code in CODES:
+        figures |= {f"f{code}_{end}_ghz": frequencies[(code, tune)] / 1e9 for end, tune in TUNES.items()}
+    return figures
 
 
 def envelope(t, v, period):

@@ -18,7 +18,7 @@ from oratank.sideband import carrier_frequency, tones
 from oratank.waveform import read_wrdata
 
 MID_TUNE = 0.55
-VARACTOR_TUNES = (0.2, 0.375, 0.725, 0.9)
+VARACTOR_TUNES = (0.25, 0.4, 0.7, 0.85)
 VARACTOR_CODE = 4
 FIRST_DRIVE = (0.9, 2.75e9)
 DRIVEN_STOP_S = 8e-9

@@ -1,5 +1,5 @@
 # Datasheet plots from a signoff run
-"""Draws the tuning curves of every corner from a signoff run's tuning logs."""
+"""Draws the tuning curves of every corner in a signoff run from its tuning logs."""
 
 import argparse
 import re
@@ -15,6 +15,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 LINE = re.compile(r"^code (\d) vtune ([\d.]+): ([\d.]+) GHz\b")
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
+POINTS = 24
+
+
 def read_tuning(log):
     """{(code, vtune): GHz} from the lines that oratank.measure prints for the tuning bench."""
     table = {}
@@ -22,9 +26,18 @@ def read_tuning(log):
         match = LINE.match(line.strip())
         if match:
             table[(int(match[1]), float(match[2]))] = float(match[3])
-    if len(table) != 16:
-        raise ValueError(f"{log}: {len(table)} of 16 tuning points")
+    if len(table) != POINTS:
+        raise ValueError(f"{log}: {len(table)} of {POINTS} tuning points")
     return table
+
+
+def read_run(run):
+    """Tables of the corners that a run holds, in corner order; a run with none fails."""
+    logs = {corner: Path(run) / "spec" / "tuning" / corner / "post.log" for corner in CORNERS}
+    tables = {corner: read_tuning(log) for corner, log in logs.items() if log.parent.is_dir()}
+    if not tables:
+        raise ValueError(f"{run}: no tuning run at {', '.join(CORNERS)}")
+    return tables
 
 
 def short_folder(folder):
@@ -60,17 +73,17 @@ def draw(tables, out, caption):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="a signoff run folder, such as build/signoff/oratank")
-    parser.add_argument("--out", default="doc/tuning.png")
+    parser.add_argument("run", help="a signoff run folder, such as build/signoff/oratank or build/signoff/oratank.sim.tuning")
+    parser.add_argument("--out", default="build/plots/tuning.png")
     parser.add_argument("--caption", required=True, help="the view and the run that made the figures")
     options = parser.parse_args(argv)
     try:
-        tables = {corner: read_tuning(Path(options.run) / "spec" / "tuning" / corner / "post.log")
-                  for corner in ("tt", "ss_cold", "ff_hot")}
+        tables = read_run(options.run)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"drawing {options.out}")
+    print(f"drawing {options.out} from {', '.join(tables)}")
+    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     draw(tables, options.out, options.caption)
     return 0
 

@@ -16,7 +16,7 @@ from oratank.netlist import NetlistError, read_lines  # noqa: E402
 from oratank.sideband import carrier_frequency  # noqa: E402
 from oratank.waveform import WaveformError, read_table, read_wrdata  # noqa: E402
 
-CASES = ((0, "0.2"), (0, "0.9"), (7, "0.2"), (7, "0.9"))
+CASES = ((0, "0.25"), (0, "0.85"), (7, "0.25"), (7, "0.85"))
 COLOURS = ("tab:blue", "tab:cyan", "tab:red", "tab:orange")
 FINAL_WINDOW_S = 20e-9
 

@@ -128,8 +128,8 @@ def test_startup_plot_fails_without_a_case(startup_run, tmp_path, capsys):
     folder = tmp_path / "ss_cold"
     folder.mkdir()
     for path in startup_run.iterdir():
-        if path.name != "startup_7_0.9.txt":
+        if path.name != "startup_7_0.85.txt":
             (folder / path.name).symlink_to(path)
     assert startup_plot.main([str(folder), "--out", str(tmp_path / "startup.png"), "--run", "synthetic"]) == 1
-    assert "startup_7_0.9.txt" in capsys.readouterr().err
+    assert "startup_7_0.85.txt" in capsys.readouterr().err
     assert not (tmp_path / "startup.png").exists()

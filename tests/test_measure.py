@@ -18,6 +18,7 @@ def band_table(step_hz=100e6, tuning_hz=130e6):
     for code in measure.CODES:
         top = 2.9e9 - code * step_hz
         table[(code, measure.TUNE_HIGH)] = top
+        table[(code, measure.TUNE_MID)] = top - tuning_hz / 2
         table[(code, measure.TUNE_LOW)] = top - tuning_hz
     return table
 
@@ -32,6 +33,8 @@ def test_tuning_figures_pick_the_band_ends_and_overlap():
     assert figures["f_high_ghz"] == pytest.approx(2.9)
     assert figures["f_low_ghz"] == pytest.approx(2.9 - 0.7 - 0.13)
     assert figures["overlap_min_mhz"] == pytest.approx(30)
+    assert figures["f3_mid_ghz"] == pytest.approx(2.9 - 0.3 - 0.065)
+    assert figures["f5_low_ghz"] == pytest.approx(2.9 - 0.5 - 0.13)
 
 
 def test_tuning_gap_is_negative_in_either_order():
@@ -47,6 +50,13 @@ def test_tuning_gap_is_negative_in_either_order():
 def test_tuning_missing_code_fails():
     table = band_table()
     del table[(6, measure.TUNE_LOW)]
+    with pytest.raises(WaveformError):
+        measure.tuning_figures(table)
+
+
+def test_tuning_missing_mid_tune_fails():
+    table = band_table()
+    del table[(2, measure.TUNE_MID)]
     with pytest.raises(WaveformError):
         measure.tuning_figures(table)
 

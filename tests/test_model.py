@@ -102,17 +102,17 @@ def test_curves_are_drawn_and_tabled(osdi, tmp_path):
     fit = tmp_path / "model_fit.json"
     fit.write_text(json.dumps({"corner": "tt", "params": {"c_fixed": 2.65e-12, "gm": 0.025}}))
     transistors = tmp_path / "transistors.csv"
-    transistors.write_text("corner,code,vtune,freq_ghz\ntt,0,0.2,2.58\ntt,7,0.9,2.41\n")
+    transistors.write_text("corner,code,vtune,freq_ghz\ntt,0,0.25,2.58\ntt,7,0.85,2.41\n")
     out, table = tmp_path / "model_tuning.png", tmp_path / "model_tuning.csv"
     status = model_curves.main([str(fit), "--osdi", str(osdi), "--out", str(out), "--run", "test run",
-                                "--transistors", str(transistors), "--csv", str(table), "--step", "0.35",
+                                "--transistors", str(transistors), "--csv", str(table), "--step", "0.3",
                                 "--work", str(tmp_path / "work")])
     assert status == 0
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     with open(table, newline="") as stream:
         rows = list(csv.DictReader(stream))
     assert len(rows) == 8 * 3
-    assert {float(row["vtune"]) for row in rows} == {0.2, 0.55, 0.9}
+    assert {float(row["vtune"]) for row in rows} == {0.25, 0.55, 0.85}
     curve = [float(row["freq_ghz"]) for row in rows if row["code"] == "3"]
     assert curve == sorted(curve)
     assert all(float(row["kvco_mhz_per_v"]) > 0 for row in rows)
@@ -122,7 +122,7 @@ def test_a_dead_model_fails(osdi, tmp_path):
     fit = tmp_path / "model_fit.json"
     fit.write_text(json.dumps({"corner": "tt", "params": {"gm": 1e-3}}))
     status = model_curves.main([str(fit), "--osdi", str(osdi), "--out", str(tmp_path / "out.png"), "--run", "test",
-                                "--step", "0.7", "--work", str(tmp_path / "work")])
+                                "--step", "0.6", "--work", str(tmp_path / "work")])
     assert status == 1
     assert not (tmp_path / "out.png").exists()
 
@@ -135,10 +135,10 @@ def test_unknown_parameter_fails(tmp_path):
 
 
 def test_grid_must_divide_the_range():
-    assert model_curves.tune_grid(0.05)[-1] == pytest.approx(0.9)
-    assert len(model_curves.tune_grid(0.05)) == 15
+    assert model_curves.tune_grid(0.05)[-1] == pytest.approx(0.85)
+    assert len(model_curves.tune_grid(0.05)) == 13
     with pytest.raises(model_curves.ModelError):
-        model_curves.tune_grid(0.3)
+        model_curves.tune_grid(0.25)
 
 
 def test_transistor_points_come_from_the_tuning_and_model_benches(tmp_path):
@@ -147,10 +147,10 @@ def test_transistor_points_come_from_the_tuning_and_model_benches(tmp_path):
     tuning.mkdir(parents=True)
     model.mkdir(parents=True)
     tuning.joinpath("post.log").write_text("".join(f"code {code} vtune {tune}: {2.8 - 0.08 * code:.4f} GHz, tail gate shift 0.2 mV\n"
-                                                   for code in range(8) for tune in ("0.2", "0.9")))
+                                                   for code in range(8) for tune in ("0.25", "0.55", "0.85")))
     model.joinpath("command.log").write_text("code 3 vtune 0.5500 V: 2.4671 GHz\ncode 3: model 2.4656 GHz\n")
     points = model_curves.run_transistors(tmp_path)
-    assert len(points) == 17
+    assert len(points) == 25
     assert ("tt", 3, 0.55, 2.4671) in points
 
 
