@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/oratank.toml
 
-.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm startup-dead pushing-halfstep plots datasheet-plots layout-png crossings model-osdi model-curves clean
+.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm startup-dead pushing-halfstep plots datasheet-plots layout-png crossings model-osdi model-curves clean drift
 
 all: netlists
 
@@ -157,3 +157,9 @@ model-curves: build/models/oratank.osdi
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 crossings: netlists extracted build/models/oratank.osdi
 	signoff sim tests/cases/crossings.toml whole tuning startup pushing enable pn --corner $(CROSSINGS) --samples 0 | tee build/crossings.log
+
+# Frequency drift of the core at a fixed code and mid tune over temperature and supply
+DRIFT_CORNERS := tt,ss_cold,ff_hot
+drift: netlists extracted
+	signoff sim signoff/oratank_core.toml core --corner $(DRIFT_CORNERS) --at code=0,4,7 --at temp=0,100 --at vdd=1.14,1.26 | tee build/drift.log
+	$(PYTHON) -m oratank.drift build/signoff/oratank_core.sim.core/spec/values.csv | tee build/drift.md
