@@ -14,9 +14,9 @@ PORTS = {
     "vco_varactor": "tank_p tank_n vtune vss",
 }
 
-VARACTORS = 24
-UNIT_PLATE = "20.9u"
-SWITCH_WIDTH, SWITCH_FINGERS = "138u", 24
+VARACTORS = 34
+UNIT_PLATE = "24u"
+SWITCH_WIDTH, SWITCH_FINGERS = "150u", 24
 BAND_UNITS = {0: 1, 1: 2, 2: 4}
 DIVIDER_TOP, DIVIDER_BOTTOM = 3, 5
 
