@@ -10,6 +10,8 @@ import sys
 
 import klayout.db as db
 
+import wiring
+
 # GDS layers of the kit
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -211,6 +213,9 @@ def main(argv=None):
     parser.add_argument("--top", help="top cell (default: the layout's only top cell)")
     parser.add_argument("--netlist", help="simulated netlist, which must hold the extracted netlist's top cell")
     parser.add_argument("--extracted", help="netlist extracted from this GDS by layout/write_extracted.py")
+    parser.add_argument("--no-wiring", action="store_true", help="skip the tank wiring estimate")
+    parser.add_argument("--coil", default="models/coil.lib", help="lumped coil model (default: models/coil.lib)")
+    parser.add_argument("--wiring-json", help="write each tank group's resistance and inductance to this JSON file")
     arguments = parser.parse_args(argv)
     try:
         if bool(arguments.netlist) != bool(arguments.extracted):
@@ -220,7 +225,10 @@ def main(argv=None):
         if arguments.netlist:
             same_layout(arguments.gds, arguments.top, arguments.netlist, arguments.extracted)
         figures = measure(arguments.gds, arguments.top)
-    except (LayoutError, RuntimeError) as error:
+        if not arguments.no_wiring:
+            layout, cell = read_top(arguments.gds, arguments.top)
+            figures.update(wiring.estimate(layout, cell, progress, arguments.coil, arguments.wiring_json))
+    except (LayoutError, wiring.WiringError, RuntimeError) as error:
         print(f"kit_rules: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

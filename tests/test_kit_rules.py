@@ -35,7 +35,7 @@ def write_gds(path, shapes, top="top", sub_shapes=()):
 
 
 def run(path, *options):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--no-wiring", *options], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line:
