@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/oratank.toml
 
-.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm startup-dead pushing-halfstep plots datasheet-plots layout-png crossings model-osdi model-curves clean
+.PHONY: all netlists layout extracted kit-rules wired run check test signoff sweep ki-fm startup-dead pushing-halfstep plots datasheet-plots layout-png crossings model-osdi model-curves clean
 
 all: netlists
 
@@ -42,6 +42,32 @@ build/cells/vco_core.spice: cells/vco_core.spice $(CORE_CELLS:%=build/cells/%.sp
 # Measure LU.b and the wide-metal spacing rules on the drawn core
 kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core
+
+# Tuning and start-up with the tank wiring's estimated R and L hung on the extracted
+# core, beside the same runs without it, two at a time. WIRED_LAYOUT= takes the drawn
+# core and its extraction as they stand in build/.
+WIRED_LAYOUT ?= extracted
+WIRED_RUNS := tuning:ss_cold:code7 startup:ss_cold:code7 tuning:ff_hot:code0
+wired: netlists build/models/oratank.osdi $(WIRED_LAYOUT)
+	@test -s build/layout/vco_core.gds && test -s build/extracted/own/vco_core.spice || \
+	  { echo "wired: no build/layout/vco_core.gds or build/extracted/own/vco_core.spice" >&2; exit 1; }
+	rm -rf build/wired build/extracted/wired && mkdir -p build/wired
+	@echo "wired: estimating the tank wiring, log in build/wired/kit_rules.log"
+	@$(PYTHON) layout/kit_rules.py build/layout/vco_core.gds --top vco_core --wiring-json build/extracted/wired/wiring.json \
+	  > build/wired/kit_rules.log 2>&1; status=$$?; grep -E "worst|wiring_|strap_|current_|error" build/wired/kit_rules.log; exit $$status
+	$(PYTHON) layout/add_wiring.py build/extracted/wired/wiring.json build/extracted/own/vco_core.spice --out build/extracted/wired
+	@for run in $(WIRED_RUNS); do \
+	  bench=$${run%%:*}; state=$${run##*:}; corner=$${run#*:}; corner=$${corner%:*}; \
+	  echo "wired: $$bench at $$corner, with and without the wiring ($$state), started at $$(date +%T)"; \
+	  signoff sim tests/cases/wired.toml $$bench --corner $$corner -D state=$$state -j 1 --out build/wired/wired.$$bench.$$corner \
+	    > build/wired/wired.$$bench.$$corner.log 2>&1 & \
+	  signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/wired/own.$$bench.$$corner \
+	    > build/wired/own.$$bench.$$corner.log 2>&1; \
+	  wait; \
+	done
+	@echo "--- rows with the wiring beside the extracted core alone, from build/wired/ ---"
+	@$(PYTHON) -m oratank.wired_table build/wired $(WIRED_RUNS) > build/wired/table.md; status=$$?; \
+	  cat build/wired/table.md; exit $$status
 
 # Main job: every bench at the typical corner, side by side, then the rows at tt
 RUN_BENCHES := whole tuning startup pushing pn enable model

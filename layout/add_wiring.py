@@ -10,6 +10,7 @@ from pathlib import Path
 TANKS = {"tank_p": "p", "tank_n": "n"}
 BAND_PINS = {"band0": 1, "band1": 2, "band2": 4}
 SMALLEST_OHM = 1e-3
+STATES = {"code7": ("varactor", "band", "pair_drain", "pair_gate"), "code0": ("varactor", "pair_drain", "pair_gate")}
 
 
 class WiringError(Exception):
@@ -76,7 +77,7 @@ def classify(elements):
 
 
 def lumped(groups, omega):
-    """Per tank net: the common R and L, and per class its own R, L and capacitance."""
+    """Per tank net: the common R, per class its own R and capacitance, and the strap inductance."""
     result = {}
     for label, side in TANKS.items():
         own = [group for group in groups if group["net"] == label]
@@ -88,28 +89,22 @@ def lumped(groups, omega):
         spread = sum(currents) ** 2 - sum(current ** 2 for current in currents)
         # Share a common resistance so that the loss with every group on matches the estimate
         common_ohm = min(max((loss - alone) / spread, 0.0), min(group["r_alone_ohm"] for group in own)) if spread > 0 else 0.0
-        common_henry = min(group["inductance_h"] for group in own)
+
+        # Weight each group's loop by its share of the capacitance. Groups along one strap share
+        # its inductance, and this bounds their sum from above. Code 7 has every group on; at
+        # code 0 the band units hang behind their off switches and carry almost nothing.
+        strap_henry = {state: weighted_henry([group for group in own if group["kind"] in kinds])
+                       for state, kinds in STATES.items()}
         classes = {}
         for group in own:
-            entry = classes.setdefault(group["class"], {"weighted_ohm": 0.0, "weighted_henry": 0.0, "capacitance": 0.0})
+            entry = classes.setdefault(group["class"], {"weighted_ohm": 0.0, "capacitance": 0.0})
             square = group["capacitance_f"] ** 2
             entry["weighted_ohm"] += (group["r_alone_ohm"] - common_ohm) * square
-            entry["weighted_henry"] += (group["inductance_h"] - common_henry) * square
             entry["capacitance"] += group["capacitance_f"]
         for entry in classes.values():
             entry["ohm"] = entry["weighted_ohm"] / entry["capacitance"] ** 2
-            entry["henry"] = entry["weighted_henry"] / entry["capacitance"] ** 2
-        result[label] = {"common_ohm": common_ohm, "common_henry": common_henry, "classes": classes}
+        result[label] = {"common_ohm": common_ohm, "strap_henry": strap_henry, "classes": classes}
     return result
-
-
-def series(name, first, second, ohm, henry):
-    lines = [f"R{name} {first} {name}_mid {max(ohm, SMALLEST_OHM):.6g}"]
-    if henry > 0:
-        lines.append(f"L{name} {name}_mid {second} {henry:.6g}")
-    else:
-        lines.append(f"R{name}_short {name}_mid {second} {SMALLEST_OHM}")
-    return lines
 
 
 def wire(text, record, cell="vco_core"):
@@ -142,38 +137,80 @@ def wire(text, record, cell="vco_core"):
         if missing:
             raise WiringError(f"the wiring file has groups {', '.join(sorted(missing))}, which the netlist lacks")
     added = []
+    strap_henry = {}
     for label, entry in plan.items():
-        added += series(f"wire_{label}", label, f"{label}_bank", entry["common_ohm"], entry["common_henry"])
-        progress(f"{label}: common {entry['common_ohm']:.3g} ohm, {entry['common_henry'] * 1e12:.1f} pH")
+        added.append(resistor(f"wire_{label}", label, f"{label}_bank", entry["common_ohm"]))
+        strap_henry[label] = entry["strap_henry"]
+        progress(f"{label}: {entry['common_ohm']:.3g} ohm ahead of every group; strap in the coil's pin "
+                 + ", ".join(f"{henry * 1e12:.1f} pH at {state}" for state, henry in entry["strap_henry"].items()))
         for name, part in sorted(entry["classes"].items()):
-            added += series(f"wire_{name}", f"{label}_bank", f"{label}_{name}", part["ohm"], part["henry"])
-            progress(f"{label}: {used[name]} {name} terminals behind {part['ohm']:.3g} ohm, {part['henry'] * 1e12:.1f} pH "
+            added.append(resistor(f"wire_{name}", f"{label}_bank", f"{label}_{name}", part["ohm"]))
+            progress(f"{label}: {used[name]} {name} terminals behind {part['ohm']:.3g} ohm "
                      f"({part['capacitance'] * 1e15:.0f} fF estimated)")
     for index, number in enumerate(positions):
         name, nodes, model, parameters = elements[index]
         body[number] = " ".join([name, *nodes, model, *parameters])
-    body[-1:-1] = ["* Tank wiring estimated from the drawn shapes"] + added
-    return text[:found.start()] + "\n".join(body) + text[found.end():]
+    body[-1:-1] = ["* Tank wiring resistance estimated from the drawn shapes"] + added
+    return text[:found.start()] + "\n".join(body) + text[found.end():], strap_henry
+
+
+def resistor(name, first, second, ohm):
+    return f"R{name} {first} {second} {max(ohm, SMALLEST_OHM):.6g}"
+
+
+def weighted_henry(groups):
+    if not groups:
+        raise WiringError("no group of tank capacitance for the strap inductance")
+    return sum(group["inductance_h"] * group["capacitance_f"] for group in groups) / sum(
+        group["capacitance_f"] for group in groups)
+
+
+def wired_coil(text, strap_henry, name="coil"):
+    """The coil's model renamed, behind the tank straps' inductance on each pin."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(\S+)\s+(\S+)\s+(\S+).*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise WiringError(f"no subcircuit {name} with three pins in the coil model")
+    bare = re.sub(rf"(?i)^\.subckt\s+{name}\b", f".subckt {name}_bare", found.group(0))
+    bare = re.sub(r"(?im)^\.ends\b.*\Z", f".ends {name}_bare", bare)
+    return "\n".join([
+        bare,
+        "",
+        f".subckt {name} a b vss",
+        f"Lstrap_p a a_bare {strap_henry['tank_p']:.6g}",
+        f"Lstrap_n b b_bare {strap_henry['tank_n']:.6g}",
+        f"xbare a_bare b_bare vss {name}_bare",
+        f".ends {name}",
+        ""])
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="add the tank wiring's R and L to the extracted core")
+    parser = argparse.ArgumentParser(description="add the tank wiring's R and L to the extracted core and the coil")
     parser.add_argument("wiring", help="JSON written by layout/kit_rules.py --wiring-json")
     parser.add_argument("extracted", help="extracted netlist of the core")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--coil", default="models/coil.lib", help="lumped coil model (default: models/coil.lib)")
+    parser.add_argument("--out", required=True, help="folder for the wired vco_core.spice and coil_STATE.lib")
     arguments = parser.parse_args(argv)
     try:
         record = json.loads(Path(arguments.wiring).read_text())
         if "groups" not in record or "code7_hz" not in record:
             raise WiringError(f"{arguments.wiring} is not a wiring file")
-        text = Path(arguments.extracted).read_text()
-        wired = wire(text, record)
+        core, strap_henry = wire(Path(arguments.extracted).read_text(), record)
+        coil = Path(arguments.coil).read_text()
+        coils = {state: wired_coil(coil, {label: henry[state] for label, henry in strap_henry.items()}) for state in STATES}
     except (OSError, ValueError, KeyError, WiringError) as error:
         print(f"add_wiring: error: {error}", file=sys.stderr)
         return 1
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.out).write_text(wired)
-    progress(f"wrote {arguments.out}")
+
+    # Write both with a header that names their sources
+    folder = Path(arguments.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = (f"* Generated by layout/add_wiring.py from {arguments.extracted}, {arguments.coil} and {arguments.wiring}.\n"
+              "* Do not edit: make wired writes it again.\n")
+    (folder / "vco_core.spice").write_text(header + core)
+    for state, text in coils.items():
+        (folder / f"coil_{state}.lib").write_text(
+            header + f"* The coil with the tank straps' estimated inductance on its pins, groups on at {state}\n" + text)
+    progress(f"wrote vco_core.spice and " + ", ".join(f"coil_{state}.lib" for state in coils) + f" in {folder}")
     return 0
 
 

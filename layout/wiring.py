@@ -1028,7 +1028,6 @@ def estimate(gds_layout, cell, progress, coil_path, json_path=None):
                 raise WiringError(f"{label}: no {kind.replace('_', ' ')} group found")
         vectors = [group_injection(network, layout, group) for group in groups]
         dc_vector = {}
-        pair_vector = {}
         for group in groups:
             if group["kind"] != "pair_drain":
                 continue

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import add_wiring  # noqa: E402
 import wiring  # noqa: E402
 
 SCRIPT = ROOT / "layout" / "kit_rules.py"
@@ -304,3 +305,61 @@ def test_unreadable_coil_fails(tmp_path, coil, says):
     assert result.returncode != 0
     assert " = " not in result.stdout
     assert says in result.stderr
+
+
+# The wired netlist and coil
+
+
+CORE = """* Layout core.gds sha256 0000
+.subckt vco_core tank_p tank_n vtune band0 vss
+XV1 tank_p vtune tank_n vss sg13_hv_svaricap W=9.74u L=0.3u
+XC1 tank_p a1 cap_cmim w=20u l=20u
+XC2 tank_n c1 cap_cmim w=20u l=20u
+XS1 a1 band0 c1 vss sg13_lv_nmos w=10u l=0.13u
+XM1 tank_p tank_n vss vss sg13_lv_nmos w=10u l=0.13u
+XM2 tank_n tank_p vss vss sg13_lv_nmos w=10u l=0.13u
+C1 tank_p vss 1f
+.ends vco_core
+"""
+
+
+def group(net, kind, name, farads, ohm, henry):
+    return {"net": net, "kind": kind, "class": name, "capacitance_f": farads, "r_alone_ohm": ohm, "r_loaded_ohm": ohm,
+            "inductance_h": henry, "path_um": 10.0}
+
+
+def record():
+    groups = []
+    for net, side in (("tank_p", "p"), ("tank_n", "n")):
+        groups += [group(net, "varactor", f"varactor_{side}", 1e-12, 2.0, 40e-12),
+                   group(net, "band", f"band1_{side}", 1e-12, 1.0, 80e-12),
+                   group(net, "pair_drain", f"nmos_drain_{side}", 1e-14, 3.0, 20e-12),
+                   group(net, "pair_gate", f"nmos_gate_{side}", 1e-14, 3.0, 20e-12)]
+    return {"code7_hz": 2.2e9, "groups": groups}
+
+
+def test_wired_netlist_moves_the_tank_behind_resistors():
+    text, strap = add_wiring.wire(CORE, record())
+    lines = text.splitlines()
+    assert "XV1 tank_p_varactor_p vtune tank_n_varactor_n vss sg13_hv_svaricap W=9.74u L=0.3u" in lines
+    assert "XC1 tank_p_band1_p a1 cap_cmim w=20u l=20u" in lines
+    assert "XM1 tank_p_nmos_drain_p tank_n_nmos_gate_n vss vss sg13_lv_nmos w=10u l=0.13u" in lines
+    assert "Rwire_varactor_p tank_p_bank tank_p_varactor_p 2" in lines
+    assert "Rwire_tank_p tank_p tank_p_bank 0.001" in lines
+    assert not any(line.startswith("L") for line in lines)
+    assert strap["tank_p"]["code7"] == pytest.approx((40 + 80 + 0.2 + 0.2) / 2.02 * 1e-12)
+    assert strap["tank_p"]["code0"] == pytest.approx((40 + 0.2 + 0.2) / 1.02 * 1e-12)
+
+
+def test_wired_coil_keeps_the_model():
+    coil = add_wiring.wired_coil(COIL, {"tank_p": 50e-12, "tank_n": 60e-12})
+    assert ".subckt coil_bare a b vss" in coil
+    assert "R1 mid b {2*3.14159265*fq*inductance/quality}" in coil
+    assert "Lstrap_p a a_bare 5e-11" in coil and "Lstrap_n b b_bare 6e-11" in coil
+
+
+def test_wired_netlist_refuses_a_missing_group():
+    partial = record()
+    partial["groups"] = [one for one in partial["groups"] if one["kind"] != "band"]
+    with pytest.raises(add_wiring.WiringError, match="band1"):
+        add_wiring.wire(CORE, partial)
