@@ -512,6 +512,14 @@ class Network:
 
 
 # Loop inductance
+#
+# A bar's partial self inductance is Ruehli's closed form for a rectangular conductor
+# ("Inductance Calculations in a Complex Integrated Circuit Environment", IBM Journal
+# of Research and Development, 1972), and the mutual term is Grover's for two parallel
+# filaments ("Inductance Calculations: Working Formulas and Tables"). Each group's flow
+# from the pin is taken as one bar of its current-weighted length, width and thickness,
+# and its mate on the other tank net as the return, at the distance between the two
+# flows' centroids.
 
 def bar_self(length, side):
     """Partial self inductance (H) of a straight bar, its width plus thickness given as side (um)."""
@@ -958,7 +966,8 @@ class Density:
             self.count += len(density)
             if limit is None:
                 if density[index] > 0:
-                    self.record(math.inf, f"{what}: {conductor} carries {density[index]:.3g} mA/um and has no limit here")
+                    self.record(math.inf, f"{what}: {conductor} carries {density[index]:.3g} mA/um at "
+                                f"({x[index] * dbu:.2f}, {y[index] * dbu:.2f}) um and has no limit here")
                 continue
             self.record(density[index] / limit, f"{what}: {conductor} {density[index]:.3g} mA/um against {limit} "
                         f"at ({x[index] * dbu:.2f}, {y[index] * dbu:.2f}) um")
@@ -975,7 +984,7 @@ class Density:
             where = f"({boxes[index, 0] * dbu:.2f}, {boxes[index, 1] * dbu:.2f}) um"
             if limit is None:
                 if current[index] > 0:
-                    self.record(math.inf, f"{what}: {cut} carries {current[index]:.3g} mA a cut and has no limit here")
+                    self.record(math.inf, f"{what}: {cut} carries {current[index]:.3g} mA a cut at {where} and has no limit here")
                 continue
             self.record(current[index] / limit, f"{what}: {cut} {current[index]:.3g} mA a cut against {limit} at {where}")
 
