@@ -19,13 +19,33 @@ def limits(config):
     return found
 
 
-def values(folder):
-    """{(row, corner): (value, unit)} from a run's spec/values.csv, or None when the run left none."""
+def values(folder, bounds):
+    """{(row, corner): (worst value, unit)} from a run's spec/values.csv, or None when the run left none."""
     path = Path(folder) / "spec" / "values.csv"
     if not path.is_file():
         return None
+    found = {}
     with path.open(newline="") as stream:
-        return {(line["row"], line["where"]): (line["value"], line["unit"]) for line in csv.DictReader(stream)}
+        for line in csv.DictReader(stream):
+            found.setdefault((line["row"], line["where"]), []).append((line["value"], line["unit"]))
+    return {key: worst(entries, bounds.get(key[0], (None, None))) for key, entries in found.items()}
+
+
+def worst(entries, bounds):
+    """The entry farthest towards the row's bound: a failed reading first, then the highest against a
+    maximum, the lowest against a minimum."""
+    def number(entry):
+        try:
+            return float(entry[0])
+        except ValueError:
+            return None
+
+    if any(number(entry) is None for entry in entries):
+        return next(entry for entry in entries if number(entry) is None)
+    low, high = bounds
+    if high is not None or low is None:
+        return max(entries, key=number)
+    return min(entries, key=number)
 
 
 def limit_text(bounds):
@@ -57,8 +77,8 @@ def main(argv=None):
     print("|---|---|---|---|---|---|---|---|---|")
     for run in arguments.runs:
         bench, corner = run.split(":")[:2]
-        own = values(folder / f"own.{bench}.{corner}")
-        wired = values(folder / f"wired.{bench}.{corner}")
+        own = values(folder / f"own.{bench}.{corner}", bounds)
+        wired = values(folder / f"wired.{bench}.{corner}", bounds)
         if wired is None:
             print(f"| {bench} | {corner} | no rows: the wired run left no values | | | | | | failed |")
             failed = True

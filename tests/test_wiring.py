@@ -363,3 +363,25 @@ def test_wired_netlist_refuses_a_missing_group():
     partial["groups"] = [one for one in partial["groups"] if one["kind"] != "band"]
     with pytest.raises(add_wiring.WiringError, match="band1"):
         add_wiring.wire(CORE, partial)
+
+
+# The table of wired against unwired rows
+
+def test_wired_table_takes_each_row_worst(tmp_path, capsys):
+    from oratank import wired_table
+
+    config = tmp_path / "wired.toml"
+    config.write_text('[[spec]]\nname = "startup"\nfigure = "startup.t90_ns"\nmax = 50\n'
+                      '[[spec]]\nname = "band_high"\nfigure = "tuning.f_high_ghz"\nmin = 2.8\n')
+    for run, rows in (("own.startup.ss_cold", ["startup,ss_cold,5,ns,x", "startup,ss_cold,15,ns,x"]),
+                      ("wired.startup.ss_cold", ["startup,ss_cold,14,ns,x", "startup,ss_cold,60,ns,x"]),
+                      ("wired.tuning.ff_hot", ["band_high,ff_hot,2.85,GHz,x", "band_high,ff_hot,2.81,GHz,x"])):
+        (tmp_path / run / "spec").mkdir(parents=True)
+        (tmp_path / run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(rows) + "\n")
+    assert wired_table.main([str(tmp_path), "--config", str(config), "startup:ss_cold", "tuning:ff_hot:code0"]) == 0
+    table = capsys.readouterr().out
+    assert "| startup | ss_cold | startup | at most 50 | ns | 15 | 60 | +45 | missed |" in table
+    assert "| tuning | ff_hot | band_high | at least 2.8 | GHz | not run | 2.81 |  | met |" in table
+
+    assert wired_table.main([str(tmp_path), "--config", str(config), "startup:tt"]) == 1
+    assert "the wired run left no values" in capsys.readouterr().out
