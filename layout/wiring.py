@@ -14,7 +14,10 @@ import scipy.sparse.linalg as sparse_linalg
 
 # Conductors: GDS layer, sheet resistance (ohm/sq) and thickness (um) from the PDK's
 # typical ITF stack (RPSQ, THICKNESS), DC current limit (mA/um of width) from the
-# SG13G2 Process Specification, maximum current densities, and the finest grid (um)
+# SG13G2 Process Specification, maximum current densities, and the finest grid (um).
+# TopMetal2's and TopVia2's limits come from the kit's technology LEF
+# (sg13g2_tech.lef, DCCURRENTDENSITY), which gives the other layers the same
+# limits as the Process Specification.
 CONDUCTORS = {
     "Metal1": ((8, 0), 0.110, 0.42, 1.0, 0.05),
     "Metal2": ((10, 0), 0.088, 0.49, 2.0, 0.05),
@@ -22,19 +25,19 @@ CONDUCTORS = {
     "Metal4": ((50, 0), 0.088, 0.49, 2.0, 0.05),
     "Metal5": ((67, 0), 0.088, 0.49, 2.0, 0.05),
     "TopMetal1": ((126, 0), 0.018, 2.0, 15.0, 0.2),
-    "TopMetal2": ((134, 0), 0.011, 3.0, None, 0.2),
+    "TopMetal2": ((134, 0), 0.011, 3.0, 16.0, 0.2),
 }
 
 # Cuts between conductors: GDS layer, lower and upper conductor, resistance a cut
-# (ohm, ITF RPV) and DC limit (mA a cut, Process Specification). TopVia2 has no
-# limit here, so a current through it fails the check.
+# (ohm, ITF RPV) and DC limit (mA a cut, Process Specification and, for TopVia2,
+# the technology LEF). A layer without a limit fails the check.
 CUTS = {
     "Via1": ((19, 0), "Metal1", "Metal2", 9.0, 0.4),
     "Via2": ((29, 0), "Metal2", "Metal3", 9.0, 0.4),
     "Via3": ((49, 0), "Metal3", "Metal4", 9.0, 0.4),
     "Via4": ((66, 0), "Metal4", "Metal5", 9.0, 0.4),
     "TopVia1": ((125, 0), "Metal5", "TopMetal1", 2.2, 1.4),
-    "TopVia2": ((133, 0), "TopMetal1", "TopMetal2", 1.1, None),
+    "TopVia2": ((133, 0), "TopMetal1", "TopMetal2", 1.1, 10.0),
 }
 
 # Device layers
