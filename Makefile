@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/oratank.toml
 
-.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm startup-dead pushing-halfstep plots datasheet-plots layout-png crossings model-osdi model-curves clean
+.PHONY: all netlists layout extracted kit-rules run check test signoff sweep ki-fm ki-1mhz whole-start-check startup-dead pushing-halfstep plots datasheet-plots layout-png crossings model-osdi model-curves clean
 
 all: netlists
 
@@ -104,10 +104,21 @@ pushing-halfstep: case-pushing_half_step
 	signoff sim $(CONFIG) pushing --corner tt | grep "pushing tt"
 	grep "pushing tt" build/cases/pushing_half_step/run.log
 
-# KI at 5 MHz against 20 MHz at the typical corner
+# KI from an injection at KI_FM against 20 MHz and the quasi-static reading, at the typical corner
+KI_FM ?= 5e6
 ki-fm: netlists extracted build/models/oratank.osdi
 	signoff sim $(CONFIG) pn --corner tt
-	$(PYTHON) -m oratank.pn_bench --fm 5e6 --rerun build/signoff/oratank.sim.pn/spec/pn/tt
+	$(PYTHON) -m oratank.pn_bench --fm $(KI_FM) --rerun build/signoff/oratank.sim.pn/spec/pn/tt
+
+# The same near 1 MHz, which simulates about 2 us a run
+ki-1mhz:
+	$(MAKE) --no-print-directory ki-fm KI_FM=1e6
+
+# Settled against ramped starts of a few mismatch samples of the whole testbench, at the typical corner
+START_SAMPLES ?= 1,2,3
+whole-start-check: netlists extracted build/models/oratank.osdi
+	signoff sim $(CONFIG) whole --corner tt
+	$(PYTHON) -m oratank.start_check build/signoff/oratank.sim.whole/spec/whole --samples $(START_SAMPLES)
 
 # Datasheet figures from a sign-off run (make datasheet-plots SIGNOFF_RUN=... RUN_NAME="...")
 SIGNOFF_RUN ?= build/signoff/oratank

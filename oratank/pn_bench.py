@@ -15,15 +15,20 @@ import numpy as np
 
 from oratank import phase_noise
 from oratank.hot_varactor import altermod_lines, varactor_paths
+from oratank.measure import TUNE_HIGH, TUNE_LOW
 from oratank.netlist import NetlistError, calls, definitions, flatten, nets_named, owner, read_lines, reached
 from oratank.sideband import carrier_frequency, ki_from_beta, modulation, sidebands, tones
 from oratank.waveform import WaveformError, read_table, read_wrdata
 
 TARGET_HZ = 2.5e9
 TOLERANCE_HZ = 5e6
-TUNE_RANGE = (0.2, 0.9)
+TUNE_RANGE = (float(TUNE_LOW), float(TUNE_HIGH))
 CODES = range(8)
 INJECTION_V = 0.1
+INJECTION_R = 1e3
+INJECTION_C = 100e-12
+STATIC_CURRENT_A = 75e-6
+STATIC_STEP_S = 2e-12
 SETTLE_S = 6e-9
 TUNE_STOP_S = 16e-9
 CORNER_SPAN_HZ = 100e6
@@ -282,18 +287,19 @@ class Bench:
         """The averages of the nearest earlier transient, in code first and then in vtune."""
         return nearest_start(self.starts, (code, tune))
 
-    def transient(self, name, code, tune, extra, stop, vectors, saves=()):
+    def transient(self, name, code, tune, extra, stop, vectors, saves=(), step=4e-12, record=True):
         """Run a transient from the start point; return its time and vectors after SETTLE_S.
 
-        The averages of top and of the tank's common mode start later runs. The
-        tail gate's largest shift from its DC value (dc_gate) over the window is
-        kept. A run that started from another point's averages and moved the gate
-        by more than GATE_LIMIT_MV is repeated once from its own."""
+        The averages of top and of the tank's common mode start later runs unless
+        record is false. The tail gate's largest shift from its DC value (dc_gate)
+        over the window is kept. A run that started from another point's averages
+        and moved the gate by more than GATE_LIMIT_MV is repeated once from its own.
+        step is the largest time step."""
         own = (code, tune) in self.starts
-        t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves)
+        t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves, step, record)
         if shift > GATE_LIMIT_MV and not own:
             print(f"{name}: repeated from its own averages", flush=True)
-            t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves)
+            t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves, step, True)
         self.gate_shifts.append(shift)
         return t, columns
 
@@ -311,12 +317,12 @@ class Bench:
             self.gate_dc = _value(_printed(text), gate)
         return self.gate_dc
 
-    def oscillation(self, name, code, tune, extra, stop, vectors, saves):
+    def oscillation(self, name, code, tune, extra, stop, vectors, saves, step=4e-12, record=True):
         top, common, gate = (f"v({self.core.top})", f"(v({TANK[0]})+v({TANK[1]}))/2", f"v({self.core.bias_filtered})")
         saved = " ".join([*TANK, self.core.top, self.core.bias_filtered, *saves])
         dc = self.dc_gate(code, tune)
         self.run(name, self.circuit(code, tune, self.start(code, tune) + extra),
-                 f"save {saved}\ntran 2p {stop:.4g} 0 4p\n"
+                 f"save {saved}\ntran 2p {stop:.4g} 0 {step:.4g}\n"
                  f"wrdata {name}.txt {' '.join(vectors.values())}\n"
                  f"wrdata {name}_state.txt {top} {common} {gate}")
         t, *columns = read_wrdata(self.folder / f"{name}.txt", columns=2 * len(vectors))
@@ -324,7 +330,8 @@ class Bench:
         keep, state_keep = t >= SETTLE_S, state_t >= SETTLE_S
         t, columns = t[keep], [column[keep] for column in columns]
         state_t, (top, common, gate) = state_t[state_keep], [column[state_keep] for column in state]
-        self.starts[(code, tune)] = (_average(state_t, top), _average(state_t, common))
+        if record:
+            self.starts[(code, tune)] = (_average(state_t, top), _average(state_t, common))
         shift = 1e3 * float(np.max(np.abs(gate - dc)))
         print(f"{name}: tail gate within {shift:.3f} mV of its DC value after {SETTLE_S * 1e9:g} ns", flush=True)
         return t, columns, shift
@@ -392,7 +399,12 @@ class Bench:
     def injection(self, code, tune, fm):
         """KI from the sidebands over the last two whole periods of fm."""
         stop = SETTLE_S + 2 / fm + 1e-9
-        extra = (f"vinj inj 0 sin(0 {INJECTION_V} {fm})\ncinj inj inj_c 100p\nrinj inj_c inj_r 1k\n"
+
+        # Start the tone where its steady-state current crosses zero. The operating
+        # point then charges the capacitor to its steady-state voltage at t = 0, and
+        # no RC decay (100 ns) sits in the fit window.
+        extra = (f"vinj inj 0 sin(0 {INJECTION_V} {fm} 0 0 {injection_phase_deg(fm):.6f})\n"
+                 f"cinj inj inj_c {INJECTION_C:g}\nrinj inj_c inj_r {INJECTION_R:g}\n"
                  f"vprobe inj_r {self.core.top} 0\n")
         vectors = {"difference": f"v({TANK[0]})-v({TANK[1]})", "current": "i(vprobe)", "vtune": "v(vtune)",
                    "common": f"(v({TANK[0]})+v({TANK[1]}))/2", "top": f"v({self.core.top})"}
@@ -407,6 +419,24 @@ class Bench:
             "f0": bands.f0, "swing": abs(bands.carrier), "ki": ki_from_beta(beta, fm, amplitude),
             "current": amplitude, "follow": follow, "top": _average(t[window], top[window]),
         }
+
+    # quasi-static KI from a small DC current of each sign at top
+    def static_ki(self, code, tune, current=STATIC_CURRENT_A):
+        """KI in Hz/A from the carrier with +current and -current added at top.
+
+        Both runs start from the point's own averages, keep them for no later run,
+        and use the same fixed time step, so that the period error cancels."""
+        frequencies = []
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            extra = f"istatic 0 {self.core.top} dc {sign * current:.6g}\n"
+            t, (difference,) = self.transient(f"static_{code}_{label}", code, tune, extra, TUNE_STOP_S,
+                                              {"difference": f"v({TANK[0]})-v({TANK[1]})"}, step=STATIC_STEP_S,
+                                              record=False)
+            frequencies.append(carrier_frequency(t, difference))
+        ki = quasi_static_ki(frequencies[0], frequencies[1], current, -current)
+        print(f"code {code}: {frequencies[0] / 1e9:.6f} GHz at +{current * 1e6:g} uA, {frequencies[1] / 1e9:.6f} GHz at "
+              f"-{current * 1e6:g} uA into top, KI {ki * 1e-9:.3f} MHz/mA", flush=True)
+        return abs(ki)
 
     # quiescent .noise and tank admittance
     def pair_gm_vectors(self):
@@ -466,6 +496,20 @@ def _value(values, name):
 
 def _average(t, v):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def injection_phase_deg(fm, resistance=INJECTION_R, capacitance=INJECTION_C):
+    """Phase of the injected tone at which its steady-state current through R and C crosses zero."""
+    return -math.degrees(math.atan(1 / (2 * math.pi * fm * resistance * capacitance)))
+
+
+def quasi_static_ki(f_plus, f_minus, i_plus, i_minus):
+    """KI in Hz/A from the carrier frequencies at two DC currents added at top."""
+    if not all(math.isfinite(value) for value in (f_plus, f_minus, i_plus, i_minus)):
+        raise ValueError("quasi-static KI needs finite frequencies and currents")
+    if i_plus == i_minus:
+        raise ValueError("quasi-static KI needs two different currents")
+    return (f_plus - f_minus) / (i_plus - i_minus)
 
 
 def read_contributions(path):
@@ -582,7 +626,7 @@ def tank_figures(freqs, impedance, gm_pair):
     return 1 / conductance, omega[middle] * slope / 2 / conductance
 
 
-def rerun_bench(folder, view):
+def rerun_bench(folder, view, fm):
     """A bench in a new folder beside an earlier signoff run, with that run's header and cells."""
     folder = Path(folder).resolve()
     header = (folder / "header.spice").read_text()
@@ -594,16 +638,31 @@ def rerun_bench(folder, view):
     if spice is None:
         raise BenchError(f"no .spiceinit beside {folder}")
     os.environ["SPICE_USERINIT_DIR"] = str(spice.parent)
-    target = folder / "ki_fm"
+    target = folder / f"ki_{fm / 1e6:g}mhz"
     target.mkdir(exist_ok=True)
     return Bench(Path.cwd(), target, folder / "header.spice", folder / "cells.spice", float(vdd[1]), float(temp[1]),
                  view)
 
 
 def compare_fm(bench, tones_hz):
-    """KI at each injected tone, at the first tuned point."""
+    """KI at each injected tone and the quasi-static KI, at the first tuned point, against the first tone."""
     code, tune, _ = bench.tune()
-    return [(f"ki_{fm / 1e6:g}mhz_mhz_per_ma", bench.injection(code, tune, fm)["ki"] * 1e-9) for fm in tones_hz]
+    readings = []
+    for fm in tones_hz:
+        print(f"code {code}: injecting {fm / 1e6:g} MHz into top", flush=True)
+        readings.append((f"injection at {fm / 1e6:g} MHz", f"ki_{fm / 1e6:g}mhz_mhz_per_ma",
+                         bench.injection(code, tune, fm)["ki"] * 1e-9))
+    print(f"code {code}: quasi-static KI", flush=True)
+    readings.append(("quasi-static, DC current of each sign", "ki_static_mhz_per_ma", bench.static_ki(code, tune) * 1e-9))
+
+    # table against the first tone
+    reference = readings[0][2]
+    print(f"KI at code {code}, vtune {tune:.4f} V", flush=True)
+    print("| Reading | KI (MHz/mA) | Against the first |")
+    print("|---|---|---|")
+    for label, _, value in readings:
+        print(f"| {label} | {value:.4f} | {100 * (value / reference - 1):+.2f} % |")
+    return [(name, value) for _, name, value in readings] + [("ki_code", code), ("ki_vtune_v", tune)]
 
 
 def from_environment(kind=Bench, **options):
@@ -642,10 +701,11 @@ def main(argv=None):
     parser.add_argument("--core-view", choices=VIEWS, default="extracted",
                         help="the view of vco_core that the sign-off netlist must hold")
     parser.add_argument("--rerun", metavar="FOLDER",
-                        help="compare KI at --fm and 20 MHz, reusing the header and cells of an earlier pn run")
+                        help="compare KI at --fm, at 20 MHz and quasi-static, reusing the header and cells of an "
+                             "earlier pn run")
     options = parser.parse_args(argv)
     if options.rerun:
-        return run_command(lambda: rerun_bench(options.rerun, options.core_view),
+        return run_command(lambda: rerun_bench(options.rerun, options.core_view, options.fm),
                            lambda bench: compare_fm(bench, (options.fm, 20e6)))
     return run_command(lambda: from_environment(view=options.core_view), lambda bench: estimate(bench, options.fm))
 
@@ -685,6 +745,11 @@ def estimate_code(bench, code, tune, fm):
     print(f"code {code}: injecting {fm / 1e6:g} MHz into top", flush=True)
     injected = bench.injection(code, tune, fm)
 
+    # quasi-static KI, and the larger reading for both KI terms
+    print(f"code {code}: DC current of each sign into top", flush=True)
+    static = bench.static_ki(code, tune)
+    ki = max(injected["ki"], static)
+
     # quiescent noise and tank
     print(f"code {code}: quiescent .noise and tank admittance", flush=True)
     quiet = bench.quiescent(code, tune, injected["f0"])
@@ -711,19 +776,21 @@ def estimate_code(bench, code, tune, fm):
 
     power = phase_noise.tank_power_w(injected["swing"], resistance)
     figures = noise_figures(injected["f0"], q_loaded, power, phase_noise.db(noise_factor), bench.temp_k,
-                            injected["ki"], freqs, tail, tail_low)
+                            ki, freqs, tail, tail_low)
     in_500k = phase_noise.noise_at_hz(freqs, tail, 5e5)
     in_low_500k = phase_noise.noise_at_hz(freqs, tail_low, 5e5)
     return list((figures | {
         "f_db": phase_noise.db(noise_factor),
         "ps_dbm": 10 * math.log10(power / 1e-3),
         "q_loaded": q_loaded,
-        "ki_mhz_per_ma": injected["ki"] * 1e-9,
+        "ki_mhz_per_ma": ki * 1e-9,
+        "ki_injection_mhz_per_ma": injected["ki"] * 1e-9,
+        "ki_static_mhz_per_ma": static * 1e-9,
         "in_500k_pa": in_500k * 1e12,
         "in_low_500k_pa": in_low_500k * 1e12,
         "in_500k_quiescent_pa": phase_noise.noise_at_hz(quiescent_freqs, quiescent_tail, 5e5) * 1e12,
-        "ki_in_500k_hz": injected["ki"] * in_500k,
-        "ki_in_flicker_500k_hz": injected["ki"] * in_low_500k,
+        "ki_in_500k_hz": ki * in_500k,
+        "ki_in_flicker_500k_hz": ki * in_low_500k,
         "vtune_follow_pct": 100 * injected["follow"],
         "vsd_tail_quiescent_mv": 1e3 * quiet["vsd"],
         "pn_f0_ghz": injected["f0"] / 1e9,

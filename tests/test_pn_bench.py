@@ -1,11 +1,12 @@
 # Tests of the phase-noise bench's own arithmetic and core classification
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from oratank import pn_bench
+from oratank import measure, pn_bench
 from oratank.netlist import read_lines
 from oratank.waveform import WaveformError
 
@@ -210,7 +211,8 @@ def bench_without_ngspice(frequencies):
     def frequency(code, tune):
         bench.runs += 1
         low, high = frequencies[code]
-        return low + (high - low) * (tune - 0.2) / 0.7
+        (tune_low, tune_high) = pn_bench.TUNE_RANGE
+        return low + (high - low) * (tune - tune_low) / (tune_high - tune_low)
 
     bench.frequency = frequency
     return bench
@@ -223,7 +225,7 @@ def test_tune_all_finds_every_code_that_reaches_the_target(capsys):
     assert [code for code, _, _ in points] == [3, 4]
     for code, tune, frequency in points:
         assert abs(frequency - 2.5e9) <= pn_bench.TOLERANCE_HZ
-        assert 0.2 <= tune <= 0.9
+        assert 0.25 <= tune <= 0.85
     assert "codes reaching 2.5 GHz: 3, 4" in capsys.readouterr().out
     assert [code for code, _, _ in bench_without_ngspice(bands).tune_all(first=True)] == [4]
 
@@ -345,3 +347,96 @@ def test_split_tail_noise_fails_without_a_total(tmp_path):
     path.write_text("frequency onoise_n.xtail.xmref.nsg13_lv_nmos\n" + "\n".join(f"{f} 1e-12" for f in range(1, 13)) + "\n")
     with pytest.raises(WaveformError):
         pn_bench.split_tail_noise(*pn_bench.read_spectra(path))
+
+
+def test_tuning_search_keeps_to_the_judged_window():
+    assert pn_bench.TUNE_RANGE == (float(measure.TUNE_LOW), float(measure.TUNE_HIGH)) == (0.25, 0.85)
+
+
+def injected_current(fm, phase_deg):
+    """Current of the injection's R and C driven from the operating point, and its steady state."""
+    resistance, capacitance, amplitude = pn_bench.INJECTION_R, pn_bench.INJECTION_C, pn_bench.INJECTION_V
+    phase, omega = math.radians(phase_deg), 2 * math.pi * fm
+
+    # the operating point charges C to the source's value at t = 0
+    t = np.linspace(0, 2 / fm, 200001)
+    source = amplitude * np.sin(omega * t + phase)
+    decay = math.exp(-(t[1] - t[0]) / (resistance * capacitance))
+    charge = np.empty_like(t)
+    charge[0] = source[0]
+    for index in range(1, len(t)):
+        middle = (source[index] + source[index - 1]) / 2
+        charge[index] = middle + (charge[index - 1] - middle) * decay
+    current = (source - charge) / resistance
+
+    # steady state, leading the source by atan(1/(omega R C))
+    lead = math.atan(1 / (omega * resistance * capacitance))
+    size = amplitude / math.hypot(resistance, 1 / (omega * capacitance))
+    return current, size * np.sin(omega * t + phase + lead), size
+
+
+@pytest.mark.parametrize("fm", [1e6, 5e6, 20e6])
+def test_injection_phase_leaves_no_decay_in_the_capacitor(fm):
+    current, steady, size = injected_current(fm, pn_bench.injection_phase_deg(fm))
+    assert np.max(np.abs(current - steady)) < 2e-3 * size
+
+
+def test_a_tone_from_zero_phase_leaves_a_decay():
+    current, steady, size = injected_current(5e6, 0.0)
+    assert np.max(np.abs(current - steady)) > 0.3 * size
+
+
+def test_quasi_static_ki_in_either_order():
+    assert pn_bench.quasi_static_ki(2.5006e9, 2.4994e9, 75e-6, -75e-6) == pytest.approx(8e9)
+    assert pn_bench.quasi_static_ki(2.4994e9, 2.5006e9, -75e-6, 75e-6) == pytest.approx(8e9)
+    assert pn_bench.quasi_static_ki(2.4994e9, 2.5006e9, 75e-6, -75e-6) == pytest.approx(-8e9)
+
+
+@pytest.mark.parametrize("values", [(2.5e9, 2.5e9, 75e-6, 75e-6), (math.nan, 2.5e9, 75e-6, -75e-6),
+                                    (2.5e9, math.inf, 75e-6, -75e-6)])
+def test_quasi_static_ki_refuses_bad_readings(values):
+    with pytest.raises(ValueError):
+        pn_bench.quasi_static_ki(*values)
+
+
+def static_bench(ki_hz_per_a, f0=2.5e9):
+    """A bench whose transients are tones moved by ki_hz_per_a times the current added at top."""
+    bench = object.__new__(pn_bench.Bench)
+    bench.core = SimpleNamespace(top="xdut.xcore.top")
+    bench.calls = []
+
+    def transient(name, code, tune, extra, stop, vectors, saves=(), step=4e-12, record=True):
+        source, positive, negative, _, current = extra.split()
+        assert (source, positive, negative) == ("istatic", "0", bench.core.top)
+        current = float(current)
+        bench.calls.append((name, step, record, current))
+        t = np.arange(pn_bench.SETTLE_S, stop, step)
+        return t, [0.5 * np.sin(2 * math.pi * (f0 + ki_hz_per_a * current) * t)]
+
+    bench.transient = transient
+    return bench
+
+
+def test_static_ki_reads_the_slope_with_one_step_and_keeps_no_start(capsys):
+    bench = static_bench(-7.5e9)
+    assert bench.static_ki(3, 0.55) == pytest.approx(7.5e9, rel=1e-3)
+    names, steps, records, currents = zip(*bench.calls)
+    assert names == ("static_3_plus", "static_3_minus")
+    assert set(steps) == {pn_bench.STATIC_STEP_S}
+    assert not any(records)
+    assert currents == pytest.approx((pn_bench.STATIC_CURRENT_A, -pn_bench.STATIC_CURRENT_A))
+    assert "KI -7.500 MHz/mA" in capsys.readouterr().out
+
+
+def test_compare_fm_prints_every_reading_against_the_first(capsys):
+    bench = object.__new__(pn_bench.Bench)
+    bench.tune = lambda: (4, 0.5123, 2.5e9)
+    bench.injection = lambda code, tune, fm: {"ki": {1e6: 8.0e9, 20e6: 7.6e9}[fm]}
+    bench.static_ki = lambda code, tune: 8.2e9
+    figures = dict(pn_bench.compare_fm(bench, (1e6, 20e6)))
+    assert figures["ki_1mhz_mhz_per_ma"] == pytest.approx(8.0)
+    assert figures["ki_20mhz_mhz_per_ma"] == pytest.approx(7.6)
+    assert figures["ki_static_mhz_per_ma"] == pytest.approx(8.2)
+    out = capsys.readouterr().out
+    assert "| injection at 20 MHz | 7.6000 | -5.00 % |" in out
+    assert "| quasi-static, DC current of each sign | 8.2000 | +2.50 % |" in out
