@@ -12,8 +12,13 @@ from oratank import duty
 from oratank.pn_bench import BenchError, _printed, run_deck
 from oratank.waveform import WaveformError
 
-BRANCH = "if abs(drawn) > 0"
-RAMP_BRANCH = "if 0"
+# Edits that turn a sample's deck into a ramped start. The first keeps the sample's
+# window and clock count, so that the start alone differs; the second runs the
+# nominal deck's ramp and window.
+SAME_WINDOW = (("alterparam settled=1", "alterparam settled=0"), ("alterparam t_en=10n", "alterparam t_en=2u"),
+               ("set start_kind = settled", "set start_kind = ramp"))
+NOMINAL_WINDOW = (("if abs(drawn) > 0", "if 0"),)
+RAMPS = {"same window": SAME_WINDOW, "nominal window": NOMINAL_WINDOW}
 
 # figure, printed by, unit, tolerance as a fraction of the ramped value or in the unit
 FIGURES = (
@@ -25,11 +30,13 @@ FIGURES = (
 )
 
 
-def ramped_deck(text):
-    """The sample's deck with the settled start taken out, so that it runs the nominal ramp."""
-    if text.count(BRANCH) != 1:
-        raise BenchError(f"the deck holds {text.count(BRANCH)} settled-start branches, not one")
-    return text.replace(BRANCH, RAMP_BRANCH)
+def ramped_deck(text, edits):
+    """The sample's deck with each edit made once; a line that is missing or repeated stops it."""
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise BenchError(f"the deck holds {text.count(old)} lines {old!r}, not one")
+        text = text.replace(old, new)
+    return text
 
 
 def figures(run_log, post_log):
@@ -75,7 +82,7 @@ def deck_supply(text):
 
 
 def ramp_sample(sample, out):
-    """Rerun one sample's deck from the ramp in out; return the settled and the ramped figures."""
+    """Rerun one sample's deck from the ramp in out, in both windows; return the settled and the ramped figures."""
     spice = sample.parent.parent.parent / "spice"
     if not (spice / ".spiceinit").is_file():
         raise BenchError(f"no .spiceinit in {spice}")
@@ -85,32 +92,47 @@ def ramp_sample(sample, out):
         raise BenchError(f"{sample} did not start settled")
     settled = figures((sample / "run.log").read_text(errors="replace"), (sample / "post.log").read_text())
 
-    # rerun from the ramp in its own folder
-    out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(sample / "cells.spice", out / "cells.spice")
-    print(f"{sample.name}: ramped start in {out}", flush=True)
+    # rerun from the ramp, each window in its own folder
     deck = (sample / "run.sp").read_text()
-    log = run_deck(out, "run", ramped_deck(deck))
-    if duty.read_window(out / "whole_window.txt")[2] != "ramp":
-        raise BenchError(f"{out} did not start from the ramp")
-    return settled, figures(log, post_output(out, deck_supply(deck)))
+    ramped = {}
+    for label, edits in RAMPS.items():
+        folder = out / label.replace(" ", "_")
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(sample / "cells.spice", folder / "cells.spice")
+        print(f"{sample.name}: ramped start, {label}, in {folder}", flush=True)
+        log = run_deck(folder, "run", ramped_deck(deck, edits))
+        start, stop, kind = duty.read_window(folder / "whole_window.txt")
+        if kind != "ramp" or (label == "same window") != (stop - start < 8e-9):
+            raise BenchError(f"{folder} did not run the ramp over the {label}")
+        ramped[label] = figures(log, post_output(folder, deck_supply(deck)))
+    return settled, ramped
+
+
+def difference(settled, ramped, tolerance, unit):
+    error = within(settled, ramped, tolerance)[1]
+    return f"{error * 1e2:+.3f} %" if tolerance[0] == "relative" else f"{error:+.4f} {unit}"
 
 
 def compare(samples, out):
-    """Print a table of settled against ramped figures; return whether every one is within its tolerance."""
+    """Print a table of settled against ramped figures; return whether every one is within its tolerance.
+
+    The tolerance holds in the sample's own window, where the start alone differs.
+    The difference from the nominal window is printed beside it."""
     rows, passed = [], True
     for sample in samples:
         settled, ramped = ramp_sample(sample, out / sample.name)
+        same, nominal = ramped["same window"], ramped["nominal window"]
         for name, _, unit, tolerance in FIGURES:
-            ok, error = within(settled[name], ramped[name], tolerance)
+            ok = within(settled[name], same[name], tolerance)[0]
             passed &= ok
-            shown = f"{error * 1e2:+.3f} %" if tolerance[0] == "relative" else f"{error:+.4f} {unit}"
             limit = f"{tolerance[1] * 1e2:g} %" if tolerance[0] == "relative" else f"{tolerance[1]:g} {unit}"
-            rows.append((sample.name, name, f"{settled[name]:.6g}", f"{ramped[name]:.6g}", shown, limit,
-                         "pass" if ok else "FAIL"))
+            rows.append((sample.name, name, f"{settled[name]:.6g}", f"{same[name]:.6g}",
+                         difference(settled[name], same[name], tolerance, unit), limit, "pass" if ok else "FAIL",
+                         f"{nominal[name]:.6g}", difference(settled[name], nominal[name], tolerance, unit)))
 
-    print("| Sample | Figure | Settled | Ramped | Difference | Tolerance | Status |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Sample | Figure | Settled | Ramped, same window | Difference | Tolerance | Status "
+          "| Ramped, nominal window | Difference |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         print("| " + " | ".join(row) + " |")
     return passed

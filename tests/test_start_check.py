@@ -20,17 +20,19 @@ duty_pct = 50.6412
 """
 
 
-def test_the_bench_holds_one_settled_start_branch():
-    deck = WHOLE.read_text()
-    ramped = start_check.ramped_deck(deck)
-    assert start_check.BRANCH not in ramped
-    assert ramped.count(start_check.RAMP_BRANCH) == 1
+@pytest.mark.parametrize("label", ["same window", "nominal window"])
+def test_the_bench_takes_every_edit_once(label):
+    edits = start_check.RAMPS[label]
+    ramped = start_check.ramped_deck(WHOLE.read_text(), edits)
+    for old, new in edits:
+        assert old not in ramped
+        assert new in ramped
 
 
 @pytest.mark.parametrize("count", [0, 2])
-def test_a_deck_without_exactly_one_branch_fails(count):
-    with pytest.raises(BenchError, match="branches"):
-        start_check.ramped_deck("run\n" + (start_check.BRANCH + "\nend\n") * count)
+def test_a_deck_without_exactly_one_line_to_edit_fails(count):
+    with pytest.raises(BenchError, match="not one"):
+        start_check.ramped_deck("run\n" + "if abs(drawn) > 0\nend\n" * count, start_check.NOMINAL_WINDOW)
 
 
 def test_figures_come_from_both_logs():
