@@ -396,7 +396,7 @@ class Bench:
         raise BenchError(f"no tuning voltage within {TOLERANCE_HZ / 1e6:g} MHz of the target in code {code}")
 
     # sidebands of a tone injected into top
-    def injection(self, code, tune, fm):
+    def injection(self, code, tune, fm, name="inject"):
         """KI from the sidebands over the last two whole periods of fm."""
         stop = SETTLE_S + 2 / fm + 1e-9
 
@@ -408,7 +408,7 @@ class Bench:
                  f"vprobe inj_r {self.core.top} 0\n")
         vectors = {"difference": f"v({TANK[0]})-v({TANK[1]})", "current": "i(vprobe)", "vtune": "v(vtune)",
                    "common": f"(v({TANK[0]})+v({TANK[1]}))/2", "top": f"v({self.core.top})"}
-        t, (difference, current, vtune, common, top) = self.transient("inject", code, tune, extra, stop, vectors,
+        t, (difference, current, vtune, common, top) = self.transient(name, code, tune, extra, stop, vectors,
                                                                       ("vprobe#branch", "vtune"))
         bands = sidebands(t, difference, fm)
         beta, _ = modulation(bands)
@@ -651,7 +651,7 @@ def compare_fm(bench, tones_hz):
     for fm in tones_hz:
         print(f"code {code}: injecting {fm / 1e6:g} MHz into top", flush=True)
         readings.append((f"injection at {fm / 1e6:g} MHz", f"ki_{fm / 1e6:g}mhz_mhz_per_ma",
-                         bench.injection(code, tune, fm)["ki"] * 1e-9))
+                         bench.injection(code, tune, fm, f"inject_{fm / 1e6:g}mhz")["ki"] * 1e-9))
     print(f"code {code}: quasi-static KI", flush=True)
     readings.append(("quasi-static, DC current of each sign", "ki_static_mhz_per_ma", bench.static_ki(code, tune) * 1e-9))
 

@@ -431,7 +431,13 @@ def test_static_ki_reads_the_slope_with_one_step_and_keeps_no_start(capsys):
 def test_compare_fm_prints_every_reading_against_the_first(capsys):
     bench = object.__new__(pn_bench.Bench)
     bench.tune = lambda: (4, 0.5123, 2.5e9)
-    bench.injection = lambda code, tune, fm: {"ki": {1e6: 8.0e9, 20e6: 7.6e9}[fm]}
+    names = []
+
+    def injection(code, tune, fm, name):
+        names.append(name)
+        return {"ki": {1e6: 8.0e9, 20e6: 7.6e9}[fm]}
+
+    bench.injection = injection
     bench.static_ki = lambda code, tune: 8.2e9
     figures = dict(pn_bench.compare_fm(bench, (1e6, 20e6)))
     assert figures["ki_1mhz_mhz_per_ma"] == pytest.approx(8.0)
@@ -440,3 +446,4 @@ def test_compare_fm_prints_every_reading_against_the_first(capsys):
     out = capsys.readouterr().out
     assert "| injection at 20 MHz | 7.6000 | -5.00 % |" in out
     assert "| quasi-static, DC current of each sign | 8.2000 | +2.50 % |" in out
+    assert names == ["inject_1mhz", "inject_20mhz"]
