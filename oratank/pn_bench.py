@@ -25,6 +25,7 @@ TOLERANCE_HZ = 5e6
 TUNE_RANGE = (float(TUNE_LOW), float(TUNE_HIGH))
 CODES = range(8)
 INJECTION_V = 0.1
+INJECTION_FULL_HZ = 20e6
 INJECTION_R = 1e3
 INJECTION_C = 100e-12
 STATIC_CURRENT_A = 75e-6
@@ -403,7 +404,7 @@ class Bench:
         # Start the tone where its steady-state current crosses zero. The operating
         # point then charges the capacitor to its steady-state voltage at t = 0, and
         # no RC decay (100 ns) sits in the fit window.
-        extra = (f"vinj inj 0 sin(0 {INJECTION_V} {fm} 0 0 {injection_phase_deg(fm):.6f})\n"
+        extra = (f"vinj inj 0 sin(0 {injection_amplitude(fm):.6g} {fm} 0 0 {injection_phase_deg(fm):.6f})\n"
                  f"cinj inj inj_c {INJECTION_C:g}\nrinj inj_c inj_r {INJECTION_R:g}\n"
                  f"vprobe inj_r {self.core.top} 0\n")
         vectors = {"difference": f"v({TANK[0]})-v({TANK[1]})", "current": "i(vprobe)", "vtune": "v(vtune)",
@@ -496,6 +497,15 @@ def _value(values, name):
 
 def _average(t, v):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def injection_amplitude(fm):
+    """Tone amplitude in V, scaled down below INJECTION_FULL_HZ.
+
+    The first sidebands read the modulation index only while it is well under one
+    radian. With 0.1 V at 1 MHz it is about 1.8 rad and KI reads 1.8 times high, so
+    the tone shrinks with fm to keep the index of the 20 MHz injection."""
+    return INJECTION_V * min(1.0, fm / INJECTION_FULL_HZ)
 
 
 def injection_phase_deg(fm, resistance=INJECTION_R, capacitance=INJECTION_C):

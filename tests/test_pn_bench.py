@@ -447,3 +447,28 @@ def test_compare_fm_prints_every_reading_against_the_first(capsys):
     assert "| injection at 20 MHz | 7.6000 | -5.00 % |" in out
     assert "| quasi-static, DC current of each sign | 8.2000 | +2.50 % |" in out
     assert names == ["inject_1mhz", "inject_20mhz"]
+
+
+@pytest.mark.parametrize("fm", [1e6, 5e6, 20e6])
+def test_injection_keeps_the_modulation_index_small(fm):
+    from oratank.sideband import modulation, sidebands
+
+    # index of an injection through R and C at 40 MHz/mA, on a scaled-down carrier
+    ki = 40e9
+    current = pn_bench.injection_amplitude(fm) / math.hypot(pn_bench.INJECTION_R,
+                                                            1 / (2 * math.pi * fm * pn_bench.INJECTION_C))
+    beta = ki * current / fm
+    assert beta < 0.25
+    t = np.arange(0, 2 / fm + 1e-9, 0.05e-9)
+    v = 0.8 * np.cos(2 * math.pi * 400e6 * t + beta * np.sin(2 * math.pi * fm * t))
+    read, _ = modulation(sidebands(t, v, fm))
+    assert read == pytest.approx(beta, rel=0.01)
+
+
+def test_full_tone_at_one_megahertz_reads_high():
+    from oratank.sideband import modulation, sidebands
+
+    t = np.arange(0, 2e-6 + 1e-9, 0.05e-9)
+    v = 0.8 * np.cos(2 * math.pi * 400e6 * t + 1.8 * np.sin(2 * math.pi * 1e6 * t))
+    read, _ = modulation(sidebands(t, v, 1e6))
+    assert read / 1.8 > 1.5
