@@ -54,15 +54,15 @@ proc count {cell pattern} {
 foreach cell {vco_pair vco_tail vco_varactor vco_band_bank} {read_cell $cell}
 units microns
 
-# Drawing helpers (micrometres)
+# Drawing helpers (micrometres). Magic fills every via area with as many cuts as fit.
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
 proc via {cut x1 y1 x2 y2} {
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5} $cut]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6} $cut]
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5 via6 metal6} $cut]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7} $cut]
     set outer [expr {$cut eq "via5" ? 0.35 : 0.05}]
     rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
     rect $upper [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
@@ -70,10 +70,22 @@ proc via {cut x1 y1 x2 y2} {
 }
 
 proc stack {from to x1 y1 x2 y2} {
-    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6}
+    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7}
     for {set i [lsearch $layers $from]} {$i < [lsearch $layers $to]} {incr i 2} {
         via [lindex $layers [expr {$i + 1}]] $x1 $y1 $x2 $y2
     }
+}
+
+proc hbar {layer x1 x2 y width} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+}
+
+proc vbar {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
+proc spot {from to x y {half 0.25}} {
+    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -81,6 +93,11 @@ proc pin {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
+}
+
+proc probe {net layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c $layer
 }
 
 proc place {cell x y {orient 0}} {
@@ -129,6 +146,8 @@ proc mos {kind w l nf {strip_vias 100}} {
 # ones), b on the odd strips, g on the gate. Every net of buses gets an M3 bus
 # across the row, over the devices or under them (below 1). A gate goes to its
 # bus, else to the M2 rail over the gates, or with gate_mode stack up to M4.
+# With gate_mode rails both gate straps get via arrays up to M4, joined to the
+# gate's bus by a bar through the unit's middle.
 proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     global outline params
     set n [llength $buses]
@@ -151,6 +170,7 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     }
     set rail ""
     set xc $x0
+    set centers {}
     set left [expr {$x0 - $pitch / 2.0}]
     foreach unit $units {
         lassign $unit cell a b g
@@ -161,6 +181,7 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         # The thick-oxide outline reaches 0.25 um past the gate contacts
         if {[string match *hv* $kind]} {set gate [expr {$gate - 0.25}]}
         place $cell $xc $y
+        lappend centers $xc
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
             set net [expr {$k % 2 == 0 ? $a : $b}]
@@ -179,16 +200,22 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
             set g1 [expr {$xc - 0.35}]
             set g2 [expr {$xc + 0.35}]
         }
+        set under [expr {2 * $y - $gate}]
         rect metal1 $g1 [expr {$gate - 0.105}] $g2 [expr {$gate + 0.45}]
         if {$nf > 1} {
-            set under [expr {2 * $y - $gate}]
             rect metal1 $g1 [expr {$under - 0.45}] $g2 [expr {$under + 0.105}]
         }
-        if {$gate_mode eq "stack"} {
+        if {$gate_mode eq "rails"} {
+            foreach yr [list [expr {$gate + 0.3}] [expr {$under - 0.3}]] {
+                stack metal1 metal4 [expr {$g1 + 0.05}] [expr {$yr - 0.1}] [expr {$g2 - 0.05}] [expr {$yr + 0.1}]
+            }
+            set yb [dict get $busy $g]
+            rect metal4 [expr {$xc - 0.5}] [expr {$under - 0.45}] [expr {$xc + 0.5}] [expr {$gate + 0.45}]
+            via via3 [expr {$xc - 0.45}] [expr {$yb - $width / 2 + 0.1}] [expr {$xc + 0.45}] [expr {$yb + $width / 2 - 0.1}]
+        } elseif {$gate_mode eq "stack"} {
             stack metal1 metal4 [expr {$xc - 0.3}] [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
         } elseif {[dict exists $busy $g]} {
-            set xv [expr {$xc - 0.3}]
-            stack metal1 metal4 $xv [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
+            stack metal1 metal4 [expr {$xc - 0.3}] [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
             set yb [dict get $busy $g]
             rect metal4 [expr {$xc - 0.35}] [expr {$yb - 0.35}] [expr {$xc + 0.35}] [expr {$gate + 0.45}]
             via via3 [expr {$xc - 0.25}] [expr {$yb - 0.25}] [expr {$xc + 0.25}] [expr {$yb + 0.25}]
@@ -206,7 +233,21 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         rect metal2 $left [expr {$gate + 0.15}] $right [expr {$gate + 0.45}]
     }
     set bottom [expr {$below ? [dict get $busy [lindex $buses end]] - $width / 2 : $y - $half}]
-    return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom $bottom]
+    return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom $bottom centers $centers half $half]
+}
+
+proc resistor_chain {cell x0 step y length segments} {
+    for {set j 0} {$j < $segments} {incr j} {
+        place $cell [expr {$x0 + $j * $step}] $y
+    }
+    for {set j 0} {$j < $segments - 1} {incr j} {
+        set x1 [expr {$x0 + $j * $step}]
+        set x2 [expr {$x1 + $step}]
+        set side [expr {$j % 2 ? -1 : 1}]
+        set y1 [expr {$y + $side * ($length / 2 + 0.05)}]
+        set y2 [expr {$y + $side * ($length / 2 + 0.385)}]
+        rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {min($y1, $y2)}] [expr {max($x1, $x2) + 0.23}] [expr {max($y1, $y2)}]
+    }
 }
 
 # Draw the varactor with the PDK's KLayout PCell, because Magic's SVaricap
@@ -227,191 +268,12 @@ exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz 
 gds readonly true
 gds read $out/varactor.gds
 
-cellname create vco_core
-load vco_core
-
-# Tank straps on TopMetal1, mirrored about x = 0
-set strap 50.0
-set tank_side {tank_p -1 tank_n 1}
-
-proc to_strap {net yb {height 1.0}} {
-    global strap tank_side
-    set x [expr {[dict get $tank_side $net] * $strap}]
-    stack metal3 metal6 [expr {$x - 0.5}] [expr {$yb - $height / 2}] [expr {$x + 0.5}] [expr {$yb + $height / 2}]
-}
-
-# Cross-coupled pairs: four units a device, common centroid, dummies at the ends
-proc pair_rows {kind device1 device2 source y0} {
-    set ng [size vco_pair $device1 ng]
-    if {$ng % 4 || $ng != [size vco_pair $device2 ng]} {error "$device1 and $device2 need equal fingers, a multiple of 4"}
-    set finger [expr {[size vco_pair $device1 w] / $ng}]
-    set length [size vco_pair $device1 l]
-    set nf [expr {$ng / 4}]
-    set unit [mos $kind $finger $length $nf 0]
-    set dummy [mos $kind $finger $length 2]
-    set a [list $unit $source tank_p tank_n]
-    set b [list $unit $source tank_n tank_p]
-    set d [list $dummy $source $source $source]
-    set pitch [expr {$nf * ($length + 0.38) + 2.0}]
-    set x0 [expr {-2.5 * $pitch}]
-    set height [expr {$finger + 3.0}]
-    set rows {}
-    foreach order [list [list $d $a $b $b $a $d] [list $d $b $a $a $b $d]] y [list $y0 [expr {$y0 + $height}]] {
-        set row [mos_row $order $x0 $y [expr {$pitch}] [list $source tank_p tank_n] 0.8]
-        lappend rows $row
-        lappend ::source_y($source) [dict get $row busy $source]
-        set left [dict get $row left]
-        set right [dict get $row right]
-        dict for {net yb} [dict get $row busy] {
-            if {$net eq $source} {
-                rect metal3 [expr {$left - 1.4}] [expr {$yb - 0.4}] [expr {$right + 1.4}] [expr {$yb + 0.4}]
-                foreach x [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
-                    stack metal1 metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
-                }
-            } elseif {$net eq "tank_p"} {
-                rect metal3 [expr {-$::strap - 0.6}] [expr {$yb - 0.4}] $right [expr {$yb + 0.4}]
-                to_strap tank_p $yb
-            } else {
-                rect metal3 $left [expr {$yb - 0.4}] [expr {$::strap + 0.6}] [expr {$yb + 0.4}]
-                to_strap tank_n $yb
-            }
-        }
-    }
-    # Body ties above, between and below the rows, joined at both ends
-    set left [expr {[dict get [lindex $rows 0] left] - 1.0}]
-    set right [expr {[dict get [lindex $rows 0] right] + 1.0}]
-    set ties [list [expr {$y0 - $height / 2}] [expr {$y0 + $height / 2}] [expr {$y0 + 1.5 * $height}]]
-    foreach y $ties {
-        if {$kind eq "sg13_lv_nmos"} {
-            ptap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-        } else {
-            ntap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-        }
-    }
-    foreach x [list $left $right] {
-        rect metal1 [expr {$x - 0.3}] [lindex $ties 0] [expr {$x + 0.3}] [lindex $ties end]
-    }
-    if {$kind ne "sg13_lv_nmos"} {
-        rect nwell [expr {$left - 1.0}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + 1.0}] [expr {[lindex $ties end] + 1.0}]
-    }
-    return [list $left [expr {[lindex $ties 0] - 1.0}] $right [expr {[lindex $ties end] + 1.0}]]
-}
-
-# The NMOS rows sit 4 um above the top varactor bar, so the vss ties and
-# their strip do not run beside tank_n
-set nmos_box [pair_rows sg13_lv_nmos MN1 MN2 vss 233.0]
-set pmos_box [pair_rows sg13_lv_pmos MP1 MP2 top [expr {[lindex $nmos_box 3] + 6.0}]]
-
-# Varactors: rows of three a side, mirrored about x = 0, gates on the bars
-# (bottom bar tank_p, top bar tank_n), wells on vtune through the axis
-set varactors [count vco_varactor CV*]
-if {$varactors % 6} {error "the varactor count $varactors is no multiple of 6"}
-set var_pitch_x 13.55
-set var_pitch_y 13.5
-set var_y0 182.0
-for {set row 0} {$row < $varactors / 6} {incr row} {
-    set y [expr {$var_y0 + $row * $var_pitch_y}]
-    set ends {}
-    for {set i 0} {$i < 3} {incr i} {
-        set x [expr {-1.0 - 12.05 - $i * $var_pitch_x}]
-        place varactor_unit $x $y
-        place varactor_unit [expr {-$x}] $y h
-        foreach {x1 x2} [list [expr {$x + 0.8}] [expr {$x + 11.41}] [expr {-$x - 11.41}] [expr {-$x - 0.8}]] {
-            via via1 $x1 [expr {$y + 0.04}] $x2 [expr {$y + 0.24}]
-            via via1 $x1 [expr {$y + 10.53}] $x2 [expr {$y + 10.73}]
-        }
-        foreach {x1 x2} [list [expr {$x + 0.29}] [expr {$x + 0.49}] [expr {-$x - 0.49}] [expr {-$x - 0.29}]] {
-            stack metal1 metal3 $x1 [expr {$y + 5.0}] $x2 [expr {$y + 5.77}]
-        }
-    }
-    set edge [expr {-1.0 - 12.05 - 2 * $var_pitch_x}]
-    rect metal2 [expr {-$strap - 0.6}] [expr {$y - 0.35}] [expr {-$edge}] [expr {$y + 0.35}]
-    rect metal2 $edge [expr {$y + 10.28}] [expr {$strap + 0.6}] [expr {$y + 10.98}]
-    stack metal2 metal6 [expr {-$strap - 0.5}] [expr {$y - 0.5}] [expr {-$strap + 0.5}] [expr {$y + 0.5}]
-    stack metal2 metal6 [expr {$strap - 0.5}] [expr {$y + 10.13}] [expr {$strap + 0.5}] [expr {$y + 11.13}]
-    rect metal3 [expr {$edge + 0.2}] [expr {$y + 5.1}] [expr {-$edge - 0.2}] [expr {$y + 5.67}]
-    via via3 -0.25 [expr {$y + 5.14}] 0.25 [expr {$y + 5.63}]
-}
-set var_top [expr {$var_y0 + ($varactors / 6 - 1) * $var_pitch_y + 11.4}]
-rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
-
-# Band bank: switch on the axis, caps and bias resistors mirrored about it
+# Band bias: off-level divider, its capacitor and the three inverters, drawn
+# in a cell of its own with its lines running up to y = 4 (band) and 11 (off)
+cellname create band_bias
+load band_bias
 set band_x {band0 -4.0 band1 0.0 band2 4.0}
 set off_x {off0 20.7 off1 21.9 off2 23.1}
-set bank_units [count vco_band_bank MS*]
-set bank_probes {}
-set bank_top 164.0
-set bank_pitch 25.0
-set segments 5
-
-proc resistor_chain {cell x0 step y length {segments 0}} {
-    if {$segments == 0} {set segments $::segments}
-    for {set j 0} {$j < $segments} {incr j} {
-        place $cell [expr {$x0 + $j * $step}] $y
-    }
-    for {set j 0} {$j < $segments - 1} {incr j} {
-        set x1 [expr {$x0 + $j * $step}]
-        set x2 [expr {$x1 + $step}]
-        set side [expr {$j % 2 ? -1 : 1}]
-        set y1 [expr {$y + $side * ($length / 2 + 0.05)}]
-        set y2 [expr {$y + $side * ($length / 2 + 0.385)}]
-        rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {min($y1, $y2)}] [expr {max($x1, $x2) + 0.23}] [expr {max($y1, $y2)}]
-    }
-}
-
-for {set unit 1} {$unit <= $bank_units} {incr unit} {
-    set y [expr {$bank_top - ($unit - 1) * $bank_pitch}]
-    lassign [size vco_band_bank MS$unit nets] a band c
-    set off [lindex [size vco_band_bank RP$unit nets] 1]
-    if {[lindex [size vco_band_bank CP$unit nets] 0] ne "tank_p" || [lindex [size vco_band_bank CN$unit nets] 0] ne "tank_n"} {
-        error "band unit $unit: the caps must have their top plates on the tank"
-    }
-    set ng [size vco_band_bank MS$unit ng]
-    set switch [mos sg13_lv_nmos [expr {[size vco_band_bank MS$unit w] / $ng}] [size vco_band_bank MS$unit l] $ng]
-    set row [mos_row [list [list $switch $a $c $band]] 0.0 $y 14.0 [list $a $c] 0.8]
-    set gate [dict get $row gate]
-    set xb [dict get $band_x $band]
-    stack metal2 metal4 [expr {$xb - 0.25}] [expr {$gate + 0.2}] [expr {$xb + 0.25}] [expr {$gate + 0.4}]
-    set half [expr {[dict get $row top] - $y}]
-    foreach side {-1 1} {
-        ptap -8.8 [expr {$y + $side * ($half + 0.8) - 0.15}] 8.8 [expr {$y + $side * ($half + 0.8) + 0.15}]
-    }
-
-    set capacitor [device cap_cmim w [size vco_band_bank CP$unit w] l [size vco_band_bank CP$unit l]]
-    set length [expr {[size vco_band_bank RP$unit l] / $segments}]
-    set resistor [device rppd w [size vco_band_bank RP$unit w] l $length bar 0 guard 0 vias 0]
-    foreach side {-1 1} node [list $a $c] {
-        set yb [dict get $row busy $node]
-        if {$unit in {1 2 4}} {
-            lappend bank_probes $node [expr {$side * 8.0 - 0.4}] [expr {$yb - 0.4}] [expr {$side * 8.0 + 0.4}] [expr {$yb + 0.4}]
-        }
-        set edge [expr {$side * 24.4}]
-        rect metal3 [expr {min($edge, 7.0 * $side)}] [expr {$yb - 0.4}] [expr {max($edge, 7.0 * $side)}] [expr {$yb + 0.4}]
-        set xv [expr {$side * 24.1}]
-        stack metal3 metal5 [expr {$xv - 0.25}] [expr {$yb - 0.4}] [expr {$xv + 0.25}] [expr {$yb + 0.4}]
-        rect metal5 [expr {min($side * 24.7, $xv + 0.3 * $side)}] [expr {$yb - 0.45}] [expr {max($side * 24.7, $xv + 0.3 * $side)}] [expr {$yb + 0.45}]
-        place $capacitor [expr {$side * 35.0}] $y
-        rect metal6 [expr {min($side * $strap, $side * 35.0)}] [expr {$y - 2.0}] [expr {max($side * $strap, $side * 35.0)}] [expr {$y + 2.0}]
-
-        set x0 [expr {$side * 11.5}]
-        resistor_chain $resistor $x0 [expr {$side * 2.0}] $y $length
-        set ylow [expr {$y - $length / 2 - 0.33}]
-        stack metal1 metal3 [expr {$x0 - 0.18}] $ylow [expr {$x0 + 0.18}] [expr {$ylow + 0.23}]
-        rect metal3 [expr {$x0 - 0.3}] [expr {$ylow - 0.05}] [expr {$x0 + 0.3}] [expr {$yb + 0.4}]
-        set xe [expr {$x0 + $side * 2.0 * ($segments - 1)}]
-        set yhigh [expr {$y + $length / 2 + 0.1}]
-        stack metal1 metal3 [expr {$xe - 0.18}] $yhigh [expr {$xe + 0.18}] [expr {$yhigh + 0.23}]
-        set xo [expr {$side * [dict get $off_x $off]}]
-        rect metal3 [expr {min($xe, $xo) - 0.3}] [expr {$yhigh - 0.05}] [expr {max($xe, $xo) + 0.3}] [expr {$yhigh + 0.28}]
-        via via3 [expr {$xo - 0.25}] [expr {$yhigh - 0.05}] [expr {$xo + 0.25}] [expr {$yhigh + 0.28}]
-    }
-}
-set bank_bottom [expr {$bank_top - ($bank_units - 1) * $bank_pitch - 13.0}]
-foreach x {-8.5 8.5} {
-    rect metal1 [expr {$x - 0.3}] [expr {$bank_bottom - 12.0}] [expr {$x + 0.3}] [expr {$bank_top + 4.0}]
-}
-
-# Band inverters under the bank, each under its band line
 set inverters_n {}
 set inverters_p {}
 foreach band {band0 band1 band2} {
@@ -428,7 +290,7 @@ foreach band {band0 band1 band2} {
     if {!$found} {error "no inverter drives $band"}
 }
 set offs {off0 off1 off2}
-set y_n [expr {$bank_bottom - 4.0}]
+set y_n -4.0
 set row_n [mos_row $inverters_n -4.0 $y_n 4.0 [list vss {*}$offs] 0.5 1 stack]
 set y_p [expr {[dict get $row_n bottom] - 4.0}]
 set level [lindex $inverters_p 0 1]
@@ -440,14 +302,13 @@ foreach row [list $row_n $row_p] supply [list vss $level] {
             rect metal3 -8.8 [expr {$yb - 0.25}] 8.8 [expr {$yb + 0.25}]
             continue
         }
-        rect metal3 [expr {-[dict get $off_x $net] - 0.3}] [expr {$yb - 0.25}] [expr {[dict get $off_x $net] + 0.3}] [expr {$yb + 0.25}]
-        foreach side {-1 1} {
-            set xo [expr {$side * [dict get $off_x $net]}]
-            via via3 [expr {$xo - 0.25}] [expr {$yb - 0.2}] [expr {$xo + 0.25}] [expr {$yb + 0.2}]
-        }
+        set xo [dict get $off_x $net]
+        rect metal3 -0.3 [expr {$yb - 0.25}] [expr {$xo + 0.3}] [expr {$yb + 0.25}]
+        via via3 [expr {$xo - 0.25}] [expr {$yb - 0.2}] [expr {$xo + 0.25}] [expr {$yb + 0.2}]
     }
 }
 foreach x {-8.5 8.5} {
+    rect metal1 [expr {$x - 0.3}] [expr {$y_n - 8.0}] [expr {$x + 0.3}] [expr {$y_n + 2.9}]
     stack metal1 metal3 [expr {$x - 0.25}] [expr {[dict get $row_n busy vss] - 0.2}] [expr {$x + 0.25}] [expr {[dict get $row_n busy vss] + 0.2}]
 }
 set inverter_bottom [expr {[dict get $row_p bottom] - 2.5}]
@@ -456,7 +317,6 @@ rect nwell -10.0 [expr {$inverter_bottom - 0.5}] 10.0 [expr {$y_p + 3.0}]
 ntap -17.3 [expr {$inverter_bottom + 0.5}] -8.8 [expr {$inverter_bottom + 1.5}]
 rect nwell -18.5 [expr {$inverter_bottom - 0.5}] -9.0 [expr {$inverter_bottom + 2.5}]
 
-# Off-level divider and its capacitor under the inverters
 set divider [lsort -dictionary [lmap name [array names sizes vco_band_bank,RD*] {lindex [split $name ,] 1}]]
 set pieces 2
 set piece [expr {[size vco_band_bank RD1 l] / $pieces}]
@@ -502,37 +362,361 @@ stack metal3 metal5 $xv [expr {$y_cap - 0.3}] [expr {$xv + 0.5}] [expr {$y_cap +
 rect metal5 [expr {$xv - 0.05}] [expr {$y_cap - 0.45}] [expr {$x_cap - $cap_half}] [expr {$y_cap + 0.45}]
 rect metal6 [expr {$x_tap - 0.8}] [expr {$y_cap - 5.0}] $x_cap [expr {$y_cap - 2.0}]
 stack metal4 metal6 [expr {$x_tap - 0.5}] [expr {$y_cap - 4.5}] [expr {$x_tap + 0.5}] [expr {$y_cap - 3.5}]
-set layout_bottom [expr {$y_cap - $cap_half - 2.0}]
+set bias_bottom [expr {$y_cap - $cap_half - 2.0}]
 dict for {band xb} $band_x {
-    rect metal4 [expr {$xb - 0.25}] [expr {$inverter_bottom - 3.0}] [expr {$xb + 0.25}] [expr {$bank_top + 4.0}]
+    rect metal4 [expr {$xb - 0.25}] [expr {$inverter_bottom - 3.0}] [expr {$xb + 0.25}] 4.0
 }
 dict for {off xo} $off_x {
-    foreach side {-1 1} {
-        rect metal4 [expr {$side * $xo - 0.25}] [expr {[dict get $row_p busy $off] - 0.3}] [expr {$side * $xo + 0.25}] [expr {$bank_top + 11.0}]
+    rect metal4 [expr {$xo - 0.25}] [expr {[dict get $row_p busy $off] - 0.3}] [expr {$xo + 0.25}] 11.0
+}
+set bias_ports [dict create vdd [list -45.0 $y_rail] vss [list 45.0 [expr {$y_rail - 2.0}]] band_low [expr {$inverter_bottom - 2.5}]]
+
+cellname create vco_core
+load vco_core
+
+# Tank. The coil lands on tank_p and tank_n at the bottom edge, x = 0 is the
+# tank's axis. TopMetal2 stripes run up from the pins over the bank's cap
+# columns (tank_p and tank_n alternate), and every row of tank devices has a
+# TopMetal1 bar per tank net, tied by TopVia2 to each stripe of its net.
+set capacitor [device cap_cmim w [size vco_band_bank CP1 w] l [size vco_band_bank CP1 l]]
+set cap [expr {[lindex $outline($capacitor) 2] - [lindex $outline($capacitor) 0]}]
+set plate [expr {[size vco_band_bank CP1 w] / 2.0 - 0.8}]
+set ng [size vco_band_bank MS1 ng]
+set switch [mos sg13_lv_nmos [expr {[size vco_band_bank MS1 w] / $ng}] [size vco_band_bank MS1 l] $ng]
+set switch_w [expr {[lindex $outline($switch) 2] - [lindex $outline($switch) 0]}]
+set column [expr {$cap + $switch_w + 4.0}]
+set stripes {}
+for {set k -4} {$k < 4} {incr k} {
+    set xc [expr {($k + 0.5) * $column}]
+    lappend stripes [expr {$k % 2 == 0 ? "tank_p" : "tank_n"}] [expr {$xc - $cap / 2}] [expr {$xc + $cap / 2}] [expr {abs($k + 0.5) < 2}]
+}
+
+proc tank_bar {net x1 y1 x2 y2} {
+    rect metal6 $x1 $y1 $x2 $y2
+    foreach {stripe xl xr tall} $::stripes {
+        set a [expr {max($x1, $xl) + 0.5}]
+        set b [expr {min($x2, $xr) - 0.5}]
+        if {$stripe eq $net && $b - $a >= 1.9} {
+            via via6 $a [expr {$y1 + 0.35}] $b [expr {$y2 - 0.35}]
+        }
     }
 }
 
-# Tank straps from the bank to the pair
-set strap_top [expr {[lindex $pmos_box 3] + 2.0}]
-foreach net {tank_p tank_n} {
-    set x [expr {[dict get $tank_side $net] * $strap}]
-    rect metal6 [expr {$x - 1.5}] [expr {$bank_bottom - 2.0}] [expr {$x + 1.5}] $strap_top
-    pin $net metal6 [expr {$x - 1.5}] [expr {$strap_top - 4.0}] [expr {$x + 1.5}] $strap_top
+# Riser from an M3 tank bus to its TopMetal1 bar
+proc riser {x bus bar} {
+    stack metal3 metal5 [expr {$x - 0.95}] [expr {$bus - 0.5}] [expr {$x + 0.95}] [expr {$bus + 0.5}]
+    rect metal5 [expr {$x - 1.0}] [expr {min($bus, $bar) - 0.55}] [expr {$x + 1.0}] [expr {max($bus, $bar) + 0.55}]
+    via via5 [expr {$x - 0.85}] [expr {$bar - 0.4}] [expr {$x + 0.85}] [expr {$bar + 0.4}]
 }
 
+# Drop from a bank part to a channel track: via2 to an M3 track, a stack to an M4 one
+proc drop {x y1 track} {
+    global tracks
+    lassign [dict get $tracks $track] yt layer
+    vbar metal2 $x $y1 $yt 0.4
+    if {$layer eq "metal3"} {
+        via via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    } else {
+        stack metal2 metal4 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    }
+}
+
+# Bank rows: band2's four units at slots -3 -1 1 3, then band0's unit on the
+# axis and band1's at -3 and 3. A unit at slot s has its switch at s columns
+# and its caps half a column either side (tank_p on the left, except on the axis).
+set by_band [dict create band0 {} band1 {} band2 {}]
+set bank_units [count vco_band_bank MS*]
+for {set unit 1} {$unit <= $bank_units} {incr unit} {
+    dict lappend by_band [lindex [size vco_band_bank MS$unit nets] 1] $unit
+    foreach name [list CP$unit CN$unit] net {tank_p tank_n} {
+        if {[size vco_band_bank $name w] != [size vco_band_bank CP1 w] || [size vco_band_bank $name l] != [size vco_band_bank CP1 l]} {
+            error "$name differs from CP1 in size"
+        }
+        if {[lindex [size vco_band_bank $name nets] 0] ne $net} {error "$name must have its top plate on $net"}
+    }
+    if {[size vco_band_bank MS$unit w] != [size vco_band_bank MS1 w] || [size vco_band_bank MS$unit ng] != $ng} {error "MS$unit differs from MS1"}
+}
+if {[llength [dict get $by_band band0]] != 1 || [llength [dict get $by_band band1]] != 2 || [llength [dict get $by_band band2]] != 4} {
+    error "the bank is drawn for 1, 2 and 4 units on band0, band1 and band2"
+}
+set y1 [expr {10.0 + $cap / 2}]
+set y2 [expr {$y1 + $cap + 8.0}]
+set bank_top [expr {$y2 + $cap / 2 + 8.7}]
+set tracks [dict create]
+foreach net {off2 band2 vss band0 off0 band1 off1} layer {metal3 metal4 metal3 metal4 metal3 metal4 metal3} k {0 1 2 3 4 5 6} {
+    dict set tracks $net [list [expr {$y1 + $cap / 2 + 1.0 + $k}] $layer]
+}
+set chain_l [size vco_band_bank RP1 l]
+set segments [expr {int(ceil($chain_l / ($cap - 1.5)))}]
+if {$segments % 2 == 0} {incr segments}
+set resistor [device rppd w [size vco_band_bank RP1 w] l [expr {$chain_l / $segments}] bar 0 guard 0 vias 0]
+set length [expr {$chain_l / $segments}]
+
+proc bank_unit {unit slot y row} {
+    global column cap switch switch_w resistor segments length plate
+    lassign [size vco_band_bank MS$unit nets] a band c
+    set off [lindex [size vco_band_bank RP$unit nets] 1]
+    set xs [expr {$slot * $column}]
+    set side [expr {$slot == 0 ? 1 : -1}]
+    set x_a [expr {$xs + $side * $column / 2}]
+    set x_c [expr {$xs - $side * $column / 2}]
+    set ys [expr {$row == 1 ? $y + $cap / 2 - 4.5 : $y - $cap / 2 + 4.5}]
+    set pitch [expr {$switch_w + 1.0}]
+    set sw [mos_row [list [list $switch $a $c $band]] $xs $ys $pitch [list $a $c] 1.0]
+
+    # Caps with TopVia2 arrays on their plates, bias resistors under them
+    foreach node [list $a $c] xcap [list $x_a $x_c] {
+        place $::capacitor $xcap $y
+        via via6 [expr {$xcap - $plate + 0.3}] [expr {$y - $plate + 0.3}] [expr {$xcap + $plate - 0.3}] [expr {$y + $plate - 0.3}]
+        set dir [expr {$xcap > $xs ? 1 : -1}]
+        set yb [dict get $sw busy $node]
+        set inner [expr {$xcap - $dir * $cap / 2}]
+        set far [expr {$xs - $dir * $pitch / 2}]
+        hbar metal4 $far [expr {$inner + $dir * 5.0}] $yb 1.1
+        via via3 [expr {min($far, $inner) + 0.1}] [expr {$yb - 0.45}] [expr {max($far, $inner) - 0.1}] [expr {$yb + 0.45}]
+        hbar metal3 $far [expr {$inner + $dir * 5.0}] $yb 1.0
+        stack metal3 metal5 [expr {min($inner + 0.5 * $dir, $inner + 5.0 * $dir)}] [expr {$yb - 0.45}] [expr {max($inner + 0.5 * $dir, $inner + 5.0 * $dir)}] [expr {$yb + 0.45}]
+
+        set x0 [expr {$xcap - ($segments - 1)}]
+        resistor_chain $resistor $x0 2.0 $y $length $segments
+        set low [expr {$y - $length / 2 - 0.33}]
+        set high [expr {$y + $length / 2 + 0.1}]
+        set x_end [expr {$x0 + 2.0 * ($segments - 1)}]
+        if {$row == 1} {
+            stack metal1 metal5 [expr {$x0 - 0.18}] $low [expr {$x0 + 0.18}] [expr {$low + 0.23}]
+            via via1 [expr {$x_end - 0.18}] $high [expr {$x_end + 0.18}] [expr {$high + 0.23}]
+            drop $x_end [expr {$high + 0.1}] $off
+        } else {
+            stack metal1 metal5 [expr {$x_end - 0.18}] $high [expr {$x_end + 0.18}] [expr {$high + 0.23}]
+            via via1 [expr {$x0 - 0.18}] $low [expr {$x0 + 0.18}] [expr {$low + 0.23}]
+            drop $x0 [expr {$low + 0.1}] $off
+        }
+    }
+
+    # Substrate tie beside the switch and the gate rail, both to the channel
+    set half [dict get $sw half]
+    set x_tie [expr {$xs - $column / 2 + $cap / 2 + 0.7}]
+    set x_gate [expr {$xs + $column / 2 - $cap / 2 - 0.7}]
+    set rail [expr {[dict get $sw gate] + 0.3}]
+    if {$row == 1} {
+        set y_tie [expr {$ys - $half - 1.2}]
+        drop [expr {$xs + 4.0}] $rail $band
+    } else {
+        set y_tie [expr {$ys + $half + 1.4}]
+        rect metal2 $xs [expr {$rail - 0.15}] [expr {$x_gate + 0.2}] [expr {$rail + 0.15}]
+        drop $x_gate $rail $band
+    }
+    ptap [expr {$xs - $switch_w / 2}] [expr {$y_tie - 0.15}] [expr {$xs + $switch_w / 2}] [expr {$y_tie + 0.15}]
+    rect metal1 [expr {$x_tie - 0.25}] [expr {$y_tie - 0.2}] [expr {$xs - $switch_w / 2}] [expr {$y_tie + 0.2}]
+    via via1 [expr {$x_tie - 0.15}] [expr {$y_tie - 0.1}] [expr {$x_tie + 0.15}] [expr {$y_tie + 0.1}]
+    drop $x_tie $y_tie vss
+    return [list $a [expr {$x_a - $side * $cap / 2 + $side * 2.0}] [dict get $sw busy $a] $c [expr {$x_c + $side * $cap / 2 - $side * 2.0}] [dict get $sw busy $c]]
+}
+
+set bank_probes {}
+foreach unit [dict get $by_band band2] slot {-3 -1 1 3} {
+    lappend bank_probes $unit [bank_unit $unit $slot $y1 1]
+}
+foreach unit [list {*}[dict get $by_band band0] {*}[dict get $by_band band1]] slot {0 -3 3} {
+    lappend bank_probes $unit [bank_unit $unit $slot $y2 2]
+}
+
+# Channel tracks between the rows, from the verticals on the left to the last drop
+set x_left [expr {-4.0 * $column - 8.0}]
+set x_vertical [dict create]
+set k 0
+foreach net {off2 band2 vss band0 off0 band1 off1} {
+    lassign [dict get $tracks $net] yt layer
+    set xv [expr {$x_left + 0.5 + $k}]
+    dict set x_vertical $net $xv
+    set x_right [expr {$net eq "vss" ? 4.0 * $column + 4.5 : 4.0 * $column - 6.0}]
+    hbar $layer [expr {$xv - 0.25}] $x_right $yt 0.5
+    incr k
+}
+
+# TopMetal1 bars across the bank, below and above it
+foreach net {tank_p tank_n} dy {1.0 5.3} {
+    tank_bar $net [expr {-4.0 * $column}] $dy [expr {4.0 * $column}] [expr {$dy + 2.6}]
+    set y [expr {$y2 + $cap / 2 + 1.8 + $dy - 1.0}]
+    tank_bar $net [expr {-4.0 * $column}] $y [expr {4.0 * $column}] [expr {$y + 2.6}]
+}
+
+# Varactors: rows of four a side, mirrored about x = 0, gates on TopMetal1
+# bars at both combs (bottom tank_p, top tank_n), wells on vtune through the axis
+set varactors [count vco_varactor CV*]
+if {$varactors % 2} {error "the varactor count $varactors is odd"}
+set per_row 4
+set var_y0 [expr {$bank_top + 3.4}]
+set var_pitch_y 16.0
+set var_rows [expr {($varactors / 2 + $per_row - 1) / $per_row}]
+for {set row 0} {$row < $var_rows} {incr row} {
+    set y [expr {$var_y0 + $row * $var_pitch_y}]
+    set cells [expr {min($per_row, $varactors / 2 - $row * $per_row)}]
+    for {set i 0} {$i < $cells} {incr i} {
+        set x [expr {-1.0 - 12.05 - $i * 13.55}]
+        place varactor_unit $x $y
+        place varactor_unit [expr {-$x}] $y h
+        foreach x1 [list $x [expr {-$x - 12.05}]] {
+            foreach yc [list 0.04 10.53] y_bar [list -0.75 10.28] {
+                via via1 [expr {$x1 + 0.8}] [expr {$y + $yc}] [expr {$x1 + 11.25}] [expr {$y + $yc + 0.2}]
+                rect metal2 [expr {$x1 + 0.75}] [expr {$y + $y_bar}] [expr {$x1 + 11.3}] [expr {$y + $y_bar + 1.1}]
+                foreach xr [list [expr {$x1 + 3.0}] [expr {$x1 + 9.0}]] {
+                    stack metal2 metal5 [expr {$xr - 1.0}] [expr {$y + $y_bar + 0.1}] [expr {$xr + 1.0}] [expr {$y + $y_bar + 1.0}]
+                    via via5 [expr {$xr - 0.9}] [expr {$y + $y_bar + 0.15}] [expr {$xr + 0.9}] [expr {$y + $y_bar + 0.95}]
+                }
+            }
+        }
+        foreach {x1 x2} [list [expr {$x + 0.29}] [expr {$x + 0.49}] [expr {-$x - 0.49}] [expr {-$x - 0.29}]] {
+            stack metal1 metal3 $x1 [expr {$y + 5.0}] $x2 [expr {$y + 5.77}]
+        }
+    }
+    set edge [expr {-1.0 - 12.05 - ($cells - 1) * 13.55}]
+    tank_bar tank_p [expr {$edge - 0.5}] [expr {$y - 1.6}] [expr {-$edge + 0.5}] [expr {$y + 1.0}]
+    tank_bar tank_n [expr {$edge - 0.5}] [expr {$y + 9.6}] [expr {-$edge + 0.5}] [expr {$y + 12.2}]
+    rect metal3 [expr {$edge + 0.2}] [expr {$y + 5.1}] [expr {-$edge - 0.2}] [expr {$y + 5.67}]
+    via via3 -0.25 [expr {$y + 5.14}] 0.25 [expr {$y + 5.63}]
+}
+set var_top [expr {$var_y0 + ($var_rows - 1) * $var_pitch_y + 11.4}]
+rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
+
+# Cross-coupled pairs: four units a device, common centroid, dummies at the
+# ends. The tank buses rise between the units to TopMetal1 bars (tank_p over
+# the lower half of the row, tank_n over the upper half).
+proc pair_rows {kind device1 device2 source y0} {
+    global source_columns
+    set ng [size vco_pair $device1 ng]
+    if {$ng % 4 || $ng != [size vco_pair $device2 ng]} {error "$device1 and $device2 need equal fingers, a multiple of 4"}
+    set finger [expr {[size vco_pair $device1 w] / $ng}]
+    set length [size vco_pair $device1 l]
+    set nf [expr {$ng / 4}]
+    set unit [mos $kind $finger $length $nf]
+    set dummy [mos $kind $finger $length 2]
+    set a [list $unit $source tank_p tank_n]
+    set b [list $unit $source tank_n tank_p]
+    set d [list $dummy $source $source $source]
+    set pitch [expr {$nf * ($length + 0.38) + 2.0}]
+    set x0 [expr {-2.5 * $pitch}]
+    set height [expr {$finger + 3.0}]
+    set rows {}
+    foreach order [list [list $d $a $b $b $a $d] [list $d $b $a $a $b $d]] y [list $y0 [expr {$y0 + $height}]] {
+        set row [mos_row $order $x0 $y $pitch [list $source tank_p tank_n] 1.2 0 rails]
+        lappend rows $row
+        lappend ::source_y($source) [dict get $row busy $source]
+        set left [dict get $row left]
+        set right [dict get $row right]
+        set half [dict get $row half]
+        set bar_p [expr {$y - ($half + 0.85) / 2}]
+        set bar_n [expr {$y + ($half + 0.85) / 2}]
+        tank_bar tank_p $left [expr {$y - $half - 0.1}] $right [expr {$y - 0.85}]
+        tank_bar tank_n $left [expr {$y + 0.85}] $right [expr {$y + $half + 0.1}]
+        foreach xc [lrange [dict get $row centers] 0 end-1] {
+            set xz [expr {$xc + $pitch / 2}]
+            riser [expr {$xz - 1.25}] [dict get $row busy tank_p] $bar_p
+            riser [expr {$xz + 1.25}] [dict get $row busy tank_n] $bar_n
+        }
+        if {$source eq "vss"} {
+            set yb [dict get $row busy vss]
+            for {set k 0} {$k <= 6} {incr k} {
+                set xz [expr {$left + $k * $pitch}]
+                dict set source_columns $xz $yb
+                via via2 [expr {$xz - 0.4}] [expr {$yb - 0.5}] [expr {$xz + 0.4}] [expr {$yb + 0.5}]
+            }
+        } else {
+            set yb [dict get $row busy $source]
+            rect metal3 [expr {$left - 1.4}] [expr {$yb - 0.6}] [expr {$right + 1.4}] [expr {$yb + 0.6}]
+            foreach x [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
+                stack metal1 metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
+            }
+        }
+    }
+
+    # Body ties above, between and below the rows, joined at both ends
+    set left [expr {[dict get [lindex $rows 0] left] - 1.0}]
+    set right [expr {[dict get [lindex $rows 0] right] + 1.0}]
+    set ties [list [expr {$y0 - $height / 2}] [expr {$y0 + $height / 2}] [expr {$y0 + 1.5 * $height}]]
+    foreach y $ties {
+        if {$kind eq "sg13_lv_nmos"} {
+            ptap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        } else {
+            ntap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        }
+    }
+    set rail [expr {$kind eq "sg13_lv_nmos" ? 1.0 : 0.3}]
+    foreach x [list $left $right] {
+        rect metal1 [expr {$x - $rail}] [lindex $ties 0] [expr {$x + $rail}] [lindex $ties end]
+    }
+    if {$kind ne "sg13_lv_nmos"} {
+        rect nwell [expr {$left - 1.0}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + 1.0}] [expr {[lindex $ties end] + 1.0}]
+    }
+    return [list [expr {$left - $rail}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + $rail}] [expr {[lindex $ties end] + 1.0}] $ties]
+}
+
+# The NMOS source current leaves each row through Via2 columns between the
+# units, on Metal2 down to the vss strip (M2 to M5) under the rows
+set source_columns [dict create]
+set y_vss_strip [expr {$var_top + 2.1}]
+set nmos_box [pair_rows sg13_lv_nmos MN1 MN2 vss [expr {$y_vss_strip + 2.5 + ([size vco_pair MN1 w] / [size vco_pair MN1 ng] + 3.0) / 2}]]
+dict for {xz yb} $source_columns {
+    vbar metal2 $xz [expr {$y_vss_strip - 1.5}] [expr {$yb + 0.6}] 1.0
+    foreach y [lindex $nmos_box 4] {
+        via via1 [expr {$xz - 0.4}] [expr {$y - 0.1}] [expr {$xz + 0.4}] [expr {$y + 0.1}]
+    }
+}
+stack metal2 metal5 [expr {[lindex $nmos_box 0] - 1.0}] [expr {$y_vss_strip - 1.5}] [expr {4.0 * $column + 4.5}] [expr {$y_vss_strip + 1.5}]
+set pmos_box [pair_rows sg13_lv_pmos MP1 MP2 top [expr {[lindex $nmos_box 3] + 6.0}]]
+
+# vss from the strip down to the bank's channel on the right
+set x_vss [expr {4.0 * $column + 3.5}]
+vbar metal4 $x_vss [lindex [dict get $tracks vss] 0] $y_vss_strip 1.6
+via via3 [expr {$x_vss - 0.7}] [expr {[lindex [dict get $tracks vss] 0] - 0.2}] [expr {$x_vss + 0.7}] [expr {[lindex [dict get $tracks vss] 0] + 0.2}]
+
+# TopMetal2 stripes and the coil pins
+set pair_top [lindex $pmos_box 3]
+foreach {net xl xr tall} $stripes {
+    rect metal7 $xl 0.0 $xr [expr {$tall ? $pair_top : $bank_top}]
+}
+foreach {net xl xr tall} [lrange $stripes 12 19] {
+    pin $net metal7 $xl 0.0 $xr 3.0
+}
+
+# Band bias behind the bank on the left, turned over so its lines run down
+set bias_x [expr {-3.0 * $column + 8.7}]
+set bias_y [expr {$bank_top + 12.0}]
+place band_bias $bias_x $bias_y 180
+set bias_top [expr {$bias_y - $bias_bottom}]
+set jog_y [expr {$bank_top - 0.5}]
+foreach net {band0 band1 band2 off0 off1 off2} {
+    set xv [dict get $x_vertical $net]
+    if {[string match band* $net]} {
+        set xl [expr {$bias_x - [dict get $band_x $net]}]
+        set y_end [expr {$bias_y - 4.0}]
+    } else {
+        set xl [expr {$bias_x - [dict get $off_x $net]}]
+        set y_end [expr {$bias_y - 11.0}]
+    }
+    lassign [dict get $tracks $net] yt layer
+    vbar metal2 $xv $yt $jog_y 0.5
+    hbar metal3 $xv $xl $jog_y 0.5
+    vbar metal4 $xl $jog_y $y_end 0.5
+    via via2 [expr {$xv - 0.15}] [expr {$jog_y - 0.15}] [expr {$xv + 0.15}] [expr {$jog_y + 0.15}]
+    via via3 [expr {$xl - 0.2}] [expr {$jog_y - 0.2}] [expr {$xl + 0.2}] [expr {$jog_y + 0.2}]
+    if {$layer eq "metal3"} {
+        via via2 [expr {$xv - 0.15}] [expr {$yt - 0.15}] [expr {$xv + 0.15}] [expr {$yt + 0.15}]
+    } else {
+        stack metal2 metal4 [expr {$xv - 0.15}] [expr {$yt - 0.15}] [expr {$xv + 0.15}] [expr {$yt + 0.15}]
+    }
+    set jog_y [expr {$jog_y - 1.0}]
+}
+lassign [dict get $bias_ports vss] xb yb
+set xv [dict get $x_vertical vss]
+set y_bias_vss [expr {$bias_y - $yb}]
+vbar metal2 $xv [lindex [dict get $tracks vss] 0] $y_bias_vss 0.5
+via via2 [expr {$xv - 0.15}] [expr {[lindex [dict get $tracks vss] 0] - 0.15}] [expr {$xv + 0.15}] [expr {[lindex [dict get $tracks vss] 0] + 0.15}]
+hbar metal3 $xv [expr {$bias_x - $xb}] $y_bias_vss 0.6
+via via2 [expr {$xv - 0.15}] [expr {$y_bias_vss - 0.15}] [expr {$xv + 0.15}] [expr {$y_bias_vss + 0.15}]
+lassign [dict get $bias_ports vdd] xb yb
+set bias_vdd [list [expr {$bias_x - $xb}] [expr {$bias_y - $yb}]]
 # Tail block above the PMOS pair
-proc hbar {layer x1 x2 y width} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
-}
-
-proc vbar {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
-}
-
-proc spot {from to x y {half 0.25}} {
-    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc finger {name} {
     expr {[size vco_tail $name w] / [size vco_tail $name ng]}
 }
@@ -543,7 +727,7 @@ proc units_of {name per} {
     return [expr {$ng / $per}]
 }
 
-set base [lindex $pmos_box 3]
+set base [expr {max([lindex $pmos_box 3], $bias_top + 2.0)}]
 set side_vdd 118.0
 set side_vss 130.0
 set filtered_x -125.0
@@ -918,62 +1102,44 @@ rect metal5 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 2.0}] [expr {$x_cdelay -
 stack metal5 metal6 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 1.5}] [expr {$side_vss + 1.0}] [expr {$y_cdelay + 1.5}]
 
 # Draw the supply columns on TopMetal1, vdd on both sides of the tail block
-# and vss on the right from the divider to the mirror
+# and vss on the right from the pair's strip to the mirror
 set vdd_low [expr {$base + 1.5}]
 vbar metal6 -$side_vdd $vdd_low [expr {$hv_top + 7.0}] 6.0
 vbar metal6 $side_vdd $vdd_low $y_strip 6.0
 hbar metal6 -$side_vdd $side_vdd [expr {$hv_top + 4.0}] 6.0
-set vss_low [expr {$y_rail - 2.3}]
 set vss_high [expr {[lindex $nmos_ties end] + 1.0}]
-vbar metal6 $side_vss $vss_low $vss_high 6.0
+vbar metal6 $side_vss [expr {$y_vss_strip - 1.5}] $vss_high 6.0
 
-# Run the vdd trunk down the left side to the divider, 28 um off the tank_p
-# strap, where the strap's sidewall coupling to it is negligible
-set trunk_x -80.0
-vbar metal6 $trunk_x [expr {$y_rail - 3.0}] [expr {$vdd_low + 6.0}] 6.0
-hbar metal6 -$side_vdd $trunk_x [expr {$vdd_low + 3.0}] 6.0
-rect metal3 $trunk_x [expr {$y_rail - 0.3}] -45.0 [expr {$y_rail + 0.3}]
-stack metal3 metal6 [expr {$trunk_x - 1.5}] [expr {$y_rail - 0.5}] [expr {$trunk_x + 1.5}] [expr {$y_rail + 0.5}]
 
-# Join vss: divider rail to the column, pair ties along the varactors' top edge.
-# The pair's 3.6 mA returns on four layers (M2 to M5, 3 um by 112 um), 0.8 ohm
-# and 3 mV. The strip crosses both tank straps, so they stay balanced.
-rect metal3 45.0 [expr {$y_rail - 2.3}] [expr {$side_vss + 1.5}] [expr {$y_rail - 1.7}]
-stack metal3 metal6 [expr {$side_vss - 1.5}] [expr {$y_rail - 2.5}] [expr {$side_vss + 1.5}] [expr {$y_rail - 1.5}]
-set y_pair_vss [expr {[lindex $nmos_box 1] - 2.0}]
-set pair_left [lindex $nmos_box 0]
-rect metal1 [expr {$pair_left + 1.0}] [expr {$y_pair_vss - 1.5}] [expr {-$pair_left - 1.0}] [expr {[lindex $nmos_box 1] + 1.2}]
-foreach layer {metal2 metal3 metal4 metal5} {
-    hbar $layer -55.0 [expr {$side_vss + 1.5}] $y_pair_vss 3.0
-}
-stack metal1 metal2 [expr {$pair_left + 1.2}] [expr {$y_pair_vss - 1.3}] [expr {-$pair_left - 1.2}] [expr {$y_pair_vss + 1.3}]
-foreach x [list [expr {$pair_left + 4.0}] [expr {-$pair_left - 4.0}] [expr {$side_vss - 1.0}]] {
-    stack metal2 metal5 [expr {$x - 1.0}] [expr {$y_pair_vss - 1.2}] [expr {$x + 1.0}] [expr {$y_pair_vss + 1.2}]
-}
-stack metal5 metal6 [expr {$side_vss - 2.0}] [expr {$y_pair_vss - 1.2}] [expr {$side_vss + 2.0}] [expr {$y_pair_vss + 1.2}]
+# Run the vdd trunk down to the band bias divider
+lassign $bias_vdd x_trunk y_trunk
+vbar metal6 $x_trunk [expr {$y_trunk - 1.5}] [expr {$vdd_low + 6.0}] 6.0
+hbar metal6 -$side_vdd $x_trunk [expr {$vdd_low + 3.0}] 6.0
+stack metal3 metal6 [expr {$x_trunk - 1.5}] [expr {$y_trunk - 0.5}] [expr {$x_trunk + 1.5}] [expr {$y_trunk + 0.5}]
 
-# Label the tail ports and probes
+# Join the vss strip to the column
+stack metal5 metal6 [expr {$side_vss - 2.0}] [expr {$y_vss_strip - 1.2}] [expr {$side_vss + 2.0}] [expr {$y_vss_strip + 1.2}]
+
+# Label the ports and the probed nets
 foreach {net xc} $ports_at {
     pin $net metal4 [expr {$xc - 0.25}] [expr {$base + 3.0}] [expr {$xc + 0.25}] [expr {$base + 4.0}]
 }
 pin iref metal4 -95.5 [expr {$iref_high + 1.0}] -94.5 [expr {$iref_high + 2.0}]
 pin vdd metal6 [expr {$side_vdd - 3.0}] [expr {$base + 60.0}] [expr {$side_vdd + 3.0}] [expr {$base + 66.0}]
-pin vss metal6 [expr {$side_vss - 3.0}] [expr {$y_pair_vss - 1.5}] [expr {$side_vss + 3.0}] [expr {$y_pair_vss + 1.5}]
-proc probe {net layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c $layer
+pin vss metal6 [expr {$side_vss - 3.0}] [expr {$y_vss_strip - 1.5}] [expr {$side_vss + 3.0}] [expr {$y_vss_strip + 1.5}]
+pin vtune metal4 -0.4 [expr {$var_top - 1.0}] 0.4 $var_top
+dict for {band xb} $band_x {
+    set x [expr {$bias_x - $xb}]
+    pin $band metal4 [expr {$x - 0.25}] [expr {$bias_y - 3.0}] [expr {$x + 0.25}] [expr {$bias_y - 2.0}]
 }
 probe top metal4 -33.9 [expr {$y_top - 1.0}] -30.9 [expr {$y_top + 1.0}]
 probe tail_drain metal4 -4.0 [expr {$spine_bottom + 4.0}] 4.0 [expr {$spine_bottom + 6.0}]
 probe bias_filtered metal4 [expr {$filtered_x - 0.5}] [expr {$y_feed - 10.0}] [expr {$filtered_x + 0.5}] [expr {$y_feed - 9.0}]
-
-# Port and probe labels
-pin vtune metal4 -0.4 [expr {$var_top - 1.0}] 0.4 $var_top
-dict for {band xb} $band_x {
-    pin $band metal4 [expr {$xb - 0.25}] [expr {$inverter_bottom - 3.0}] [expr {$xb + 0.25}] [expr {$inverter_bottom - 2.0}]
-}
-foreach {net x1 y1 x2 y2} $bank_probes {
-    probe $net metal3 $x1 $y1 $x2 $y2
+foreach {unit spots} $bank_probes {
+    if {$unit ni {1 2 4}} continue
+    foreach {net x y} $spots {
+        probe $net metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    }
 }
 
 # Write the GDS, then add the EXTBlock that Magic leaves off the rppd resistors

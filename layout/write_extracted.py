@@ -285,27 +285,44 @@ def inside(areas, x, y):
     return any(x1 - 1e-3 <= x <= x2 + 1e-3 and y1 - 1e-3 <= y <= y2 + 1e-3 for x1, y1, x2, y2 in areas)
 
 
-def deembed(capacitors, varactors, lone):
-    """Take a lone varactor cell's own capacitance {(terminal, terminal): farads} off each varactor's nets,
-    never below zero. Returns {(net, net): farads removed}."""
+def card_coupling(text):
+    """The gate-to-gate coupling ck_g12 of the varactor's model card, as a function of w (m), Nx and Ny."""
+    line = re.search(r"^ck_g12\s+G1\s+G2a\s+c\s*=\s*'([^']*)'", text, re.M | re.I)
+    if not line or re.sub(r"\s", "", line[1]).lower() != "(((ck0+(ckw*w))+((ckwnx*w)/(nx*ny)))*nx)*ny":
+        raise ExtractionError("the varactor card's ck_g12 line is missing or no longer has the form this writer reads")
+    values = {}
+    for name in ("ck0", "ckw", "ckwnx"):
+        found = re.search(rf"^\.params\s+{name}\s*=\s*(\S+)", text, re.M | re.I)
+        if not found:
+            raise ExtractionError(f"the varactor card sets no {name}")
+        values[name] = number(found[1])
+    return lambda w, nx, ny=1: ((values["ck0"] + values["ckw"] * w) + values["ckwnx"] * w / (nx * ny)) * nx * ny
+
+
+def deembed(capacitors, varactors, lone, coupling):
+    """Take each varactor's gate-to-gate capacitance off its two gate nets, as much of the lone cell's
+    {(terminal, terminal): farads} as the card's ck_g12 holds, never below zero. Returns {(net, net): farads removed}."""
     removed = defaultdict(float)
     for line in varactors:
-        nets = dict(zip(("G1", "W", "G2", "bn"), line.split()[1:5]))
-        for (a, b), farads in lone.items():
-            pair = tuple(sorted((nets[a], nets[b])))
-            if pair[0] == pair[1]:
-                continue
-            taken = min(farads, capacitors.get(pair, 0.0))
-            if taken > 0:
-                capacitors[pair] -= taken
-                removed[pair] += taken
+        words = line.split()
+        nets = dict(zip(("G1", "W", "G2", "bn"), words[1:5]))
+        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:] if "=" in word)}
+        held = min(lone.get(("G1", "G2"), 0.0), coupling(number(values["w"]), number(values["nx"])))
+        pair = tuple(sorted((nets["G1"], nets["G2"])))
+        if pair[0] == pair[1]:
+            continue
+        taken = min(held, capacitors.get(pair, 0.0))
+        if taken > 0:
+            capacitors[pair] -= taken
+            removed[pair] += taken
     return dict(removed)
 
 
-def assemble(cell, ports, inner, magic_spice, magic_ext, unit, deck_netlist, labels, areas, lone=None):
+def assemble(cell, ports, inner, magic_spice, magic_ext, unit, deck_netlist, labels, areas, lone=None, coupling=None):
     """The netlist text, from Magic's extraction, the PDK deck's netlist, the top cell's labels {key: text}
     and the varactor areas [(x1, y1, x2, y2) in um]. With lone, the capacitance that Magic finds inside
-    one varactor cell on its own comes off every varactor's nets."""
+    one varactor cell on its own, and coupling, the card's ck_g12, the gate-to-gate part that the card
+    holds comes off every varactor's gates."""
     _, cards = subcircuit(magic_spice, cell)
     elements = [split_element(card) for card in cards]
     names = magic_net_names(magic_ext, {node for _, nodes, _, _ in elements for node in nodes}, labels)
@@ -350,8 +367,9 @@ def assemble(cell, ports, inner, magic_spice, magic_ext, unit, deck_netlist, lab
     lines += varactors
     lines += others
 
-    # The varactor model holds its gate coupling (ck_g12), gate to well and well to substrate
-    removed = deembed(capacitors, varactors, lone) if lone is not None else {}
+    # The varactor card's only term beside the two gates is ck_g12, between them. It has lov = 0 and no
+    # wiring, so Magic's gate-to-well and gate-to-substrate capacitance inside the cell stays in.
+    removed = deembed(capacitors, varactors, lone, coupling) if lone is not None else {}
     capacitors = {pair: farads for pair, farads in capacitors.items() if farads > 0}
     lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
 
@@ -363,7 +381,7 @@ def assemble(cell, ports, inner, magic_spice, magic_ext, unit, deck_netlist, lab
     head = [f"* {cell}, extracted by the project: Magic's devices and {total * 1e15:.4g} fF of wiring capacitance, "
             "with the varactors of the PDK's LVS deck", "* Written by layout/write_extracted.py"]
     if lone is not None:
-        head.append(f"* Varactor cells' own capacitance taken off, {sum(removed.values()) * 1e15:.4g} fF in all:")
+        head.append(f"* Varactor gate coupling that the model card holds (ck_g12) taken off, {sum(removed.values()) * 1e15:.4g} fF in all:")
         head += [f"*   {a} {b} {farads * 1e15:.4g} fF" for (a, b), farads in sorted(removed.items())]
     head.append(f".subckt {cell} {' '.join(ports)}")
     return "\n".join([*head, *lines, f".ends {cell}", ""])
@@ -560,12 +578,15 @@ def write_netlist(args):
     lone = lone_varactor(args.gds, alone)
     print("write_extracted: " + ", ".join(f"{a}-{b} {farads * 1e15:.3g} fF" for (a, b), farads in sorted(lone.items())), flush=True)
 
-    text = assemble(args.cell, ports, args.inner, spice, ext, unit, deck, labels, areas, lone)
+    card = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib")
+    print(f"write_extracted: ck_g12 from {card}", flush=True)
+    coupling = card_coupling(card.read_text(errors="replace"))
+    text = assemble(args.cell, ports, args.inner, spice, ext, unit, deck, labels, areas, lone, coupling)
     # The layout's fingerprint, by which a layout check knows that its GDS is the one simulated
     text = f"* Layout {Path(args.gds).name} sha256 {gds_digest(args.gds)}\n" + text
     target.write_text(text)
     for line in text.splitlines():
-        if line.startswith("* Varactor cells' own") or line.startswith("*   "):
+        if line.startswith("* Varactor gate coupling") or line.startswith("*   "):
             print("write_extracted: " + line[1:].strip())
     counts = {kind: len(re.findall(rf"(?m)^{kind}", text)) for kind in ("XM", "XCV", "Cw")}
     print(f"write_extracted: wrote {target} with {counts['XM']} transistors, {counts['XCV']} varactors and {counts['Cw']} capacitors")
