@@ -105,16 +105,15 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
-proc ptap {x1 y1 x2 y2} {
-    rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect psc $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
-    rect nsd [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect nsc $x1 $y1 $x2 $y2
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
+        set grow 0.4
+    } else {
+        set grow 0.07
+    }
+    rect ${kind}sd [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect ${kind}sc $x1 $y1 $x2 $y2
     rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
@@ -132,13 +131,10 @@ proc device {kind args} {
     return $cell
 }
 
-# With strip_vias 0 the source and drain strips stay on Metal1 and get Via1
-# only under their buses, which takes the Metal2 strips' sidewall capacitance
-# off the drains.
-proc mos {kind w l nf {strip_vias 100}} {
+proc mos {kind w l nf} {
     global params
-    set cell [device $kind w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 topc 1 botc [expr {$nf > 1}] viasrc $strip_vias viadrn $strip_vias]
-    set params($cell) [list $kind $w $l $nf $strip_vias]
+    set cell [device $kind w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 topc 1 botc [expr {$nf > 1}] viasrc 100 viadrn 100]
+    set params($cell) [list $kind $w $l $nf]
     return $cell
 }
 
@@ -174,7 +170,7 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     set left [expr {$x0 - $pitch / 2.0}]
     foreach unit $units {
         lassign $unit cell a b g
-        lassign $params($cell) kind w l nf strip_vias
+        lassign $params($cell) kind w l nf
         set p [expr {$l + 0.38}]
         lassign $outline($cell) x1 y1 x2 y2
         set gate [expr {$y + ($y2 - $y1) / 2.0 - 0.15}]
@@ -190,9 +186,6 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
                 rect metal2 [expr {$xs - 0.1}] [expr {$yb - 0.2}] [expr {$xs + 0.1}] [expr {$y - $w / 2.0 + 0.5}]
             }
             via via2 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
-            if {$strip_vias == 0} {
-                via via1 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
-            }
         }
         set g1 [expr {$xc - ($nf / 2.0 - 0.5) * $p - 0.1}]
         set g2 [expr {$xc + ($nf / 2.0 - 0.5) * $p + 0.1}]
@@ -210,8 +203,9 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
                 stack metal1 metal4 [expr {$g1 + 0.05}] [expr {$yr - 0.1}] [expr {$g2 - 0.05}] [expr {$yr + 0.1}]
             }
             set yb [dict get $busy $g]
-            rect metal4 [expr {$xc - 0.5}] [expr {$under - 0.45}] [expr {$xc + 0.5}] [expr {$gate + 0.45}]
-            via via3 [expr {$xc - 0.45}] [expr {$yb - $width / 2 + 0.1}] [expr {$xc + 0.45}] [expr {$yb + $width / 2 - 0.1}]
+            set bar [expr {$pitch > 9.0 ? 1.0 : 0.5}]
+            rect metal4 [expr {$xc - $bar}] [expr {$under - 0.45}] [expr {$xc + $bar}] [expr {$gate + 0.45}]
+            via via3 [expr {$xc - $bar + 0.05}] [expr {$yb - $width / 2 + 0.1}] [expr {$xc + $bar - 0.05}] [expr {$yb + $width / 2 - 0.1}]
         } elseif {$gate_mode eq "stack"} {
             stack metal1 metal4 [expr {$xc - 0.3}] [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
         } elseif {[dict exists $busy $g]} {
@@ -236,7 +230,8 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom $bottom centers $centers half $half]
 }
 
-proc resistor_chain {cell x0 step y length segments} {
+# Resistor pieces in series, with stacks up to M3 on the pieces listed in heads
+proc resistor_chain {cell x0 step y length segments {heads {}}} {
     for {set j 0} {$j < $segments} {incr j} {
         place $cell [expr {$x0 + $j * $step}] $y
     }
@@ -248,6 +243,12 @@ proc resistor_chain {cell x0 step y length segments} {
         set y2 [expr {$y + $side * ($length / 2 + 0.385)}]
         rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {min($y1, $y2)}] [expr {max($x1, $x2) + 0.23}] [expr {max($y1, $y2)}]
     }
+    set y_head [expr {$y - $length / 2 - 0.33}]
+    foreach j $heads {
+        set x [expr {$x0 + $j * $step}]
+        stack metal1 metal3 [expr {$x - 0.18}] $y_head [expr {$x + 0.18}] [expr {$y_head + 0.23}]
+    }
+    return $y_head
 }
 
 # Draw the varactor with the PDK's KLayout PCell, because Magic's SVaricap
@@ -295,7 +296,7 @@ set row_n [mos_row $inverters_n -4.0 $y_n 4.0 [list vss {*}$offs] 0.5 1 stack]
 set y_p [expr {[dict get $row_n bottom] - 4.0}]
 set level [lindex $inverters_p 0 1]
 set row_p [mos_row $inverters_p -4.0 $y_p 4.0 [list $level {*}$offs] 0.5 1 stack]
-ptap -8.8 [expr {$y_n + 2.6}] 8.8 [expr {$y_n + 2.9}]
+tap p -8.8 [expr {$y_n + 2.6}] 8.8 [expr {$y_n + 2.9}]
 foreach row [list $row_n $row_p] supply [list vss $level] {
     dict for {net yb} [dict get $row busy] {
         if {$net eq $supply} {
@@ -312,9 +313,9 @@ foreach x {-8.5 8.5} {
     stack metal1 metal3 [expr {$x - 0.25}] [expr {[dict get $row_n busy vss] - 0.2}] [expr {$x + 0.25}] [expr {[dict get $row_n busy vss] + 0.2}]
 }
 set inverter_bottom [expr {[dict get $row_p bottom] - 2.5}]
-ntap -8.8 [expr {$inverter_bottom + 0.5}] 8.8 [expr {$inverter_bottom + 1.5}]
+tap n -8.8 [expr {$inverter_bottom + 0.5}] 8.8 [expr {$inverter_bottom + 1.5}]
 rect nwell -10.0 [expr {$inverter_bottom - 0.5}] 10.0 [expr {$y_p + 3.0}]
-ntap -17.3 [expr {$inverter_bottom + 0.5}] -8.8 [expr {$inverter_bottom + 1.5}]
+tap n -17.3 [expr {$inverter_bottom + 0.5}] -8.8 [expr {$inverter_bottom + 1.5}]
 rect nwell -18.5 [expr {$inverter_bottom - 0.5}] -9.0 [expr {$inverter_bottom + 2.5}]
 
 set divider [lsort -dictionary [lmap name [array names sizes vco_band_bank,RD*] {lindex [split $name ,] 1}]]
@@ -324,19 +325,15 @@ set resistor [device rppd w [size vco_band_bank RD1 w] l $piece bar 0 guard 0 vi
 set count [expr {[llength $divider] * $pieces}]
 set x_div [expr {-($count - 1.0)}]
 set y_div [expr {$inverter_bottom - 6.0 - $piece / 2}]
-resistor_chain $resistor $x_div 2.0 $y_div $piece $count
 set taps 0
 foreach name $divider {
     incr taps
     if {[lindex [size vco_band_bank $name nets] 1] eq $level} break
 }
-set y_head [expr {$y_div - $piece / 2 - 0.33}]
+set y_head [resistor_chain $resistor $x_div 2.0 $y_div $piece $count [list 0 [expr {$taps * $pieces - 1}] [expr {$count - 1}]]]
 set y_rail [expr {$y_head - 3.0}]
 set x_tap [expr {$x_div + 2.0 * ($taps * $pieces - 1)}]
 set x_end [expr {$x_div + 2.0 * ($count - 1)}]
-foreach x [list $x_div $x_tap $x_end] {
-    stack metal1 metal3 [expr {$x - 0.18}] $y_head [expr {$x + 0.18}] [expr {$y_head + 0.23}]
-}
 via via3 [expr {$x_tap - 0.18}] $y_head [expr {$x_tap + 0.18}] [expr {$y_head + 0.23}]
 rect metal4 [expr {$x_tap - 0.3}] [expr {$y_rail - 8.0}] [expr {$x_tap + 0.3}] [expr {[dict get $row_p busy $level] + 0.25}]
 via via3 [expr {$x_tap - 0.25}] [expr {[dict get $row_p busy $level] - 0.2}] [expr {$x_tap + 0.25}] [expr {[dict get $row_p busy $level] + 0.2}]
@@ -439,9 +436,9 @@ for {set unit 1} {$unit <= $bank_units} {incr unit} {
 if {[llength [dict get $by_band band0]] != 1 || [llength [dict get $by_band band1]] != 2 || [llength [dict get $by_band band2]] != 4} {
     error "the bank is drawn for 1, 2 and 4 units on band0, band1 and band2"
 }
-set y1 [expr {10.0 + $cap / 2}]
+set y1 [expr {12.0 + $cap / 2}]
 set y2 [expr {$y1 + $cap + 8.0}]
-set bank_top [expr {$y2 + $cap / 2 + 8.7}]
+set bank_top [expr {$y2 + $cap / 2 + 11.6}]
 set tracks [dict create]
 foreach net {off2 band2 vss band0 off0 band1 off1} layer {metal3 metal4 metal3 metal4 metal3 metal4 metal3} k {0 1 2 3 4 5 6} {
     dict set tracks $net [list [expr {$y1 + $cap / 2 + 1.0 + $k}] $layer]
@@ -506,7 +503,7 @@ proc bank_unit {unit slot y row} {
         rect metal2 $xs [expr {$rail - 0.15}] [expr {$x_gate + 0.2}] [expr {$rail + 0.15}]
         drop $x_gate $rail $band
     }
-    ptap [expr {$xs - $switch_w / 2}] [expr {$y_tie - 0.15}] [expr {$xs + $switch_w / 2}] [expr {$y_tie + 0.15}]
+    tap p [expr {$xs - $switch_w / 2}] [expr {$y_tie - 0.15}] [expr {$xs + $switch_w / 2}] [expr {$y_tie + 0.15}]
     rect metal1 [expr {$x_tie - 0.25}] [expr {$y_tie - 0.2}] [expr {$xs - $switch_w / 2}] [expr {$y_tie + 0.2}]
     via via1 [expr {$x_tie - 0.15}] [expr {$y_tie - 0.1}] [expr {$x_tie + 0.15}] [expr {$y_tie + 0.1}]
     drop $x_tie $y_tie vss
@@ -535,10 +532,10 @@ foreach net {off2 band2 vss band0 off0 band1 off1} {
 }
 
 # TopMetal1 bars across the bank, below and above it
-foreach net {tank_p tank_n} dy {1.0 5.3} {
-    tank_bar $net [expr {-4.0 * $column}] $dy [expr {4.0 * $column}] [expr {$dy + 2.6}]
-    set y [expr {$y2 + $cap / 2 + 1.8 + $dy - 1.0}]
-    tank_bar $net [expr {-4.0 * $column}] $y [expr {4.0 * $column}] [expr {$y + 2.6}]
+foreach net {tank_p tank_n} dy {0.5 6.5} {
+    tank_bar $net [expr {-4.0 * $column}] $dy [expr {4.0 * $column}] [expr {$dy + 3.8}]
+    set y [expr {$y2 + $cap / 2 + 1.3 + $dy}]
+    tank_bar $net [expr {-4.0 * $column}] $y [expr {4.0 * $column}] [expr {$y + 3.8}]
 }
 
 # Varactors: rows of four a side, mirrored about x = 0, gates on TopMetal1
@@ -557,12 +554,12 @@ for {set row 0} {$row < $var_rows} {incr row} {
         place varactor_unit $x $y
         place varactor_unit [expr {-$x}] $y h
         foreach x1 [list $x [expr {-$x - 12.05}]] {
-            foreach yc [list 0.04 10.53] y_bar [list -0.75 10.28] {
+            foreach yc {0.04 10.53} low {-1.55 10.28} high {0.35 12.15} cut {-1.2 10.4} {
                 via via1 [expr {$x1 + 0.8}] [expr {$y + $yc}] [expr {$x1 + 11.25}] [expr {$y + $yc + 0.2}]
-                rect metal2 [expr {$x1 + 0.75}] [expr {$y + $y_bar}] [expr {$x1 + 11.3}] [expr {$y + $y_bar + 1.1}]
-                foreach xr [list [expr {$x1 + 3.0}] [expr {$x1 + 9.0}]] {
-                    stack metal2 metal5 [expr {$xr - 1.0}] [expr {$y + $y_bar + 0.1}] [expr {$xr + 1.0}] [expr {$y + $y_bar + 1.0}]
-                    via via5 [expr {$xr - 0.9}] [expr {$y + $y_bar + 0.15}] [expr {$xr + 0.9}] [expr {$y + $y_bar + 0.95}]
+                rect metal2 [expr {$x1 + 0.75}] [expr {$y + $low}] [expr {$x1 + 11.3}] [expr {$y + $high}]
+                foreach xr [list [expr {$x1 + 2.0}] [expr {$x1 + 5.65}] [expr {$x1 + 9.3}]] {
+                    stack metal2 metal5 [expr {$xr - 1.0}] [expr {$y + $low + 0.1}] [expr {$xr + 1.0}] [expr {$y + $high - 0.1}]
+                    via via5 [expr {$xr - 0.9}] [expr {$y + $cut}] [expr {$xr + 0.9}] [expr {$y + $cut + 1.4}]
                 }
             }
         }
@@ -571,12 +568,12 @@ for {set row 0} {$row < $var_rows} {incr row} {
         }
     }
     set edge [expr {-1.0 - 12.05 - ($cells - 1) * 13.55}]
-    tank_bar tank_p [expr {$edge - 0.5}] [expr {$y - 1.6}] [expr {-$edge + 0.5}] [expr {$y + 1.0}]
-    tank_bar tank_n [expr {$edge - 0.5}] [expr {$y + 9.6}] [expr {-$edge + 0.5}] [expr {$y + 12.2}]
+    tank_bar tank_p [expr {$edge - 0.5}] [expr {$y - 1.6}] [expr {-$edge + 0.5}] [expr {$y + 3.5}]
+    tank_bar tank_n [expr {$edge - 0.5}] [expr {$y + 7.3}] [expr {-$edge + 0.5}] [expr {$y + 12.2}]
     rect metal3 [expr {$edge + 0.2}] [expr {$y + 5.1}] [expr {-$edge - 0.2}] [expr {$y + 5.67}]
     via via3 -0.25 [expr {$y + 5.14}] 0.25 [expr {$y + 5.63}]
 }
-set var_top [expr {$var_y0 + ($var_rows - 1) * $var_pitch_y + 11.4}]
+set var_top [expr {$var_y0 + ($var_rows - 1) * $var_pitch_y + 12.2}]
 rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
 
 # Cross-coupled pairs: four units a device, common centroid, dummies at the
@@ -614,6 +611,22 @@ proc pair_rows {kind device1 device2 source y0} {
             riser [expr {$xz - 1.25}] [dict get $row busy tank_p] $bar_p
             riser [expr {$xz + 1.25}] [dict get $row busy tank_n] $bar_n
         }
+
+        # Feed each gate bar straight from the tank bar above it as well
+        foreach xc [dict get $row centers] unit $order {
+            set gate [lindex $unit 3]
+            if {$gate eq "tank_p"} {
+                set low [expr {$y - $half + 0.65}]
+                set high [expr {$y - 1.2}]
+            } elseif {$gate eq "tank_n"} {
+                set low [expr {$y + 1.2}]
+                set high [expr {$y + $half - 0.65}]
+            } else {
+                continue
+            }
+            stack metal4 metal5 [expr {$xc - 0.4}] $low [expr {$xc + 0.4}] $high
+            via via5 [expr {$xc - 0.35}] $low [expr {$xc + 0.35}] $high
+        }
         if {$source eq "vss"} {
             set yb [dict get $row busy vss]
             for {set k 0} {$k <= 6} {incr k} {
@@ -635,11 +648,7 @@ proc pair_rows {kind device1 device2 source y0} {
     set right [expr {[dict get [lindex $rows 0] right] + 1.0}]
     set ties [list [expr {$y0 - $height / 2}] [expr {$y0 + $height / 2}] [expr {$y0 + 1.5 * $height}]]
     foreach y $ties {
-        if {$kind eq "sg13_lv_nmos"} {
-            ptap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-        } else {
-            ntap $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-        }
+        tap [expr {$kind eq "sg13_lv_nmos" ? "p" : "n"}] $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
     set rail [expr {$kind eq "sg13_lv_nmos" ? 1.0 : 0.3}]
     foreach x [list $left $right] {
@@ -694,26 +703,19 @@ foreach net {band0 band1 band2 off0 off1 off2} {
         set xl [expr {$bias_x - [dict get $off_x $net]}]
         set y_end [expr {$bias_y - 11.0}]
     }
-    lassign [dict get $tracks $net] yt layer
-    vbar metal2 $xv $yt $jog_y 0.5
+    drop $xv $jog_y $net
     hbar metal3 $xv $xl $jog_y 0.5
     vbar metal4 $xl $jog_y $y_end 0.5
-    via via2 [expr {$xv - 0.15}] [expr {$jog_y - 0.15}] [expr {$xv + 0.15}] [expr {$jog_y + 0.15}]
-    via via3 [expr {$xl - 0.2}] [expr {$jog_y - 0.2}] [expr {$xl + 0.2}] [expr {$jog_y + 0.2}]
-    if {$layer eq "metal3"} {
-        via via2 [expr {$xv - 0.15}] [expr {$yt - 0.15}] [expr {$xv + 0.15}] [expr {$yt + 0.15}]
-    } else {
-        stack metal2 metal4 [expr {$xv - 0.15}] [expr {$yt - 0.15}] [expr {$xv + 0.15}] [expr {$yt + 0.15}]
-    }
+    spot metal2 metal3 $xv $jog_y 0.15
+    spot metal3 metal4 $xl $jog_y 0.2
     set jog_y [expr {$jog_y - 1.0}]
 }
 lassign [dict get $bias_ports vss] xb yb
 set xv [dict get $x_vertical vss]
 set y_bias_vss [expr {$bias_y - $yb}]
-vbar metal2 $xv [lindex [dict get $tracks vss] 0] $y_bias_vss 0.5
-via via2 [expr {$xv - 0.15}] [expr {[lindex [dict get $tracks vss] 0] - 0.15}] [expr {$xv + 0.15}] [expr {[lindex [dict get $tracks vss] 0] + 0.15}]
+drop $xv $y_bias_vss vss
 hbar metal3 $xv [expr {$bias_x - $xb}] $y_bias_vss 0.6
-via via2 [expr {$xv - 0.15}] [expr {$y_bias_vss - 0.15}] [expr {$xv + 0.15}] [expr {$y_bias_vss + 0.15}]
+spot metal2 metal3 $xv $y_bias_vss 0.15
 lassign [dict get $bias_ports vdd] xb yb
 set bias_vdd [list [expr {$bias_x - $xb}] [expr {$bias_y - $yb}]]
 # Tail block above the PMOS pair
@@ -759,7 +761,7 @@ foreach name {Mswitch1 Mswitch0} xs {-25.0 25.0} {
     lappend switch_rows [mos_row [list [list $cell $drain $source $gate]] $xs $y_switch 24.0 [list $drain $source] 3.5]
 }
 foreach y [list [expr {$base + 6.5}] [expr {$y_enable + 8.0}] [expr {$y_switch + 8.0}]] {
-    ntap -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]
+    tap n -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]
 }
 rect nwell -40.0 [expr {$base + 4.0}] 40.0 [expr {$base + 50.0}]
 
@@ -767,25 +769,21 @@ rect nwell -40.0 [expr {$base + 4.0}] 40.0 [expr {$base + 50.0}]
 set hv_pitch 115.0
 set hv_rows {}
 set y [expr {$base + 58.5}]
-for {set k 0} {$k < $tail_units / 2} {incr k} {
-    set units [list [list $hv_unit vdd tail_drain bias_filtered] [list $hv_unit vdd tail_drain bias_filtered]]
-    lappend hv_rows [mos_row $units [expr {-$hv_pitch / 2}] $y $hv_pitch {vdd tail_drain} 3.5]
+set plan [lrepeat [expr {$tail_units / 2}] [list $hv_unit tail_drain bias_filtered 2]]
+lappend plan [list $hv_unit seg1_drain bias_filtered 2] [list $hv_unit seg0_drain bias_filtered 1] [list $diode_unit bias_diode bias_diode 2]
+foreach row $plan {
+    lassign $row cell drain gate units
+    set x0 [expr {$units == 2 ? -$hv_pitch / 2 : $hv_pitch / 2}]
+    lappend hv_rows [mos_row [lrepeat $units [list $cell vdd $drain $gate]] $x0 $y $hv_pitch [list vdd $drain] 3.5]
+    set y_diode $y
     set y [expr {$y + 16.0}]
 }
-set tail_rows $hv_rows
-set row_seg1 [mos_row [list [list $hv_unit vdd seg1_drain bias_filtered] [list $hv_unit vdd seg1_drain bias_filtered]] [expr {-$hv_pitch / 2}] $y $hv_pitch {vdd seg1_drain} 3.5]
-lappend hv_rows $row_seg1
-set y [expr {$y + 16.0}]
-set row_seg0 [mos_row [list [list $hv_unit vdd seg0_drain bias_filtered]] [expr {$hv_pitch / 2}] $y $hv_pitch {vdd seg0_drain} 3.5]
-lappend hv_rows $row_seg0
-set y [expr {$y + 16.0}]
-set y_diode $y
-set row_diode [mos_row [list [list $diode_unit vdd bias_diode bias_diode] [list $diode_unit vdd bias_diode bias_diode]] [expr {-$hv_pitch / 2}] $y $hv_pitch {vdd bias_diode} 3.5]
-lappend hv_rows $row_diode
+set tail_rows [lrange $hv_rows 0 end-3]
+lassign [lrange $hv_rows end-2 end] row_seg1 row_seg0 row_diode
 set hv_bottom [expr {$base + 50.5}]
 set hv_top [expr {$y_diode + 8.0}]
 for {set y $hv_bottom} {$y <= $hv_top + 0.1} {set y [expr {$y + 16.0}]} {
-    ntap -121.0 [expr {$y - 0.15}] 121.0 [expr {$y + 0.15}]
+    tap n -121.0 [expr {$y - 0.15}] 121.0 [expr {$y + 0.15}]
     foreach x [list -$side_vdd $side_vdd] {
         spot metal1 metal6 $x $y 0.6
     }
@@ -832,16 +830,7 @@ foreach row $switch_rows xs {-25.0 25.0} net {seg1_drain seg0_drain} target [lis
     }
 }
 
-# Strap top from the pair's source buses to the enable switch. The widths
-# come from a static estimate at 3.6 mA, with the extraction deck's 88 mohm/sq
-# on Metal2 to Metal5 and 18 mohm/sq on TopMetal1. Straps (M4+M5, 3 um by
-# 31 um, two in parallel) 0.23 ohm, 0.8 mV. Enable switch buses (M3, 3.5 um,
-# 68 um, fed at both ends and the middle) 1 mV. Drain spine (M4+M5, 8 um,
-# 42 um to the first tail row) 0.23 ohm, 1.1 mV with the rows above it. Tail
-# row buses (M3, 3.5 um, 110 um a half row, 0.4 mA each half, drain and source)
-# 0.8 mV. Supply columns (TopMetal1, 6 um) 0.5 ohm at 1.8 mA, 0.9 mV. The tail
-# path drops about 4.6 mV. The mirror's 1 mA leg (riser M4+M5, 3 um by 40 um,
-# then 2 um M3 buses across the rows) drops about 2 mV.
+# Strap top from the pair's source buses to the enable switch
 set y_top [dict get $row_enable busy top]
 foreach side {-1 1} {
     set xs [expr {$side * 32.4}]
@@ -874,7 +863,7 @@ lassign [size vco_tail Mbypass nets] drain gate source
 set row_bypass [mos_row [list [list $bypass $drain $source $gate]] 45.5 $y_bypass 30.0 [list $drain $source] 1.2]
 set nmos_ties [list [expr {$y_diode + 15.0}] [expr {$y_diode + 31.5}] [expr {$y_diode + 48.5}] [expr {$y_diode + 65.0}] [expr {$y_bypass + 5.5}]]
 foreach y $nmos_ties {
-    ptap -93.0 [expr {$y - 0.15}] 133.0 [expr {$y + 0.15}]
+    tap p -93.0 [expr {$y - 0.15}] 133.0 [expr {$y + 0.15}]
     spot metal1 metal6 $side_vss $y 0.6
 }
 foreach row [list {*}$mirror_rows $row_reference] {
@@ -909,11 +898,7 @@ set y_filter [expr {$y_bypass + 12.0 + $piece / 2}]
 set count [expr {$filter_count * $pieces}]
 set x_first 76.0
 set x_last [expr {$x_first - 2.0 * ($count - 1)}]
-resistor_chain $resistor $x_first -2.0 $y_filter $piece $count
-set y_head [expr {$y_filter - $piece / 2 - 0.33}]
-foreach x [list $x_first $x_last] {
-    stack metal1 metal3 [expr {$x - 0.18}] $y_head [expr {$x + 0.18}] [expr {$y_head + 0.23}]
-}
+set y_head [resistor_chain $resistor $x_first -2.0 $y_filter $piece $count [list 0 [expr {$count - 1}]]]
 rect metal3 [expr {$x_first - 0.3}] [expr {$y_head - 0.35}] 96.6 [expr {$y_head + 0.28}]
 set diode_top [expr {$y_head + 0.28}]
 stack metal3 metal5 [expr {$diode_x - 1.4}] [expr {$y_head - 0.3}] [expr {$diode_x + 1.4}] [expr {$y_head + 0.23}]
@@ -986,10 +971,10 @@ set row_n [mos_row $units_n $x_logic $y_logic_n 4.0 [list vss {*}$outputs_n] 0.5
 set row_p [mos_row $units_p $x_logic $y_logic_p 4.0 [list vdd {*}$shared] 0.5 1 stack]
 set logic_left [dict get $row_n left]
 set logic_right [dict get $row_n right]
-ptap [expr {$logic_left - 1.0}] [expr {$y_logic_n + 3.45}] [expr {$logic_right + 0.5}] [expr {$y_logic_n + 3.75}]
+tap p [expr {$logic_left - 1.0}] [expr {$y_logic_n + 3.45}] [expr {$logic_right + 0.5}] [expr {$y_logic_n + 3.75}]
 rect metal1 [expr {$logic_left - 1.3}] [dict get $row_n busy vss] [expr {$logic_left - 0.7}] [expr {$y_logic_n + 3.8}]
 spot metal1 metal3 [expr {$logic_left - 1.0}] [dict get $row_n busy vss] 0.2
-ntap [expr {$logic_left - 1.0}] [expr {$y_logic_p + 5.85}] [expr {$logic_right + 0.5}] [expr {$y_logic_p + 6.15}]
+tap n [expr {$logic_left - 1.0}] [expr {$y_logic_p + 5.85}] [expr {$logic_right + 0.5}] [expr {$y_logic_p + 6.15}]
 rect nwell [expr {$logic_left - 2.0}] [expr {$y_logic_p - 5.5}] [expr {$logic_right + 2.0}] [expr {$hv_bottom}]
 hbar metal3 [expr {$logic_left - 1.3}] $side_vss [dict get $row_n busy vss] 0.5
 spot metal3 metal6 $side_vss [dict get $row_n busy vss] 0.6
@@ -1032,39 +1017,26 @@ foreach unit_n $units_n unit_p $units_p input $inputs {
 
 # Route the logic outputs to the switches' gate rails
 proc rail_y {row} {expr {[dict get $row gate] + 0.3}}
-proc gate_rail {x net row rail_left} {
-    global row_n logic_left
-    set y_out [dict get $row_n busy $net]
-    hbar metal3 $x $logic_left $y_out 0.5
-    rect metal2 $rail_left [expr {[rail_y $row] - 0.15}] [expr {$x + 0.3}] [expr {[rail_y $row] + 0.15}]
-    spot metal2 metal4 $x [rail_y $row] 0.2
-    vbar metal4 $x [expr {$y_out - 0.25}] [expr {[rail_y $row] + 0.25}] 0.5
-    via via3 [expr {$x - 0.2}] [expr {$y_out - 0.2}] [expr {$x + 0.2}] [expr {$y_out + 0.2}]
+proc gate_link {x y_out bus_end row rail_end} {
+    set rail [rail_y $row]
+    hbar metal3 $bus_end $x $y_out 0.5
+    spot metal3 metal4 $x $y_out 0.2
+    vbar metal4 $x [expr {min($y_out, $rail) - 0.25}] [expr {max($y_out, $rail) + 0.25}] 0.5
+    if {$rail_end eq ""} {
+        spot metal3 metal4 $x $rail 0.2
+    } else {
+        hbar metal2 $rail_end $x $rail 0.3
+        spot metal2 metal4 $x $rail 0.2
+    }
 }
-gate_rail 52.0 switch_gate $row_enable 30.0
-gate_rail 48.0 trim0_n [lindex $switch_rows 1] 37.0
+gate_link 52.0 [dict get $row_n busy switch_gate] $logic_left $row_enable 30.0
+gate_link 48.0 [dict get $row_n busy trim0_n] $logic_left [lindex $switch_rows 1] 37.0
+gate_link 110.0 [dict get $row_p busy bypass] $logic_right $row_bypass [dict get $row_bypass right]
 
-set row_switch1 [lindex $switch_rows 0]
-set y_out [dict get $row_n busy trim1_n]
+# Cross over the tail's drain spine to the left trim switch
 set y_cross [expr {$y_switch + 11.0}]
-hbar metal3 46.0 $logic_left $y_out 0.5
-vbar metal4 46.0 [expr {$y_out - 0.25}] [expr {$y_cross + 0.25}] 0.5
-via via3 45.8 [expr {$y_out - 0.2}] 46.2 [expr {$y_out + 0.2}]
-hbar metal3 -40.0 46.25 $y_cross 0.5
-via via3 45.8 [expr {$y_cross - 0.2}] 46.2 [expr {$y_cross + 0.2}]
-via via3 -40.2 [expr {$y_cross - 0.2}] -39.8 [expr {$y_cross + 0.2}]
-vbar metal4 -40.0 [expr {[rail_y $row_switch1] - 0.25}] [expr {$y_cross + 0.25}] 0.5
-rect metal2 -40.3 [expr {[rail_y $row_switch1] - 0.15}] -37.0 [expr {[rail_y $row_switch1] + 0.15}]
-spot metal2 metal4 -40.0 [rail_y $row_switch1] 0.2
-
-# Route the bypass gate up to its switch
-set bypass_x 110.0
-set y_out [dict get $row_p busy bypass]
-hbar metal3 $logic_right [expr {$bypass_x + 0.3}] $y_out 0.5
-via via3 [expr {$bypass_x - 0.2}] [expr {$y_out - 0.2}] [expr {$bypass_x + 0.2}] [expr {$y_out + 0.2}]
-vbar metal4 $bypass_x [expr {$y_out - 0.25}] [expr {[rail_y $row_bypass] + 0.25}] 0.5
-rect metal2 [dict get $row_bypass right] [expr {[rail_y $row_bypass] - 0.15}] [expr {$bypass_x + 0.3}] [expr {[rail_y $row_bypass] + 0.15}]
-spot metal2 metal4 $bypass_x [rail_y $row_bypass] 0.2
+gate_link 46.0 [dict get $row_n busy trim1_n] $logic_left [dict create gate [expr {$y_cross - 0.3}]] ""
+gate_link -40.0 $y_cross 46.0 [lindex $switch_rows 0] -37.0
 
 # Draw the delay resistor and capacitor right of the supply columns
 set delay_pieces 20
@@ -1072,12 +1044,8 @@ set piece [expr {[size vco_tail Rdelay l] / $delay_pieces}]
 set resistor [device rppd w [size vco_tail Rdelay w] l $piece bar 0 guard 0 vias 0]
 set x_delay 140.0
 set y_delay [expr {$base + 33.5}]
-resistor_chain $resistor $x_delay 2.0 $y_delay $piece $delay_pieces
-set y_head [expr {$y_delay - $piece / 2 - 0.33}]
+set y_head [resistor_chain $resistor $x_delay 2.0 $y_delay $piece $delay_pieces [list 0 [expr {$delay_pieces - 1}]]]
 set x_end [expr {$x_delay + 2.0 * ($delay_pieces - 1)}]
-foreach x [list $x_delay $x_end] {
-    stack metal1 metal3 [expr {$x - 0.18}] $y_head [expr {$x + 0.18}] [expr {$y_head + 0.23}]
-}
 lassign [size vco_tail Rdelay nets] charge node
 set y_out [dict get $row_p busy $charge]
 hbar metal3 $logic_right [expr {$x_delay + 0.3}] $y_out 0.5
