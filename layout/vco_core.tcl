@@ -206,13 +206,13 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
             set bar [expr {$pitch > 9.0 ? 1.0 : 0.5}]
             rect metal4 [expr {$xc - $bar}] [expr {$under - 0.45}] [expr {$xc + $bar}] [expr {$gate + 0.45}]
             via via3 [expr {$xc - $bar + 0.05}] [expr {$yb - $width / 2 + 0.1}] [expr {$xc + $bar - 0.05}] [expr {$yb + $width / 2 - 0.1}]
-        } elseif {$gate_mode eq "stack"} {
+        } elseif {$gate_mode eq "stack" || [dict exists $busy $g]} {
             stack metal1 metal4 [expr {$xc - 0.3}] [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
-        } elseif {[dict exists $busy $g]} {
-            stack metal1 metal4 [expr {$xc - 0.3}] [expr {$gate + 0.2}] [expr {$xc + 0.3}] [expr {$gate + 0.4}]
-            set yb [dict get $busy $g]
-            rect metal4 [expr {$xc - 0.35}] [expr {$yb - 0.35}] [expr {$xc + 0.35}] [expr {$gate + 0.45}]
-            via via3 [expr {$xc - 0.25}] [expr {$yb - 0.25}] [expr {$xc + 0.25}] [expr {$yb + 0.25}]
+            if {$gate_mode ne "stack"} {
+                set yb [dict get $busy $g]
+                rect metal4 [expr {$xc - 0.35}] [expr {$yb - 0.35}] [expr {$xc + 0.35}] [expr {$gate + 0.45}]
+                spot metal3 metal4 $xc $yb
+            }
         } else {
             via via1 [expr {$g1 + 0.05}] [expr {$gate + 0.2}] [expr {$g2 - 0.05}] [expr {$gate + 0.4}]
             set rail $g
@@ -992,7 +992,7 @@ foreach net $shared {
     hbar metal3 $logic_right [expr {$x_join + 0.3}] $y1 0.5
     hbar metal3 $logic_right [expr {$x_join + 0.3}] $y2 0.5
     vbar metal4 $x_join $y1 $y2 0.5
-    foreach yb [list $y1 $y2] {via via3 [expr {$x_join - 0.2}] [expr {$yb - 0.2}] [expr {$x_join + 0.2}] [expr {$yb + 0.2}]}
+    foreach yb [list $y1 $y2] {spot metal3 metal4 $x_join $yb 0.2}
     set x_join [expr {$x_join + 1.2}]
 }
 
