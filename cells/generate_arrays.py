@@ -18,6 +18,11 @@ VARACTORS = 34
 UNIT_PLATE = "24u"
 SWITCH_WIDTH, SWITCH_FINGERS = "150u", 24
 BAND_UNITS = {0: 1, 1: 2, 2: 4}
+
+# The drawing turns every other row of eight varactors upside down, and the
+# kit's LVS deck names the lower gate comb gate 1, so as many devices list
+# tank_n as gate 1. Both gates of the device are alike.
+UPSIDE_DOWN = 8 * ((VARACTORS + 7) // 8 // 2)
 DIVIDER_TOP, DIVIDER_BOTTOM = 3, 5
 
 
@@ -70,13 +75,14 @@ def rppd(sheet, name, x, y, plus, minus, w, l):
 def varactor():
     sheet = Sheet("VCO varactor pair")
     sheet.ports(PORTS["vco_varactor"])
-    sheet.text("Each device holds both gates in one well: gate 1 on tank_p, gate 2 on tank_n, well on vtune.\n"
+    sheet.text("Each device holds both gates in one well, one on tank_p and one on tank_n, well on vtune.\n"
                "The kit symbol's pin boxes are misnamed: the top pin is the well and the bottom pin the substrate.", -200, -450)
     for index in range(VARACTORS):
         x, y = 200 * (index % 6), 150 * (index // 6)
+        first, second = ("tank_n", "tank_p") if index >= VARACTORS - UPSIDE_DOWN else ("tank_p", "tank_n")
         # Symbol pin positions in netlist order: gate 1, well, gate 2, substrate.
         sheet.device("sg13_svaricap", x, y, f"name=CV{index + 1} model=sg13_hv_svaricap w=9.74u l=0.3u Nx=10 spiceprefix=X",
-                     [((-40, 0), "tank_p"), ((0, -30), "vtune"), ((40, 0), "tank_n"), ((0, 30), "vss")])
+                     [((-40, 0), first), ((0, -30), "vtune"), ((40, 0), second), ((0, 30), "vss")])
         if index == 0:
             sheet.text("l 0.3u: largest Cmax/Cmin", x - 60, y + 50)
     sheet.text(f"{VARACTORS} x (9.74u x 0.3u, Nx=10): shortest gate for the largest Cmax/Cmin,\n"

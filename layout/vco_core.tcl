@@ -131,10 +131,10 @@ proc device {kind args} {
     return $cell
 }
 
-proc mos {kind w l nf} {
+proc mos {kind w l nf {strips 100}} {
     global params
-    set cell [device $kind w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 topc 1 botc [expr {$nf > 1}] viasrc 100 viadrn 100]
-    set params($cell) [list $kind $w $l $nf]
+    set cell [device $kind w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 topc 1 botc [expr {$nf > 1}] viasrc $strips viadrn $strips]
+    set params($cell) [list $kind $w $l $nf $strips]
     return $cell
 }
 
@@ -170,7 +170,7 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     set left [expr {$x0 - $pitch / 2.0}]
     foreach unit $units {
         lassign $unit cell a b g
-        lassign $params($cell) kind w l nf
+        lassign $params($cell) kind w l nf strips
         set p [expr {$l + 0.38}]
         lassign $outline($cell) x1 y1 x2 y2
         set gate [expr {$y + ($y2 - $y1) / 2.0 - 0.15}]
@@ -186,6 +186,9 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
                 rect metal2 [expr {$xs - 0.1}] [expr {$yb - 0.2}] [expr {$xs + 0.1}] [expr {$y - $w / 2.0 + 0.5}]
             }
             via via2 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
+            if {$strips == 0} {
+                via via1 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
+            }
         }
         set g1 [expr {$xc - ($nf / 2.0 - 0.5) * $p - 0.1}]
         set g2 [expr {$xc + ($nf / 2.0 - 0.5) * $p + 0.1}]
@@ -538,21 +541,28 @@ foreach net {tank_p tank_n} dy {0.5 6.5} {
     tank_bar $net [expr {-4.0 * $column}] $y [expr {4.0 * $column}] [expr {$y + 3.8}]
 }
 
-# Varactors: rows of four a side, mirrored about x = 0, gates on TopMetal1
-# bars at both combs (bottom tank_p, top tank_n), wells on vtune through the axis
+# Varactors: rows of four a side, mirrored about x = 0, every other row
+# upside down so that neighbouring rows share one TopMetal1 bar per gate net
+# (row 0 has tank_p at the bottom comb), wells on vtune through the axis
 set varactors [count vco_varactor CV*]
 if {$varactors % 2} {error "the varactor count $varactors is odd"}
 set per_row 4
 set var_y0 [expr {$bank_top + 3.4}]
 set var_pitch_y 16.0
 set var_rows [expr {($varactors / 2 + $per_row - 1) / $per_row}]
+set edges {}
 for {set row 0} {$row < $var_rows} {incr row} {
     set y [expr {$var_y0 + $row * $var_pitch_y}]
     set cells [expr {min($per_row, $varactors / 2 - $row * $per_row)}]
     for {set i 0} {$i < $cells} {incr i} {
         set x [expr {-1.0 - 12.05 - $i * 13.55}]
-        place varactor_unit $x $y
-        place varactor_unit [expr {-$x}] $y h
+        if {$row % 2} {
+            place varactor_unit $x [expr {$y + 10.77}] v
+            place varactor_unit [expr {-$x}] [expr {$y + 10.77}] 180
+        } else {
+            place varactor_unit $x $y
+            place varactor_unit [expr {-$x}] $y h
+        }
         foreach x1 [list $x [expr {-$x - 12.05}]] {
             foreach yc {0.04 10.53} low {-1.55 10.28} high {0.35 12.15} cut {-1.2 10.4} {
                 via via1 [expr {$x1 + 0.8}] [expr {$y + $yc}] [expr {$x1 + 11.25}] [expr {$y + $yc + 0.2}]
@@ -568,10 +578,19 @@ for {set row 0} {$row < $var_rows} {incr row} {
         }
     }
     set edge [expr {-1.0 - 12.05 - ($cells - 1) * 13.55}]
-    tank_bar tank_p [expr {$edge - 0.5}] [expr {$y - 1.6}] [expr {-$edge + 0.5}] [expr {$y + 3.5}]
-    tank_bar tank_n [expr {$edge - 0.5}] [expr {$y + 7.3}] [expr {-$edge + 0.5}] [expr {$y + 12.2}]
+    lappend edges $edge
     rect metal3 [expr {$edge + 0.2}] [expr {$y + 5.1}] [expr {-$edge - 0.2}] [expr {$y + 5.67}]
     via via3 -0.25 [expr {$y + 5.14}] 0.25 [expr {$y + 5.63}]
+}
+
+# Gate bars below the first row, between the rows and above the last
+for {set row 0} {$row <= $var_rows} {incr row} {
+    set y [expr {$var_y0 + $row * $var_pitch_y}]
+    set net [expr {$row % 2 ? "tank_n" : "tank_p"}]
+    set edge [lindex [lsort -real [lrange $edges [expr {max($row - 1, 0)}] $row]] 0]
+    set low [expr {$row == 0 ? $y - 1.6 : $y - 6.0}]
+    set high [expr {$row == $var_rows ? $y - 3.2 : $y + 1.2}]
+    tank_bar $net [expr {$edge - 0.5}] $low [expr {-$edge + 0.5}] $high
 }
 set var_top [expr {$var_y0 + ($var_rows - 1) * $var_pitch_y + 12.2}]
 rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
@@ -586,7 +605,7 @@ proc pair_rows {kind device1 device2 source y0} {
     set finger [expr {[size vco_pair $device1 w] / $ng}]
     set length [size vco_pair $device1 l]
     set nf [expr {$ng / 4}]
-    set unit [mos $kind $finger $length $nf]
+    set unit [mos $kind $finger $length $nf 0]
     set dummy [mos $kind $finger $length 2]
     set a [list $unit $source tank_p tank_n]
     set b [list $unit $source tank_n tank_p]
@@ -595,31 +614,37 @@ proc pair_rows {kind device1 device2 source y0} {
     set x0 [expr {-2.5 * $pitch}]
     set height [expr {$finger + 3.0}]
     set rows {}
-    foreach order [list [list $d $a $b $b $a $d] [list $d $b $a $a $b $d]] y [list $y0 [expr {$y0 + $height}]] {
-        set row [mos_row $order $x0 $y $pitch [list $source tank_p tank_n] 1.2 0 rails]
+    foreach order [list [list $d $a $b $b $a $d] [list $d $b $a $a $b $d]] y [list $y0 [expr {$y0 + $height}]] lower {tank_p tank_n} {
+        set upper [expr {$lower eq "tank_p" ? "tank_n" : "tank_p"}]
+        set row [mos_row $order $x0 $y $pitch [list $lower $source $upper] 1.2 0 rails]
         lappend rows $row
         lappend ::source_y($source) [dict get $row busy $source]
         set left [dict get $row left]
         set right [dict get $row right]
         set half [dict get $row half]
-        set bar_p [expr {$y - ($half + 0.85) / 2}]
-        set bar_n [expr {$y + ($half + 0.85) / 2}]
-        tank_bar tank_p $left [expr {$y - $half - 0.1}] $right [expr {$y - 0.85}]
-        tank_bar tank_n $left [expr {$y + 0.85}] $right [expr {$y + $half + 0.1}]
+
+        # Tank bars over the halves of the row, each over its own bus, tank_n
+        # on the inner halves so that the bars facing each other across the
+        # middle tie are of one net
+        set inner [expr {max(0.85, $half - 2.55)}]
+        set bar($lower) [expr {$y - ($half + 0.1 + $inner) / 2}]
+        set bar($upper) [expr {$y + ($half + 0.1 + $inner) / 2}]
+        tank_bar $lower $left [expr {$y - $half - 0.1}] $right [expr {$y - $inner}]
+        tank_bar $upper $left [expr {$y + $inner}] $right [expr {$y + $half + 0.1}]
         foreach xc [lrange [dict get $row centers] 0 end-1] {
             set xz [expr {$xc + $pitch / 2}]
-            riser [expr {$xz - 1.25}] [dict get $row busy tank_p] $bar_p
-            riser [expr {$xz + 1.25}] [dict get $row busy tank_n] $bar_n
+            riser [expr {$xz - 1.25}] [dict get $row busy tank_p] $bar(tank_p)
+            riser [expr {$xz + 1.25}] [dict get $row busy tank_n] $bar(tank_n)
         }
 
-        # Feed each gate bar straight from the tank bar above it as well
+        # Feed each gate bar straight from the tank bar over it as well
         foreach xc [dict get $row centers] unit $order {
             set gate [lindex $unit 3]
-            if {$gate eq "tank_p"} {
+            if {$gate eq $lower} {
                 set low [expr {$y - $half + 0.65}]
-                set high [expr {$y - 1.2}]
-            } elseif {$gate eq "tank_n"} {
-                set low [expr {$y + 1.2}]
+                set high [expr {$y - $inner - 0.35}]
+            } elseif {$gate eq $upper} {
+                set low [expr {$y + $inner + 0.35}]
                 set high [expr {$y + $half - 0.65}]
             } else {
                 continue
