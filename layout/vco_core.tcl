@@ -388,7 +388,7 @@ set column [expr {$cap + $switch_w + 4.0}]
 set stripes {}
 for {set k -4} {$k < 4} {incr k} {
     set xc [expr {($k + 0.5) * $column}]
-    lappend stripes [expr {$k % 2 == 0 ? "tank_p" : "tank_n"}] [expr {$xc - $cap / 2}] [expr {$xc + $cap / 2}] [expr {abs($k + 0.5) < 2}]
+    lappend stripes [expr {$k % 2 == 0 ? "tank_p" : "tank_n"}] [expr {$xc - $cap / 2}] [expr {$xc + $cap / 2}] [expr {$k in {-1 0}}]
 }
 
 proc tank_bar {net x1 y1 x2 y2} {
@@ -534,11 +534,9 @@ foreach net {off2 band2 vss band0 off0 band1 off1} {
     incr k
 }
 
-# TopMetal1 bars across the bank, below and above it
-foreach net {tank_p tank_n} dy {0.5 6.5} {
-    tank_bar $net [expr {-4.0 * $column}] $dy [expr {4.0 * $column}] [expr {$dy + 3.8}]
-    set y [expr {$y2 + $cap / 2 + 1.3 + $dy}]
-    tank_bar $net [expr {-4.0 * $column}] $y [expr {4.0 * $column}] [expr {$y + 3.8}]
+# TopMetal1 bars below the bank, each from its net's first stripe to its last
+foreach net {tank_p tank_n} y {0.5 7.7} first {-4 -3} last {2 3} {
+    tank_bar $net [expr {($first + 0.5) * $column - $cap / 2}] $y [expr {($last + 0.5) * $column + $cap / 2}] [expr {$y + 2.8}]
 }
 
 # Varactors: rows of four a side, mirrored about x = 0, every other row
