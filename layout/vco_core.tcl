@@ -439,7 +439,7 @@ for {set unit 1} {$unit <= $bank_units} {incr unit} {
 if {[llength [dict get $by_band band0]] != 1 || [llength [dict get $by_band band1]] != 2 || [llength [dict get $by_band band2]] != 4} {
     error "the bank is drawn for 1, 2 and 4 units on band0, band1 and band2"
 }
-set y1 [expr {12.0 + $cap / 2}]
+set y1 [expr {22.0 + $cap / 2}]
 set y2 [expr {$y1 + $cap + 8.0}]
 set bank_top [expr {$y2 + $cap / 2 + 11.6}]
 set tracks [dict create]
@@ -535,8 +535,17 @@ foreach net {off2 band2 vss band0 off0 band1 off1} {
 }
 
 # TopMetal1 bars below the bank, each from its net's first stripe to its last
-foreach net {tank_p tank_n} y {0.5 7.7} first {-4 -3} last {2 3} {
-    tank_bar $net [expr {($first + 0.5) * $column - $cap / 2}] $y [expr {($last + 0.5) * $column + $cap / 2}] [expr {$y + 2.8}]
+foreach net {tank_p tank_n} y {0.5 12.5} first {-4 -3} last {2 3} {
+    tank_bar $net [expr {($first + 0.5) * $column - $cap / 2}] $y [expr {($last + 0.5) * $column + $cap / 2}] [expr {$y + 8.0}]
+}
+
+# Narrow the pin stripes above the bank to their inner 15 um, where less current flows
+set bank_stripes $stripes
+set stripes {}
+foreach {net xl xr tall} $bank_stripes {
+    if {$tall && $xl < 0} {set xl [expr {$xr - 15.0}]}
+    if {$tall && $xl > 0} {set xr [expr {$xl + 15.0}]}
+    lappend stripes $net $xl $xr $tall
 }
 
 # Varactors: rows of four a side, mirrored about x = 0, every other row
@@ -704,10 +713,11 @@ via via3 [expr {$x_vss - 0.7}] [expr {[lindex [dict get $tracks vss] 0] - 0.2}] 
 
 # TopMetal2 stripes and the coil pins
 set pair_top [lindex $pmos_box 3]
-foreach {net xl xr tall} $stripes {
-    rect metal7 $xl 0.0 $xr [expr {$tall ? $pair_top : $bank_top}]
+foreach {net xl xr tall} $bank_stripes {net xn1 xn2 -} $stripes {
+    rect metal7 $xl 0.0 $xr $bank_top
+    if {$tall} {rect metal7 $xn1 $bank_top $xn2 $pair_top}
 }
-foreach {net xl xr tall} [lrange $stripes 12 19] {
+foreach {net xl xr tall} [lrange $bank_stripes 12 19] {
     pin $net metal7 $xl 0.0 $xr 3.0
 }
 
