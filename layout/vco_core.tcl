@@ -603,8 +603,8 @@ set var_top [expr {$var_y0 + ($var_rows - 1) * $var_pitch_y + 12.2}]
 rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
 
 # Cross-coupled pairs: four units a device, common centroid, dummies at the
-# ends. The tank buses rise between the units to TopMetal1 bars (tank_p over
-# the lower half of the row, tank_n over the upper half).
+# ends. The tank buses rise between the units to TopMetal1 bars over the
+# halves of the row.
 proc pair_rows {kind device1 device2 source y0} {
     global source_columns
     set ng [size vco_pair $device1 ng]
@@ -612,6 +612,8 @@ proc pair_rows {kind device1 device2 source y0} {
     set finger [expr {[size vco_pair $device1 w] / $ng}]
     set length [size vco_pair $device1 l]
     set nf [expr {$ng / 4}]
+    # Give the unit strips Metal2 only at their bus, because full Metal2
+    # strips double the drain-to-source capacitance
     set unit [mos $kind $finger $length $nf 0]
     set dummy [mos $kind $finger $length 2]
     set a [list $unit $source tank_p tank_n]
