@@ -205,28 +205,40 @@ def capacitors(text):
     return {tuple(line.split()[1:3]): float(line.split()[3]) for line in text.splitlines() if line.startswith("Cw")}
 
 
-def test_varactor_capacitance_comes_off_each_varactor(tmp_path):
+def card_share(width, count):
+    return 0.6e-15
+
+
+def test_card_coupling_comes_off_each_varactor(tmp_path):
     spice, ext, deck = write_case(tmp_path)
-    print("assembling the case with the lone varactor taken off")
+    print("assembling the case with the card's gate coupling taken off")
     plain = capacitors(writer.assemble("core", PORTS, ["top"], spice, ext, UNIT, deck, LABELS, AREAS))
-    text = writer.assemble("core", PORTS, ["top"], spice, ext, UNIT, deck, LABELS, AREAS, LONE)
+    text = writer.assemble("core", PORTS, ["top"], spice, ext, UNIT, deck, LABELS, AREAS, LONE, card_share)
     found = capacitors(text)
-    # two varactors, each G1 tank_p, W vtune, G2 tank_n, bn vss
-    assert found[("tank_n", "tank_p")] == pytest.approx(plain[("tank_n", "tank_p")] - 2e-15)
-    # never below zero: pairs with less than the lone cells' share are dropped
-    assert ("tank_p", "vtune") not in found and ("tank_n", "vss") not in found
-    assert found[("tank_p", "vss")] == pytest.approx(plain[("tank_p", "vss")])
-    assert "* Varactor cells' own capacitance taken off, 4.218 fF in all:" in text
-    assert "*   tank_n vss 1.6 fF" in text
-    assert "*   tank_p vtune 0.6181 fF" in text
+    # two varactors, each G1 tank_p and G2 tank_n, lose the card's 0.6 fF across the tank
+    assert found[("tank_n", "tank_p")] == pytest.approx(plain[("tank_n", "tank_p")] - 1.2e-15)
+    # the gate-to-well and gate-to-substrate parts stay in
+    for pair in plain:
+        if pair != ("tank_n", "tank_p"):
+            assert found[pair] == pytest.approx(plain[pair])
+    assert "* Varactor gate coupling that the model card holds (ck_g12) taken off, 1.2 fF in all:" in text
+    assert "*   tank_n tank_p 1.2 fF" in text
+
+
+def test_card_coupling_stops_at_the_lone_cell(tmp_path):
+    spice, ext, deck = write_case(tmp_path)
+    print("assembling the case with a card share larger than the lone cell's")
+    plain = capacitors(writer.assemble("core", PORTS, ["top"], spice, ext, UNIT, deck, LABELS, AREAS))
+    text = writer.assemble("core", PORTS, ["top"], spice, ext, UNIT, deck, LABELS, AREAS, LONE, lambda width, count: 5e-15)
+    assert capacitors(text)[("tank_n", "tank_p")] == pytest.approx(plain[("tank_n", "tank_p")] - 2e-15)
 
 
 def test_varactor_deembedding_follows_the_gate_nets(tmp_path):
     spice, ext, deck = write_case(tmp_path, cv1_g1="label1x")
-    print("assembling the faulty case with the lone varactor taken off")
-    text = writer.assemble("core", PORTS, ["top"], spice, ext, UNIT, deck, LABELS, AREAS, LONE)
+    print("assembling the faulty case with the card's gate coupling taken off")
+    text = writer.assemble("core", PORTS, ["top"], spice, ext, UNIT, deck, LABELS, AREAS, LONE, card_share)
     # the varactor with both gates on tank_n couples nothing across the tank
-    assert capacitors(text)[("tank_n", "tank_p")] == pytest.approx(2.05033e-15 - 1e-15)
+    assert capacitors(text)[("tank_n", "tank_p")] == pytest.approx(2.05033e-15 - 0.6e-15)
 
 
 def test_lone_varactor_needs_one_varactor_cell(tmp_path):
