@@ -32,8 +32,17 @@ let cm_average = (p_average+n_average)/2
 alterparam top_ic=$&top_average
 alterparam cm_ic=$&cm_average
 
+* Step vtune up in even codes and down in odd ones, so that each run starts from
+* the averages of a neighbour at the same vtune. A start far from them kicks the
+* tail's filtered gate through the tail's drain capacitance.
 foreach band 0 1 2 3 4 5 6 7
-  foreach tune 0.25 0.55 0.85
+  let odd = $band - 2*floor($band/2)
+  if odd
+    set tunes = ( 0.85 0.55 0.25 )
+  else
+    set tunes = ( 0.25 0.55 0.85 )
+  end
+  foreach tune $tunes
     alterparam code=$band
     alterparam vt=$tune
     reset

@@ -9,8 +9,8 @@ module oratank_vco(tank_p, tank_n, vtune, band2, band1, band0, trim1, trim0, vss
     electrical coil_mid;
 
     // Coil
-    (* units = "H" *) parameter real l_coil = 1.314e-9 from (0:inf);
-    (* units = "Ohm" *) parameter real r_coil = 2 * `M_PI * 2.5e9 * 1.314e-9 / 10 from [0:inf);
+    (* units = "H" *) parameter real l_coil = 0.806e-9 from (0:inf);
+    (* units = "Ohm" *) parameter real r_coil = 2 * `M_PI * 2.5e9 * 0.806e-9 / 10 from [0:inf);
     (* units = "F" *) parameter real c_winding = 20e-15 from [0:inf);
 
     // Tank capacitance

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "models" / "oratank.osdi"
 
 # model defaults
-L_COIL = 1.314e-9
+L_COIL = 0.806e-9
 R_COIL = 2 * math.pi * 2.5e9 * L_COIL / 10
 C_WINDING = 20e-15
 C_FIXED = 2.6e-12
