@@ -18,19 +18,16 @@ proc read_cell {cell} {
     set handle [open $path]
     foreach line [split [read $handle] "\n"] {
         if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
-        set words [split [regsub -all {\s+} [string trim $rest] " "] " "]
         set params [dict create]
         set nets {}
-        foreach word $words {
+        foreach word [regexp -all -inline {\S+} $rest] {
             if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
                 dict set params [string tolower $key] $value
             } else {
                 lappend nets $word
             }
         }
-        dict set params model [lindex $nets end]
-        dict set params nets [lrange $nets 0 end-1]
-        set sizes($cell,$name) $params
+        set sizes($cell,$name) [dict merge $params [dict create model [lindex $nets end] nets [lrange $nets 0 end-1]]]
     }
     close $handle
 }
@@ -45,8 +42,7 @@ proc size {cell name key} {
 }
 
 proc count {cell pattern} {
-    global sizes
-    set found [llength [array names sizes $cell,$pattern]]
+    set found [llength [array names ::sizes $cell,$pattern]]
     if {$found == 0} {error "no device $pattern in $cell"}
     return $found
 }
@@ -60,12 +56,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc grown {layer x1 y1 x2 y2 grow} {
+    rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+}
+
 proc via {cut x1 y1 x2 y2} {
     set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5 via6 metal6} $cut]
     set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7} $cut]
-    set outer [expr {$cut eq "via5" ? 0.35 : 0.05}]
-    rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect $upper [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    grown $lower $x1 $y1 $x2 $y2 0.05
+    grown $upper $x1 $y1 $x2 $y2 [expr {$cut eq "via5" ? 0.35 : 0.05}]
     rect $cut $x1 $y1 $x2 $y2
 }
 
@@ -76,28 +75,29 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-proc hbar {layer x1 x2 y width} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+# Bars and stacks by their centre, on one layer or several
+proc hbar {layers x1 x2 y width} {
+    foreach layer $layers {rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]}
 }
 
-proc vbar {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+proc vbar {layers x y1 y2 width} {
+    foreach layer $layers {rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]}
 }
 
-proc spot {from to x y {half 0.25}} {
-    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc spot {from to x y {half 0.25} {half_y ""}} {
+    if {$half_y eq ""} {set half_y $half}
+    stack $from $to [expr {$x - $half}] [expr {$y - $half_y}] [expr {$x + $half}] [expr {$y + $half_y}]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
+    probe $name $layer $x1 $y1 $x2 $y2 1
 }
 
-proc probe {net layer x1 y1 x2 y2} {
+proc probe {net layer x1 y1 x2 y2 {port 0}} {
+    if {$port} {rect $layer $x1 $y1 $x2 $y2}
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $net c $layer
+    if {$port} {port make}
 }
 
 proc place {cell x y {orient 0}} {
@@ -106,15 +106,10 @@ proc place {cell x y {orient 0}} {
 }
 
 proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
-        set grow 0.4
-    } else {
-        set grow 0.07
-    }
-    rect ${kind}sd [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    if {$kind eq "n"} {grown nwell $x1 $y1 $x2 $y2 0.7}
+    grown ${kind}sd $x1 $y1 $x2 $y2 [expr {$kind eq "n" ? 0.4 : 0.07}]
     rect ${kind}sc $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    grown metal1 $x1 $y1 $x2 $y2 0.05
 }
 
 # Generated device cells, with their outline
@@ -132,9 +127,8 @@ proc device {kind args} {
 }
 
 proc mos {kind w l nf {strips 100}} {
-    global params
     set cell [device $kind w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 topc 1 botc [expr {$nf > 1}] viasrc $strips viadrn $strips]
-    set params($cell) [list $kind $w $l $nf $strips]
+    set ::params($cell) [list $kind $w $l $nf $strips]
     return $cell
 }
 
@@ -152,17 +146,10 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         lassign $outline([lindex $unit 0]) x1 y1 x2 y2
         set half [expr {max($half, ($y2 - $y1) / 2.0)}]
     }
-    set gate [expr {$y + $half - 0.15}]
     set span [expr {$half - 1.1}]
-    set step [expr {2.0 * $span / $n}]
     set busy [dict create]
     for {set i 0} {$i < $n} {incr i} {
-        if {$below} {
-            set yb [expr {$y - $half - 0.3 - $width / 2 - $i * ($width + 0.5)}]
-        } else {
-            set yb [expr {$y - $span + ($i + 0.5) * $step}]
-        }
-        dict set busy [lindex $buses $i] $yb
+        dict set busy [lindex $buses $i] [expr {$below ? $y - $half - 0.3 - $width / 2 - $i * ($width + 0.5) : $y - $span + ($i + 0.5) * (2.0 * $span / $n)}]
     }
     set rail ""
     set xc $x0
@@ -173,34 +160,23 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         lassign $params($cell) kind w l nf strips
         set p [expr {$l + 0.38}]
         lassign $outline($cell) x1 y1 x2 y2
-        set gate [expr {$y + ($y2 - $y1) / 2.0 - 0.15}]
         # The thick-oxide outline reaches 0.25 um past the gate contacts
-        if {[string match *hv* $kind]} {set gate [expr {$gate - 0.25}]}
+        set gate [expr {$y + ($y2 - $y1) / 2.0 - 0.15 - ([string match *hv* $kind] ? 0.25 : 0.0)}]
         place $cell $xc $y
         lappend centers $xc
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
-            set net [expr {$k % 2 == 0 ? $a : $b}]
-            set yb [dict get $busy $net]
-            if {$below} {
-                rect metal2 [expr {$xs - 0.1}] [expr {$yb - 0.2}] [expr {$xs + 0.1}] [expr {$y - $w / 2.0 + 0.5}]
-            }
-            via via2 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
-            if {$strips == 0} {
-                via via1 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
+            set yb [dict get $busy [expr {$k % 2 == 0 ? $a : $b}]]
+            if {$below} {rect metal2 [expr {$xs - 0.1}] [expr {$yb - 0.2}] [expr {$xs + 0.1}] [expr {$y - $w / 2.0 + 0.5}]}
+            foreach cut [expr {$strips == 0 ? {via2 via1} : {via2}}] {
+                via $cut [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
             }
         }
-        set g1 [expr {$xc - ($nf / 2.0 - 0.5) * $p - 0.1}]
-        set g2 [expr {$xc + ($nf / 2.0 - 0.5) * $p + 0.1}]
-        if {$nf == 1} {
-            set g1 [expr {$xc - 0.35}]
-            set g2 [expr {$xc + 0.35}]
-        }
+        set g1 [expr {$nf == 1 ? $xc - 0.35 : $xc - ($nf / 2.0 - 0.5) * $p - 0.1}]
+        set g2 [expr {$nf == 1 ? $xc + 0.35 : $xc + ($nf / 2.0 - 0.5) * $p + 0.1}]
         set under [expr {2 * $y - $gate}]
         rect metal1 $g1 [expr {$gate - 0.105}] $g2 [expr {$gate + 0.45}]
-        if {$nf > 1} {
-            rect metal1 $g1 [expr {$under - 0.45}] $g2 [expr {$under + 0.105}]
-        }
+        if {$nf > 1} {rect metal1 $g1 [expr {$under - 0.45}] $g2 [expr {$under + 0.105}]}
         if {$gate_mode eq "rails"} {
             foreach yr [list [expr {$gate + 0.3}] [expr {$under - 0.3}]] {
                 stack metal1 metal4 [expr {$g1 + 0.05}] [expr {$yr - 0.1}] [expr {$g2 - 0.05}] [expr {$yr + 0.1}]
@@ -223,12 +199,8 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         set xc [expr {$xc + $pitch}]
     }
     set right [expr {$xc - $pitch / 2.0}]
-    dict for {net yb} $busy {
-        rect metal3 $left [expr {$yb - $width / 2}] $right [expr {$yb + $width / 2}]
-    }
-    if {$rail ne ""} {
-        rect metal2 $left [expr {$gate + 0.15}] $right [expr {$gate + 0.45}]
-    }
+    dict for {net yb} $busy {hbar metal3 $left $right $yb $width}
+    if {$rail ne ""} {rect metal2 $left [expr {$gate + 0.15}] $right [expr {$gate + 0.45}]}
     set bottom [expr {$below ? [dict get $busy [lindex $buses end]] - $width / 2 : $y - $half}]
     return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom $bottom centers $centers half $half]
 }
@@ -237,8 +209,7 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
 proc resistor_chain {cell x0 step y length segments {heads {}}} {
     for {set j 0} {$j < $segments} {incr j} {
         place $cell [expr {$x0 + $j * $step}] $y
-    }
-    for {set j 0} {$j < $segments - 1} {incr j} {
+        if {$j == $segments - 1} break
         set x1 [expr {$x0 + $j * $step}]
         set x2 [expr {$x1 + $step}]
         set side [expr {$j % 2 ? -1 : 1}]
