@@ -252,7 +252,6 @@ set off_x {off0 20.7 off1 21.9 off2 23.1}
 set inverters_n {}
 set inverters_p {}
 foreach band {band0 band1 band2} {
-    set found 0
     for {set k 0} {[info exists sizes(vco_band_bank,MNI$k)]} {incr k} {
         if {[lindex [size vco_band_bank MNI$k nets] 1] ne $band} continue
         set off [lindex [size vco_band_bank MNI$k nets] 0]
@@ -260,9 +259,8 @@ foreach band {band0 band1 band2} {
         set pmos [mos sg13_lv_pmos [size vco_band_bank MPI$k w] [size vco_band_bank MPI$k l] [size vco_band_bank MPI$k ng]]
         lappend inverters_n [list $nmos vss $off $band]
         lappend inverters_p [list $pmos [lindex [size vco_band_bank MPI$k nets] 2] $off $band]
-        set found 1
     }
-    if {!$found} {error "no inverter drives $band"}
+    if {[lsearch -index 3 $inverters_n $band] < 0} {error "no inverter drives $band"}
 }
 set offs {off0 off1 off2}
 set y_n -4.0
@@ -274,22 +272,20 @@ tap p -8.8 [expr {$y_n + 2.6}] 8.8 [expr {$y_n + 2.9}]
 foreach row [list $row_n $row_p] supply [list vss $level] {
     dict for {net yb} [dict get $row busy] {
         if {$net eq $supply} {
-            rect metal3 -8.8 [expr {$yb - 0.25}] 8.8 [expr {$yb + 0.25}]
-            continue
+            hbar metal3 -8.8 8.8 $yb 0.5
+        } else {
+            hbar metal3 -0.3 [expr {[dict get $off_x $net] + 0.3}] $yb 0.5
+            spot metal3 metal4 [dict get $off_x $net] $yb 0.25 0.2
         }
-        set xo [dict get $off_x $net]
-        rect metal3 -0.3 [expr {$yb - 0.25}] [expr {$xo + 0.3}] [expr {$yb + 0.25}]
-        via via3 [expr {$xo - 0.25}] [expr {$yb - 0.2}] [expr {$xo + 0.25}] [expr {$yb + 0.2}]
     }
 }
 foreach x {-8.5 8.5} {
     rect metal1 [expr {$x - 0.3}] [expr {$y_n - 8.0}] [expr {$x + 0.3}] [expr {$y_n + 2.9}]
-    stack metal1 metal3 [expr {$x - 0.25}] [expr {[dict get $row_n busy vss] - 0.2}] [expr {$x + 0.25}] [expr {[dict get $row_n busy vss] + 0.2}]
+    spot metal1 metal3 $x [dict get $row_n busy vss] 0.25 0.2
 }
 set inverter_bottom [expr {[dict get $row_p bottom] - 2.5}]
-tap n -8.8 [expr {$inverter_bottom + 0.5}] 8.8 [expr {$inverter_bottom + 1.5}]
+foreach {x1 x2} {-8.8 8.8 -17.3 -8.8} {tap n $x1 [expr {$inverter_bottom + 0.5}] $x2 [expr {$inverter_bottom + 1.5}]}
 rect nwell -10.0 [expr {$inverter_bottom - 0.5}] 10.0 [expr {$y_p + 3.0}]
-tap n -17.3 [expr {$inverter_bottom + 0.5}] -8.8 [expr {$inverter_bottom + 1.5}]
 rect nwell -18.5 [expr {$inverter_bottom - 0.5}] -9.0 [expr {$inverter_bottom + 2.5}]
 
 set divider [lsort -dictionary [lmap name [array names sizes vco_band_bank,RD*] {lindex [split $name ,] 1}]]
@@ -299,18 +295,14 @@ set resistor [device rppd w [size vco_band_bank RD1 w] l $piece bar 0 guard 0 vi
 set count [expr {[llength $divider] * $pieces}]
 set x_div [expr {-($count - 1.0)}]
 set y_div [expr {$inverter_bottom - 6.0 - $piece / 2}]
-set taps 0
-foreach name $divider {
-    incr taps
-    if {[lindex [size vco_band_bank $name nets] 1] eq $level} break
-}
+set taps [expr {[lsearch -exact [lmap name $divider {lindex [size vco_band_bank $name nets] 1}] $level] + 1}]
 set y_head [resistor_chain $resistor $x_div 2.0 $y_div $piece $count [list 0 [expr {$taps * $pieces - 1}] [expr {$count - 1}]]]
 set y_rail [expr {$y_head - 3.0}]
 set x_tap [expr {$x_div + 2.0 * ($taps * $pieces - 1)}]
 set x_end [expr {$x_div + 2.0 * ($count - 1)}]
 via via3 [expr {$x_tap - 0.18}] $y_head [expr {$x_tap + 0.18}] [expr {$y_head + 0.23}]
 rect metal4 [expr {$x_tap - 0.3}] [expr {$y_rail - 8.0}] [expr {$x_tap + 0.3}] [expr {[dict get $row_p busy $level] + 0.25}]
-via via3 [expr {$x_tap - 0.25}] [expr {[dict get $row_p busy $level] - 0.2}] [expr {$x_tap + 0.25}] [expr {[dict get $row_p busy $level] + 0.2}]
+spot metal3 metal4 $x_tap [dict get $row_p busy $level] 0.25 0.2
 rect metal3 [expr {$x_div - 0.3}] [expr {$y_rail - 0.3}] [expr {$x_div + 0.3}] [expr {$y_head + 0.28}]
 rect metal3 [expr {$x_end - 0.3}] [expr {$y_rail - 2.3}] [expr {$x_end + 0.3}] [expr {$y_head + 0.28}]
 rect metal3 -45.0 [expr {$y_rail - 0.3}] [expr {$x_div + 0.3}] [expr {$y_rail + 0.3}]
@@ -318,7 +310,7 @@ rect metal3 6.7 [expr {$y_rail - 2.3}] 45.0 [expr {$y_rail - 1.7}]
 set y_vss [dict get $row_n busy vss]
 rect metal4 6.7 [expr {$y_rail - 2.3}] 7.3 [expr {$y_vss + 0.25}]
 via via3 6.75 [expr {$y_rail - 2.25}] 7.25 [expr {$y_rail - 1.75}]
-via via3 6.75 [expr {$y_vss - 0.2}] 7.25 [expr {$y_vss + 0.2}]
+spot metal3 metal4 7.0 $y_vss 0.25 0.2
 rect metal1 -17.6 $y_rail -17.0 [expr {$inverter_bottom + 1.5}]
 stack metal1 metal3 -17.55 [expr {$y_rail - 0.25}] -17.05 [expr {$y_rail + 0.25}]
 
@@ -334,12 +326,8 @@ rect metal5 [expr {$xv - 0.05}] [expr {$y_cap - 0.45}] [expr {$x_cap - $cap_half
 rect metal6 [expr {$x_tap - 0.8}] [expr {$y_cap - 5.0}] $x_cap [expr {$y_cap - 2.0}]
 stack metal4 metal6 [expr {$x_tap - 0.5}] [expr {$y_cap - 4.5}] [expr {$x_tap + 0.5}] [expr {$y_cap - 3.5}]
 set bias_bottom [expr {$y_cap - $cap_half - 2.0}]
-dict for {band xb} $band_x {
-    rect metal4 [expr {$xb - 0.25}] [expr {$inverter_bottom - 3.0}] [expr {$xb + 0.25}] 4.0
-}
-dict for {off xo} $off_x {
-    rect metal4 [expr {$xo - 0.25}] [expr {[dict get $row_p busy $off] - 0.3}] [expr {$xo + 0.25}] 11.0
-}
+dict for {band xb} $band_x {vbar metal4 $xb [expr {$inverter_bottom - 3.0}] 4.0 0.5}
+dict for {off xo} $off_x {vbar metal4 $xo [expr {[dict get $row_p busy $off] - 0.3}] 11.0 0.5}
 set bias_ports [dict create vdd [list -45.0 $y_rail] vss [list 45.0 [expr {$y_rail - 2.0}]] band_low [expr {$inverter_bottom - 2.5}]]
 
 cellname create vco_core
