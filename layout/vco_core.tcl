@@ -355,9 +355,7 @@ proc tank_bar {net x1 y1 x2 y2} {
     foreach {stripe xl xr tall} $::stripes {
         set a [expr {max($x1, $xl) + 0.5}]
         set b [expr {min($x2, $xr) - 0.5}]
-        if {$stripe eq $net && $b - $a >= 1.9} {
-            via via6 $a [expr {$y1 + 0.35}] $b [expr {$y2 - 0.35}]
-        }
+        if {$stripe eq $net && $b - $a >= 1.9} {via via6 $a [expr {$y1 + 0.35}] $b [expr {$y2 - 0.35}]}
     }
 }
 
@@ -368,16 +366,11 @@ proc riser {x bus bar} {
     via via5 [expr {$x - 0.85}] [expr {$bar - 0.4}] [expr {$x + 0.85}] [expr {$bar + 0.4}]
 }
 
-# Drop from a bank part to a channel track: via2 to an M3 track, a stack to an M4 one
+# Drop from a bank part to a channel track
 proc drop {x y1 track} {
-    global tracks
-    lassign [dict get $tracks $track] yt layer
+    lassign [dict get $::tracks $track] yt layer
     vbar metal2 $x $y1 $yt 0.4
-    if {$layer eq "metal3"} {
-        via via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-    } else {
-        stack metal2 metal4 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-    }
+    spot metal2 $layer $x $yt 0.15
 }
 
 # Bank rows: band2's four units at slots -3 -1 1 3, then band0's unit on the
@@ -388,23 +381,29 @@ set bank_units [count vco_band_bank MS*]
 for {set unit 1} {$unit <= $bank_units} {incr unit} {
     dict lappend by_band [lindex [size vco_band_bank MS$unit nets] 1] $unit
     foreach name [list CP$unit CN$unit] net {tank_p tank_n} {
-        if {[size vco_band_bank $name w] != [size vco_band_bank CP1 w] || [size vco_band_bank $name l] != [size vco_band_bank CP1 l]} {
-            error "$name differs from CP1 in size"
-        }
+        if {[size vco_band_bank $name w] != [size vco_band_bank CP1 w] || [size vco_band_bank $name l] != [size vco_band_bank CP1 l]} {error "$name differs from CP1 in size"}
         if {[lindex [size vco_band_bank $name nets] 0] ne $net} {error "$name must have its top plate on $net"}
     }
     if {[size vco_band_bank MS$unit w] != [size vco_band_bank MS1 w] || [size vco_band_bank MS$unit ng] != $ng} {error "MS$unit differs from MS1"}
 }
-if {[llength [dict get $by_band band0]] != 1 || [llength [dict get $by_band band1]] != 2 || [llength [dict get $by_band band2]] != 4} {
-    error "the bank is drawn for 1, 2 and 4 units on band0, band1 and band2"
-}
+if {[lmap band {band0 band1 band2} {llength [dict get $by_band $band]}] ne {1 2 4}} {error "the bank is drawn for 1, 2 and 4 units on band0, band1 and band2"}
 set y1 [expr {22.0 + $cap / 2}]
 set y2 [expr {$y1 + $cap + 8.0}]
 set bank_top [expr {$y2 + $cap / 2 + 11.6}]
+
+# Channel tracks between the rows, from the verticals on the left to the last drop
+set x_left [expr {-4.0 * $column - 8.0}]
 set tracks [dict create]
+set x_vertical [dict create]
 foreach net {off2 band2 vss band0 off0 band1 off1} layer {metal3 metal4 metal3 metal4 metal3 metal4 metal3} k {0 1 2 3 4 5 6} {
-    dict set tracks $net [list [expr {$y1 + $cap / 2 + 1.0 + $k}] $layer]
+    set yt [expr {$y1 + $cap / 2 + 1.0 + $k}]
+    set xv [expr {$x_left + 0.5 + $k}]
+    dict set tracks $net [list $yt $layer]
+    dict set x_vertical $net $xv
+    hbar $layer [expr {$xv - 0.25}] [expr {$net eq "vss" ? 4.0 * $column + 4.5 : 4.0 * $column - 6.0}] $yt 0.5
 }
+
+
 set chain_l [size vco_band_bank RP1 l]
 set segments [expr {int(ceil($chain_l / ($cap - 1.5)))}]
 if {$segments % 2 == 0} {incr segments}
@@ -441,15 +440,11 @@ proc bank_unit {unit slot y row} {
         set low [expr {$y - $length / 2 - 0.33}]
         set high [expr {$y + $length / 2 + 0.1}]
         set x_end [expr {$x0 + 2.0 * ($segments - 1)}]
-        if {$row == 1} {
-            stack metal1 metal5 [expr {$x0 - 0.18}] $low [expr {$x0 + 0.18}] [expr {$low + 0.23}]
-            via via1 [expr {$x_end - 0.18}] $high [expr {$x_end + 0.18}] [expr {$high + 0.23}]
-            drop $x_end [expr {$high + 0.1}] $off
-        } else {
-            stack metal1 metal5 [expr {$x_end - 0.18}] $high [expr {$x_end + 0.18}] [expr {$high + 0.23}]
-            via via1 [expr {$x0 - 0.18}] $low [expr {$x0 + 0.18}] [expr {$low + 0.23}]
-            drop $x0 [expr {$low + 0.1}] $off
-        }
+        set ends [expr {$row == 1 ? [list $x0 $low $x_end $high] : [list $x_end $high $x0 $low]}]
+        lassign $ends x_stack y_stack x_drop y_drop
+        stack metal1 metal5 [expr {$x_stack - 0.18}] $y_stack [expr {$x_stack + 0.18}] [expr {$y_stack + 0.23}]
+        via via1 [expr {$x_drop - 0.18}] $y_drop [expr {$x_drop + 0.18}] [expr {$y_drop + 0.23}]
+        drop $x_drop [expr {$y_drop + 0.1}] $off
     }
 
     # Substrate tie beside the switch and the gate rail, both to the channel
@@ -473,25 +468,8 @@ proc bank_unit {unit slot y row} {
 }
 
 set bank_probes {}
-foreach unit [dict get $by_band band2] slot {-3 -1 1 3} {
-    lappend bank_probes $unit [bank_unit $unit $slot $y1 1]
-}
-foreach unit [list {*}[dict get $by_band band0] {*}[dict get $by_band band1]] slot {0 -3 3} {
-    lappend bank_probes $unit [bank_unit $unit $slot $y2 2]
-}
-
-# Channel tracks between the rows, from the verticals on the left to the last drop
-set x_left [expr {-4.0 * $column - 8.0}]
-set x_vertical [dict create]
-set k 0
-foreach net {off2 band2 vss band0 off0 band1 off1} {
-    lassign [dict get $tracks $net] yt layer
-    set xv [expr {$x_left + 0.5 + $k}]
-    dict set x_vertical $net $xv
-    set x_right [expr {$net eq "vss" ? 4.0 * $column + 4.5 : 4.0 * $column - 6.0}]
-    hbar $layer [expr {$xv - 0.25}] $x_right $yt 0.5
-    incr k
-}
+foreach unit [dict get $by_band band2] slot {-3 -1 1 3} {lappend bank_probes $unit [bank_unit $unit $slot $y1 1]}
+foreach unit [concat [dict get $by_band band0] [dict get $by_band band1]] slot {0 -3 3} {lappend bank_probes $unit [bank_unit $unit $slot $y2 2]}
 
 # TopMetal1 bars below the bank, each from its net's first stripe to its last
 foreach net {tank_p tank_n} y {0.5 12.5} first {-4 -3} last {2 3} {
