@@ -586,15 +586,9 @@ proc pair_rows {kind device1 device2 source y0} {
         # Feed each gate bar straight from the tank bar over it as well
         foreach xc [dict get $row centers] unit $order {
             set gate [lindex $unit 3]
-            if {$gate eq $lower} {
-                set low [expr {$y - $half + 0.65}]
-                set high [expr {$y - $inner - 0.35}]
-            } elseif {$gate eq $upper} {
-                set low [expr {$y + $inner + 0.35}]
-                set high [expr {$y + $half - 0.65}]
-            } else {
-                continue
-            }
+            if {$gate ni [list $lower $upper]} continue
+            set low [expr {$gate eq $lower ? $y - $half + 0.65 : $y + $inner + 0.35}]
+            set high [expr {$gate eq $lower ? $y - $inner - 0.35 : $y + $half - 0.65}]
             stack metal4 metal5 [expr {$xc - 0.4}] $low [expr {$xc + 0.4}] $high
             via via5 [expr {$xc - 0.35}] $low [expr {$xc + 0.35}] $high
         }
@@ -608,9 +602,7 @@ proc pair_rows {kind device1 device2 source y0} {
         } else {
             set yb [dict get $row busy $source]
             rect metal3 [expr {$left - 1.4}] [expr {$yb - 0.6}] [expr {$right + 1.4}] [expr {$yb + 0.6}]
-            foreach x [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
-                stack metal1 metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
-            }
+            foreach x [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {spot metal1 metal3 $x $yb 0.3}
         }
     }
 
@@ -618,16 +610,10 @@ proc pair_rows {kind device1 device2 source y0} {
     set left [expr {[dict get [lindex $rows 0] left] - 1.0}]
     set right [expr {[dict get [lindex $rows 0] right] + 1.0}]
     set ties [list [expr {$y0 - $height / 2}] [expr {$y0 + $height / 2}] [expr {$y0 + 1.5 * $height}]]
-    foreach y $ties {
-        tap [expr {$kind eq "sg13_lv_nmos" ? "p" : "n"}] $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-    }
+    foreach y $ties {tap [expr {$kind eq "sg13_lv_nmos" ? "p" : "n"}] $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]}
     set rail [expr {$kind eq "sg13_lv_nmos" ? 1.0 : 0.3}]
-    foreach x [list $left $right] {
-        rect metal1 [expr {$x - $rail}] [lindex $ties 0] [expr {$x + $rail}] [lindex $ties end]
-    }
-    if {$kind ne "sg13_lv_nmos"} {
-        rect nwell [expr {$left - 1.0}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + 1.0}] [expr {[lindex $ties end] + 1.0}]
-    }
+    foreach x [list $left $right] {rect metal1 [expr {$x - $rail}] [lindex $ties 0] [expr {$x + $rail}] [lindex $ties end]}
+    if {$kind ne "sg13_lv_nmos"} {rect nwell [expr {$left - 1.0}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + 1.0}] [expr {[lindex $ties end] + 1.0}]}
     return [list [expr {$left - $rail}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + $rail}] [expr {[lindex $ties end] + 1.0}] $ties]
 }
 
@@ -638,9 +624,7 @@ set y_vss_strip [expr {$var_top + 2.1}]
 set nmos_box [pair_rows sg13_lv_nmos MN1 MN2 vss [expr {$y_vss_strip + 2.5 + ([size vco_pair MN1 w] / [size vco_pair MN1 ng] + 3.0) / 2}]]
 dict for {xz yb} $source_columns {
     vbar metal2 $xz [expr {$y_vss_strip - 1.5}] [expr {$yb + 0.6}] 1.0
-    foreach y [lindex $nmos_box 4] {
-        via via1 [expr {$xz - 0.4}] [expr {$y - 0.1}] [expr {$xz + 0.4}] [expr {$y + 0.1}]
-    }
+    foreach y [lindex $nmos_box 4] {spot metal1 metal2 $xz $y 0.4 0.1}
 }
 stack metal2 metal5 [expr {[lindex $nmos_box 0] - 1.0}] [expr {$y_vss_strip - 1.5}] [expr {4.0 * $column + 4.5}] [expr {$y_vss_strip + 1.5}]
 set pmos_box [pair_rows sg13_lv_pmos MP1 MP2 top [expr {[lindex $nmos_box 3] + 6.0}]]
@@ -648,7 +632,7 @@ set pmos_box [pair_rows sg13_lv_pmos MP1 MP2 top [expr {[lindex $nmos_box 3] + 6
 # vss from the strip down to the bank's channel on the right
 set x_vss [expr {4.0 * $column + 3.5}]
 vbar metal4 $x_vss [lindex [dict get $tracks vss] 0] $y_vss_strip 1.6
-via via3 [expr {$x_vss - 0.7}] [expr {[lindex [dict get $tracks vss] 0] - 0.2}] [expr {$x_vss + 0.7}] [expr {[lindex [dict get $tracks vss] 0] + 0.2}]
+spot metal3 metal4 $x_vss [lindex [dict get $tracks vss] 0] 0.7 0.2
 
 # TopMetal2 stripes and the coil pins
 set pair_top [lindex $pmos_box 3]
@@ -656,9 +640,7 @@ foreach {net xl xr tall} $bank_stripes {net xn1 xn2 -} $stripes {
     rect metal7 $xl 0.0 $xr $bank_top
     if {$tall} {rect metal7 $xn1 $bank_top $xn2 $pair_top}
 }
-foreach {net xl xr tall} [lrange $bank_stripes 12 19] {
-    pin $net metal7 $xl 0.0 $xr 3.0
-}
+foreach {net xl xr tall} [lrange $bank_stripes 12 19] {pin $net metal7 $xl 0.0 $xr 3.0}
 
 # Band bias behind the bank on the left, turned over so its lines run down
 set bias_x [expr {-3.0 * $column + 8.7}]
@@ -668,13 +650,8 @@ set bias_top [expr {$bias_y - $bias_bottom}]
 set jog_y [expr {$bank_top - 0.5}]
 foreach net {band0 band1 band2 off0 off1 off2} {
     set xv [dict get $x_vertical $net]
-    if {[string match band* $net]} {
-        set xl [expr {$bias_x - [dict get $band_x $net]}]
-        set y_end [expr {$bias_y - 4.0}]
-    } else {
-        set xl [expr {$bias_x - [dict get $off_x $net]}]
-        set y_end [expr {$bias_y - 11.0}]
-    }
+    set xl [expr {$bias_x - [dict get [dict merge $band_x $off_x] $net]}]
+    set y_end [expr {$bias_y - ([string match band* $net] ? 4.0 : 11.0)}]
     drop $xv $jog_y $net
     hbar metal3 $xv $xl $jog_y 0.5
     vbar metal4 $xl $jog_y $y_end 0.5
@@ -690,6 +667,7 @@ hbar metal3 $xv [expr {$bias_x - $xb}] $y_bias_vss 0.6
 spot metal2 metal3 $xv $y_bias_vss 0.15
 lassign [dict get $bias_ports vdd] xb yb
 set bias_vdd [list [expr {$bias_x - $xb}] [expr {$bias_y - $yb}]]
+
 # Tail block above the PMOS pair
 proc finger {name} {
     expr {[size vco_tail $name w] / [size vco_tail $name ng]}
