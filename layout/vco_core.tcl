@@ -669,9 +669,7 @@ lassign [dict get $bias_ports vdd] xb yb
 set bias_vdd [list [expr {$bias_x - $xb}] [expr {$bias_y - $yb}]]
 
 # Tail block above the PMOS pair
-proc finger {name} {
-    expr {[size vco_tail $name w] / [size vco_tail $name ng]}
-}
+proc finger {name} {expr {[size vco_tail $name w] / [size vco_tail $name ng]}}
 
 proc units_of {name per} {
     set ng [size vco_tail $name ng]
@@ -710,9 +708,7 @@ foreach name {Mswitch1 Mswitch0} xs {-25.0 25.0} {
     set cell [mos sg13_lv_pmos [finger $name] [size vco_tail $name l] [size vco_tail $name ng]]
     lappend switch_rows [mos_row [list [list $cell $drain $source $gate]] $xs $y_switch 24.0 [list $drain $source] 3.5]
 }
-foreach y [list [expr {$base + 6.5}] [expr {$y_enable + 8.0}] [expr {$y_switch + 8.0}]] {
-    tap n -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]
-}
+foreach y [list [expr {$base + 6.5}] [expr {$y_enable + 8.0}] [expr {$y_switch + 8.0}]] {tap n -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]}
 rect nwell -40.0 [expr {$base + 4.0}] 40.0 [expr {$base + 50.0}]
 
 # Place the thick-oxide rows (tail, segments, diode)
@@ -734,9 +730,7 @@ set hv_bottom [expr {$base + 50.5}]
 set hv_top [expr {$y_diode + 8.0}]
 for {set y $hv_bottom} {$y <= $hv_top + 0.1} {set y [expr {$y + 16.0}]} {
     tap n -121.0 [expr {$y - 0.15}] 121.0 [expr {$y + 0.15}]
-    foreach x [list -$side_vdd $side_vdd] {
-        spot metal1 metal6 $x $y 0.6
-    }
+    foreach x [list -$side_vdd $side_vdd] {spot metal1 metal6 $x $y 0.6}
 }
 rect nwell -122.0 [expr {$hv_bottom - 1.0}] 122.0 [expr {$hv_top + 1.0}]
 
@@ -744,9 +738,7 @@ rect nwell -122.0 [expr {$hv_bottom - 1.0}] 122.0 [expr {$hv_top + 1.0}]
 foreach row $hv_rows {
     set yb [dict get $row busy vdd]
     hbar metal3 -121.0 121.0 $yb 3.5
-    foreach x [list -$side_vdd $side_vdd] {
-        stack metal3 metal6 [expr {$x - 1.5}] [expr {$yb - 1.5}] [expr {$x + 1.5}] [expr {$yb + 1.5}]
-    }
+    foreach x [list -$side_vdd $side_vdd] {spot metal3 metal6 $x $yb 1.5}
     if {[dict get $row rail] eq "bias_filtered"} {
         set yr [expr {[dict get $row gate] + 0.3}]
         rect metal2 [expr {$filtered_x - 0.6}] [expr {$yr - 0.15}] [dict get $row left] [expr {$yr + 0.15}]
@@ -757,27 +749,16 @@ foreach row $hv_rows {
 # Run the drain spine from the enable switch up through the tail rows
 set spine_top [dict get [lindex $tail_rows end] busy tail_drain]
 set spine_bottom [dict get $row_enable busy tail_drain]
-vbar metal4 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
-vbar metal5 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
-foreach row [list $row_enable {*}$tail_rows] {
-    set yb [dict get $row busy tail_drain]
-    stack metal3 metal5 -3.7 [expr {$yb - 1.5}] 3.7 [expr {$yb + 1.5}]
-}
-foreach row $switch_rows xs {-25.0 25.0} {
-    set yb [dict get $row busy tail_drain]
-    hbar metal3 $xs 0.0 $yb 3.5
-    stack metal3 metal5 -3.7 [expr {$yb - 1.5}] 3.7 [expr {$yb + 1.5}]
-}
+vbar {metal4 metal5} 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
+foreach row [list $row_enable {*}$tail_rows {*}$switch_rows] {spot metal3 metal5 0.0 [dict get $row busy tail_drain] 3.7 1.5}
+foreach row $switch_rows xs {-25.0 25.0} {hbar metal3 $xs 0.0 [dict get $row busy tail_drain] 3.5}
 
 # Route the segment drains to their switches
 foreach row $switch_rows xs {-25.0 25.0} net {seg1_drain seg0_drain} target [list $row_seg1 $row_seg0] {
     set y1 [dict get $row busy $net]
     set y2 [dict get $target busy $net]
-    vbar metal4 $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
-    vbar metal5 $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
-    foreach yb [list $y1 $y2] {
-        stack metal3 metal5 [expr {$xs - 1.7}] [expr {$yb - 1.5}] [expr {$xs + 1.7}] [expr {$yb + 1.5}]
-    }
+    vbar {metal4 metal5} $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
+    foreach yb [list $y1 $y2] {spot metal3 metal5 $xs $yb 1.7 1.5}
 }
 
 # Strap top from the pair's source buses to the enable switch
@@ -789,9 +770,8 @@ foreach side {-1 1} {
         rect metal3 [expr {$xs - 1.5}] [expr {$yb - 0.4}] [expr {$xs + 1.5}] [expr {$yb + 0.4}]
         stack metal3 metal5 [expr {$xs - 1.4}] [expr {$yb - 0.3}] [expr {$xs + 1.4}] [expr {$yb + 0.3}]
     }
-    stack metal3 metal5 [expr {$xs - 1.4}] [expr {$y_top - 1.5}] [expr {$xs + 1.4}] [expr {$y_top + 1.5}]
-    vbar metal4 $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
-    vbar metal5 $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
+    spot metal3 metal5 $xs $y_top 1.4 1.5
+    vbar {metal4 metal5} $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
 }
 
 # Place the mirror, its reference and the bypass switch
@@ -852,8 +832,7 @@ set y_head [resistor_chain $resistor $x_first -2.0 $y_filter $piece $count [list
 rect metal3 [expr {$x_first - 0.3}] [expr {$y_head - 0.35}] 96.6 [expr {$y_head + 0.28}]
 set diode_top [expr {$y_head + 0.28}]
 stack metal3 metal5 [expr {$diode_x - 1.4}] [expr {$y_head - 0.3}] [expr {$diode_x + 1.4}] [expr {$y_head + 0.23}]
-vbar metal4 $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
-vbar metal5 $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
+vbar {metal4 metal5} $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
 rect metal3 [expr {$filtered_x - 0.6}] [expr {$y_head - 0.35}] [expr {$x_last + 0.3}] [expr {$y_head + 0.28}]
 spot metal3 metal4 $filtered_x [expr {$y_head - 0.05}] 0.25
 
@@ -866,13 +845,9 @@ set y_cap [expr {$y_filter + $piece / 2 + 12.0 + $cap_half}]
 set cap_xs [list [expr {-1.5 * $cap_pitch}] [expr {-0.5 * $cap_pitch}] [expr {0.5 * $cap_pitch}] [expr {1.5 * $cap_pitch}]]
 set cap_ys [list $y_cap [expr {$y_cap + $cap_pitch}]]
 foreach yc $cap_ys {
-    foreach xc $cap_xs {
-        place $capacitor $xc $yc
-    }
+    foreach xc $cap_xs {place $capacitor $xc $yc}
     hbar metal6 [lindex $cap_xs 0] [lindex $cap_xs end] $yc 4.0
-    foreach xc [lrange $cap_xs 1 end] {
-        rect metal5 [expr {$xc - $cap_pitch + $cap_half - 0.5}] [expr {$yc - 10.0}] [expr {$xc - $cap_half + 0.5}] [expr {$yc + 10.0}]
-    }
+    foreach xc [lrange $cap_xs 1 end] {rect metal5 [expr {$xc - $cap_pitch + $cap_half - 0.5}] [expr {$yc - 10.0}] [expr {$xc - $cap_half + 0.5}] [expr {$yc + 10.0}]}
 }
 foreach xc $cap_xs {
     vbar metal6 $xc [lindex $cap_ys 0] [lindex $cap_ys 1] 4.0
