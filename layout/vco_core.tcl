@@ -869,11 +869,7 @@ set logic_columns {
     {Mtrim0an Mtrim0ap} {Mtrim1an Mtrim1ap} {Mlogic1n Mlogic1p} {Mlogic2n Mlogic2p}
     {Mlogic3n Mlogic3p} {Mdischarge Mcharge} {Mdelay1n Mdelay1p} {Mdelay2n Mdelay2p} {Mdelay3n Mdelay3p}
 }
-set units_n {}
-set units_p {}
-set inputs {}
-set outputs_n {}
-set outputs_p {}
+foreach name {units_n units_p inputs outputs_n outputs_p shared ports_at} {set $name {}}
 foreach column $logic_columns {
     lassign $column name_n name_p
     lassign [size vco_tail $name_n nets] drain_n gate_n source_n
@@ -885,10 +881,7 @@ foreach column $logic_columns {
     if {$drain_n ni $outputs_n} {lappend outputs_n $drain_n}
     if {$drain_p ni $outputs_p} {lappend outputs_p $drain_p}
 }
-set shared {}
-foreach net [concat $outputs_n $outputs_p] {
-    if {$net ni $shared} {lappend shared $net}
-}
+foreach net [concat $outputs_n $outputs_p] {if {$net ni $shared} {lappend shared $net}}
 set x_logic 62.0
 set y_logic_n [expr {$base + 18.5}]
 set y_logic_p [expr {$base + 38.5}]
@@ -922,7 +915,6 @@ foreach net $shared {
 }
 
 # Run each gate line from the NMOS to the PMOS, tapped on its input
-set ports_at {}
 set xc $x_logic
 foreach unit_n $units_n unit_p $units_p input $inputs {
     lassign $outline([lindex $unit_n 0]) x1 y1 x2 y2
@@ -930,8 +922,7 @@ foreach unit_n $units_n unit_p $units_p input $inputs {
     lassign $outline([lindex $unit_p 0]) x1 y1 x2 y2
     set gate_high [expr {$y_logic_p + ($y2 - $y1) / 2 + 0.3}]
     if {[dict exists [dict get $row_p busy] $input]} {
-        set yb [dict get $row_p busy $input]
-        via via3 [expr {$xc - 0.2}] [expr {$yb - 0.2}] [expr {$xc + 0.2}] [expr {$yb + 0.2}]
+        spot metal3 metal4 $xc [dict get $row_p busy $input] 0.2
     } else {
         set gate_low [expr {$base + 3.0}]
         dict set ports_at $input $xc
@@ -947,12 +938,8 @@ proc gate_link {x y_out bus_end row rail_end} {
     hbar metal3 $bus_end $x $y_out 0.5
     spot metal3 metal4 $x $y_out 0.2
     vbar metal4 $x [expr {min($y_out, $rail) - 0.25}] [expr {max($y_out, $rail) + 0.25}] 0.5
-    if {$rail_end eq ""} {
-        spot metal3 metal4 $x $rail 0.2
-    } else {
-        hbar metal2 $rail_end $x $rail 0.3
-        spot metal2 metal4 $x $rail 0.2
-    }
+    if {$rail_end ne ""} {hbar metal2 $rail_end $x $rail 0.3}
+    spot [expr {$rail_end eq "" ? "metal3" : "metal2"}] metal4 $x $rail 0.2
 }
 gate_link 52.0 [dict get $row_n busy switch_gate] $logic_left $row_enable 30.0
 gate_link 48.0 [dict get $row_n busy trim0_n] $logic_left [lindex $switch_rows 1] 37.0
@@ -1003,7 +990,6 @@ hbar metal6 -$side_vdd $side_vdd [expr {$hv_top + 4.0}] 6.0
 set vss_high [expr {[lindex $nmos_ties end] + 1.0}]
 vbar metal6 $side_vss [expr {$y_vss_strip - 1.5}] $vss_high 6.0
 
-
 # Run the vdd trunk down to the band bias divider
 lassign $bias_vdd x_trunk y_trunk
 vbar metal6 $x_trunk [expr {$y_trunk - 1.5}] [expr {$vdd_low + 6.0}] 6.0
@@ -1014,25 +1000,17 @@ stack metal3 metal6 [expr {$x_trunk - 1.5}] [expr {$y_trunk - 0.5}] [expr {$x_tr
 stack metal5 metal6 [expr {$side_vss - 2.0}] [expr {$y_vss_strip - 1.2}] [expr {$side_vss + 2.0}] [expr {$y_vss_strip + 1.2}]
 
 # Label the ports and the probed nets
-foreach {net xc} $ports_at {
-    pin $net metal4 [expr {$xc - 0.25}] [expr {$base + 3.0}] [expr {$xc + 0.25}] [expr {$base + 4.0}]
-}
+foreach {net xc} $ports_at {pin $net metal4 [expr {$xc - 0.25}] [expr {$base + 3.0}] [expr {$xc + 0.25}] [expr {$base + 4.0}]}
 pin iref metal4 -95.5 [expr {$iref_high + 1.0}] -94.5 [expr {$iref_high + 2.0}]
 pin vdd metal6 [expr {$side_vdd - 3.0}] [expr {$base + 60.0}] [expr {$side_vdd + 3.0}] [expr {$base + 66.0}]
 pin vss metal6 [expr {$side_vss - 3.0}] [expr {$y_vss_strip - 1.5}] [expr {$side_vss + 3.0}] [expr {$y_vss_strip + 1.5}]
 pin vtune metal4 -0.4 [expr {$var_top - 1.0}] 0.4 $var_top
-dict for {band xb} $band_x {
-    set x [expr {$bias_x - $xb}]
-    pin $band metal4 [expr {$x - 0.25}] [expr {$bias_y - 3.0}] [expr {$x + 0.25}] [expr {$bias_y - 2.0}]
-}
+dict for {band xb} $band_x {pin $band metal4 [expr {$bias_x - $xb - 0.25}] [expr {$bias_y - 3.0}] [expr {$bias_x - $xb + 0.25}] [expr {$bias_y - 2.0}]}
 probe top metal4 -33.9 [expr {$y_top - 1.0}] -30.9 [expr {$y_top + 1.0}]
 probe tail_drain metal4 -4.0 [expr {$spine_bottom + 4.0}] 4.0 [expr {$spine_bottom + 6.0}]
 probe bias_filtered metal4 [expr {$filtered_x - 0.5}] [expr {$y_feed - 10.0}] [expr {$filtered_x + 0.5}] [expr {$y_feed - 9.0}]
-foreach {unit spots} $bank_probes {
-    if {$unit ni {1 2 4}} continue
-    foreach {net x y} $spots {
-        probe $net metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    }
+foreach unit {1 2 4} {
+    foreach {net x y} [dict get $bank_probes $unit] {probe $net metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]}
 }
 
 # Write the GDS, then add the EXTBlock that Magic leaves off the rppd resistors
