@@ -132,12 +132,8 @@ proc mos {kind w l nf {strips 100}} {
     return $cell
 }
 
-# Row of MOS units. Each unit is {cell a b g}: a on the even strips (the outer
-# ones), b on the odd strips, g on the gate. Every net of buses gets an M3 bus
-# across the row, over the devices or under them (below 1). A gate goes to its
-# bus, else to the M2 rail over the gates, or with gate_mode stack up to M4.
-# With gate_mode rails both gate straps get via arrays up to M4, joined to the
-# gate's bus by a bar through the unit's middle.
+# Row of MOS units {cell a b g}, with a on the even (outer) strips, b on the odd ones
+# and an M3 bus per net of buses, over the devices or, with below, under them
 proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     global outline params
     set n [llength $buses]
@@ -225,8 +221,7 @@ proc resistor_chain {cell x0 step y length segments {heads {}}} {
     return $y_head
 }
 
-# Draw the varactor with the PDK's KLayout PCell, because Magic's SVaricap
-# fails the PDK's DRC deck (Cnt.j, Gat.f, NW.e1)
+# Draw the varactor with the KLayout PCell, because Magic's SVaricap fails Cnt.j, Gat.f and NW.e1
 set varactor_w [size vco_varactor CV1 w]
 set varactor_l [size vco_varactor CV1 l]
 set varactor_nx [size vco_varactor CV1 nx]
@@ -243,8 +238,7 @@ exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz 
 gds readonly true
 gds read $out/varactor.gds
 
-# Band bias: off-level divider, its capacitor and the three inverters, drawn
-# in a cell of its own with its lines running up to y = 4 (band) and 11 (off)
+# Band bias cell, with the band lines running up to y = 4 and the off lines to y = 11
 cellname create band_bias
 load band_bias
 set band_x {band0 -4.0 band1 0.0 band2 4.0}
@@ -333,10 +327,8 @@ set bias_ports [dict create vdd [list -45.0 $y_rail] vss [list 45.0 [expr {$y_ra
 cellname create vco_core
 load vco_core
 
-# Tank. The coil lands on tank_p and tank_n at the bottom edge, x = 0 is the
-# tank's axis. TopMetal2 stripes run up from the pins over the bank's cap
-# columns (tank_p and tank_n alternate), and every row of tank devices has a
-# TopMetal1 bar per tank net, tied by TopVia2 to each stripe of its net.
+# Tank stripes on TopMetal2 from the coil pins at the bottom edge, x = 0 on the axis.
+# Each row of tank devices has a TopMetal1 bar per net, tied by TopVia2 to its stripes.
 set capacitor [device cap_cmim w [size vco_band_bank CP1 w] l [size vco_band_bank CP1 l]]
 set cap [expr {[lindex $outline($capacitor) 2] - [lindex $outline($capacitor) 0]}]
 set plate [expr {[size vco_band_bank CP1 w] / 2.0 - 0.8}]
@@ -373,9 +365,8 @@ proc drop {x y1 track} {
     spot metal2 $layer $x $yt 0.15
 }
 
-# Bank rows: band2's four units at slots -3 -1 1 3, then band0's unit on the
-# axis and band1's at -3 and 3. A unit at slot s has its switch at s columns
-# and its caps half a column either side (tank_p on the left, except on the axis).
+# Bank rows: band2 at slots -3 -1 1 3, then band0 at 0 and band1 at -3 and 3. A unit's caps sit
+# half a column either side of its switch, tank_p on the left except on the axis.
 set by_band [dict create band0 {} band1 {} band2 {}]
 set bank_units [count vco_band_bank MS*]
 for {set unit 1} {$unit <= $bank_units} {incr unit} {
@@ -485,9 +476,8 @@ foreach {net xl xr tall} $bank_stripes {
     lappend stripes $net $xl $xr $tall
 }
 
-# Varactors: rows of four a side, mirrored about x = 0, every other row
-# upside down so that neighbouring rows share one TopMetal1 bar per gate net
-# (row 0 has tank_p at the bottom comb), wells on vtune through the axis
+# Varactor rows of four a side, mirrored about the axis and flipped every other row so
+# that neighbouring rows share a gate bar (tank_p under row 0)
 set varactors [count vco_varactor CV*]
 if {$varactors % 2} {error "the varactor count $varactors is odd"}
 set per_row 4
@@ -539,9 +529,7 @@ for {set row 0} {$row <= $var_rows} {incr row} {
 set var_top [expr {$var_y0 + ($var_rows - 1) * $var_pitch_y + 12.2}]
 rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
 
-# Cross-coupled pairs: four units a device, common centroid, dummies at the
-# ends. The tank buses rise between the units to TopMetal1 bars over the
-# halves of the row.
+# Cross-coupled pairs, four units a device in common centroid with dummies at the ends
 proc pair_rows {kind device1 device2 source y0} {
     global source_columns
     set ng [size vco_pair $device1 ng]
@@ -549,8 +537,7 @@ proc pair_rows {kind device1 device2 source y0} {
     set finger [expr {[size vco_pair $device1 w] / $ng}]
     set length [size vco_pair $device1 l]
     set nf [expr {$ng / 4}]
-    # Give the unit strips Metal2 only at their bus, because full Metal2
-    # strips double the drain-to-source capacitance
+    # Keep Metal2 off the unit strips but at their bus, because it doubles the drain-source capacitance
     set unit [mos $kind $finger $length $nf 0]
     set dummy [mos $kind $finger $length 2]
     set a [list $unit $source tank_p tank_n]
@@ -569,9 +556,7 @@ proc pair_rows {kind device1 device2 source y0} {
         set right [dict get $row right]
         set half [dict get $row half]
 
-        # Tank bars over the halves of the row, each over its own bus, tank_n
-        # on the inner halves so that the bars facing each other across the
-        # middle tie are of one net
+        # Tank bars over the row's halves, tank_n inner so that the bars facing across the middle tie match
         set inner [expr {max(0.85, $half - 2.55)}]
         set bar($lower) [expr {$y - ($half + 0.1 + $inner) / 2}]
         set bar($upper) [expr {$y + ($half + 0.1 + $inner) / 2}]
@@ -617,8 +602,7 @@ proc pair_rows {kind device1 device2 source y0} {
     return [list [expr {$left - $rail}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + $rail}] [expr {[lindex $ties end] + 1.0}] $ties]
 }
 
-# The NMOS source current leaves each row through Via2 columns between the
-# units, on Metal2 down to the vss strip (M2 to M5) under the rows
+# Carry the NMOS source current on Metal2 columns between the units down to the vss strip
 set source_columns [dict create]
 set y_vss_strip [expr {$var_top + 2.1}]
 set nmos_box [pair_rows sg13_lv_nmos MN1 MN2 vss [expr {$y_vss_strip + 2.5 + ([size vco_pair MN1 w] / [size vco_pair MN1 ng] + 3.0) / 2}]]
@@ -981,8 +965,7 @@ rect metal6 [expr {$x_cdelay - 1.5}] [expr {$y_cdelay - 1.5}] [expr {$x_node + 1
 rect metal5 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 2.0}] [expr {$x_cdelay - $delay_cap_half + 0.5}] [expr {$y_cdelay + 2.0}]
 stack metal5 metal6 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 1.5}] [expr {$side_vss + 1.0}] [expr {$y_cdelay + 1.5}]
 
-# Draw the supply columns on TopMetal1, vdd on both sides of the tail block
-# and vss on the right from the pair's strip to the mirror
+# Draw the TopMetal1 supply columns, vdd beside the tail block and vss from the pair's strip
 set vdd_low [expr {$base + 1.5}]
 vbar metal6 -$side_vdd $vdd_low [expr {$hv_top + 7.0}] 6.0
 vbar metal6 $side_vdd $vdd_low $y_strip 6.0
