@@ -21,11 +21,7 @@ proc read_cell {cell} {
         set params [dict create]
         set nets {}
         foreach word [regexp -all -inline {\S+} $rest] {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nets $word
-            }
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {dict set params [string tolower $key] $value} else {lappend nets $word}
         }
         set sizes($cell,$name) [dict merge $params [dict create model [lindex $nets end] nets [lrange $nets 0 end-1]]]
     }
@@ -89,9 +85,7 @@ proc spot {from to x y {half 0.25} {half_y ""}} {
     stack $from $to [expr {$x - $half}] [expr {$y - $half_y}] [expr {$x + $half}] [expr {$y + $half_y}]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    probe $name $layer $x1 $y1 $x2 $y2 1
-}
+proc pin {name layer x1 y1 x2 y2} {probe $name $layer $x1 $y1 $x2 $y2 1}
 
 proc probe {net layer x1 y1 x2 y2 {port 0}} {
     if {$port} {rect $layer $x1 $y1 $x2 $y2}
@@ -222,15 +216,12 @@ proc resistor_chain {cell x0 step y length segments {heads {}}} {
 }
 
 # Draw the varactor with the KLayout PCell, because Magic's SVaricap fails Cnt.j, Gat.f and NW.e1
-set varactor_w [size vco_varactor CV1 w]
-set varactor_l [size vco_varactor CV1 l]
-set varactor_nx [size vco_varactor CV1 nx]
 set script [open $out/varactor.py w]
 puts $script "import pya
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell('varactor_unit')
-unit = layout.create_cell('SVaricap', 'SG13_dev', {'w': '${varactor_w}u', 'l': '${varactor_l}u', 'Nx': $varactor_nx})
+unit = layout.create_cell('SVaricap', 'SG13_dev', {'w': '[size vco_varactor CV1 w]u', 'l': '[size vco_varactor CV1 l]u', 'Nx': [size vco_varactor CV1 nx]})
 top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans()))
 layout.write('$out/varactor.gds')"
 close $script
@@ -490,13 +481,9 @@ for {set row 0} {$row < $var_rows} {incr row} {
     set cells [expr {min($per_row, $varactors / 2 - $row * $per_row)}]
     for {set i 0} {$i < $cells} {incr i} {
         set x [expr {-1.0 - 12.05 - $i * 13.55}]
-        if {$row % 2} {
-            place varactor_unit $x [expr {$y + 10.77}] v
-            place varactor_unit [expr {-$x}] [expr {$y + 10.77}] 180
-        } else {
-            place varactor_unit $x $y
-            place varactor_unit [expr {-$x}] $y h
-        }
+        set y_place [expr {$row % 2 ? $y + 10.77 : $y}]
+        place varactor_unit $x $y_place [expr {$row % 2 ? "v" : 0}]
+        place varactor_unit [expr {-$x}] $y_place [expr {$row % 2 ? 180 : "h"}]
         foreach x1 [list $x [expr {-$x - 12.05}]] {
             foreach yc {0.04 10.53} low {-1.55 10.28} high {0.35 12.15} cut {-1.2 10.4} {
                 via via1 [expr {$x1 + 0.8}] [expr {$y + $yc}] [expr {$x1 + 11.25}] [expr {$y + $yc + 0.2}]
