@@ -385,7 +385,6 @@ foreach net {off2 band2 vss band0 off0 band1 off1} layer {metal3 metal4 metal3 m
     hbar $layer [expr {$xv - 0.25}] [expr {$net eq "vss" ? 4.0 * $column + 4.5 : 4.0 * $column - 6.0}] $yt 0.5
 }
 
-
 set chain_l [size vco_band_bank RP1 l]
 set segments [expr {int(ceil($chain_l / ($cap - 1.5)))}]
 if {$segments % 2 == 0} {incr segments}
@@ -422,8 +421,7 @@ proc bank_unit {unit slot y row} {
         set low [expr {$y - $length / 2 - 0.33}]
         set high [expr {$y + $length / 2 + 0.1}]
         set x_end [expr {$x0 + 2.0 * ($segments - 1)}]
-        set ends [expr {$row == 1 ? [list $x0 $low $x_end $high] : [list $x_end $high $x0 $low]}]
-        lassign $ends x_stack y_stack x_drop y_drop
+        lassign [expr {$row == 1 ? [list $x0 $low $x_end $high] : [list $x_end $high $x0 $low]}] x_stack y_stack x_drop y_drop
         stack metal1 metal5 [expr {$x_stack - 0.18}] $y_stack [expr {$x_stack + 0.18}] [expr {$y_stack + 0.23}]
         via via1 [expr {$x_drop - 0.18}] $y_drop [expr {$x_drop + 0.18}] [expr {$y_drop + 0.23}]
         drop $x_drop [expr {$y_drop + 0.1}] $off
@@ -434,17 +432,12 @@ proc bank_unit {unit slot y row} {
     set x_tie [expr {$xs - $column / 2 + $cap / 2 + 0.7}]
     set x_gate [expr {$xs + $column / 2 - $cap / 2 - 0.7}]
     set rail [expr {[dict get $sw gate] + 0.3}]
-    if {$row == 1} {
-        set y_tie [expr {$ys - $half - 1.2}]
-        drop [expr {$xs + 4.0}] $rail $band
-    } else {
-        set y_tie [expr {$ys + $half + 1.4}]
-        rect metal2 $xs [expr {$rail - 0.15}] [expr {$x_gate + 0.2}] [expr {$rail + 0.15}]
-        drop $x_gate $rail $band
-    }
+    set y_tie [expr {$row == 1 ? $ys - $half - 1.2 : $ys + $half + 1.4}]
+    if {$row == 2} {rect metal2 $xs [expr {$rail - 0.15}] [expr {$x_gate + 0.2}] [expr {$rail + 0.15}]}
+    drop [expr {$row == 1 ? $xs + 4.0 : $x_gate}] $rail $band
     tap p [expr {$xs - $switch_w / 2}] [expr {$y_tie - 0.15}] [expr {$xs + $switch_w / 2}] [expr {$y_tie + 0.15}]
     rect metal1 [expr {$x_tie - 0.25}] [expr {$y_tie - 0.2}] [expr {$xs - $switch_w / 2}] [expr {$y_tie + 0.2}]
-    via via1 [expr {$x_tie - 0.15}] [expr {$y_tie - 0.1}] [expr {$x_tie + 0.15}] [expr {$y_tie + 0.1}]
+    spot metal1 metal2 $x_tie $y_tie 0.15 0.1
     drop $x_tie $y_tie vss
     return [list $a [expr {$x_a - $side * $cap / 2 + $side * 2.0}] [dict get $sw busy $a] $c [expr {$x_c + $side * $cap / 2 - $side * 2.0}] [dict get $sw busy $c]]
 }
