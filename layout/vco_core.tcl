@@ -191,8 +191,7 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     set right [expr {$xc - $pitch / 2.0}]
     dict for {net yb} $busy {hbar metal3 $left $right $yb $width}
     if {$rail ne ""} {rect metal2 $left [expr {$gate + 0.15}] $right [expr {$gate + 0.45}]}
-    set bottom [expr {$below ? [dict get $busy [lindex $buses end]] - $width / 2 : $y - $half}]
-    return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom $bottom centers $centers half $half]
+    return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom [expr {$below ? [dict get $busy [lindex $buses end]] - $width / 2 : $y - $half}] centers $centers half $half]
 }
 
 # Resistor pieces in series, with stacks up to M3 on the pieces listed in heads
@@ -240,10 +239,8 @@ foreach band {band0 band1 band2} {
     for {set k 0} {[info exists sizes(vco_band_bank,MNI$k)]} {incr k} {
         if {[lindex [size vco_band_bank MNI$k nets] 1] ne $band} continue
         set off [lindex [size vco_band_bank MNI$k nets] 0]
-        set nmos [mos sg13_lv_nmos [size vco_band_bank MNI$k w] [size vco_band_bank MNI$k l] [size vco_band_bank MNI$k ng]]
-        set pmos [mos sg13_lv_pmos [size vco_band_bank MPI$k w] [size vco_band_bank MPI$k l] [size vco_band_bank MPI$k ng]]
-        lappend inverters_n [list $nmos vss $off $band]
-        lappend inverters_p [list $pmos [lindex [size vco_band_bank MPI$k nets] 2] $off $band]
+        lappend inverters_n [list [mos sg13_lv_nmos [size vco_band_bank MNI$k w] [size vco_band_bank MNI$k l] [size vco_band_bank MNI$k ng]] vss $off $band]
+        lappend inverters_p [list [mos sg13_lv_pmos [size vco_band_bank MPI$k w] [size vco_band_bank MPI$k l] [size vco_band_bank MPI$k ng]] [lindex [size vco_band_bank MPI$k nets] 2] $off $band]
     }
     if {[lsearch -index 3 $inverters_n $band] < 0} {error "no inverter drives $band"}
 }
@@ -279,9 +276,8 @@ set piece [expr {[size vco_band_bank RD1 l] / $pieces}]
 set resistor [device rppd w [size vco_band_bank RD1 w] l $piece bar 0 guard 0 vias 0]
 set count [expr {[llength $divider] * $pieces}]
 set x_div [expr {-($count - 1.0)}]
-set y_div [expr {$inverter_bottom - 6.0 - $piece / 2}]
 set taps [expr {[lsearch -exact [lmap name $divider {lindex [size vco_band_bank $name nets] 1}] $level] + 1}]
-set y_head [resistor_chain $resistor $x_div 2.0 $y_div $piece $count [list 0 [expr {$taps * $pieces - 1}] [expr {$count - 1}]]]
+set y_head [resistor_chain $resistor $x_div 2.0 [expr {$inverter_bottom - 6.0 - $piece / 2}] $piece $count [list 0 [expr {$taps * $pieces - 1}] [expr {$count - 1}]]]
 set y_rail [expr {$y_head - 3.0}]
 set x_tap [expr {$x_div + 2.0 * ($taps * $pieces - 1)}]
 set x_end [expr {$x_div + 2.0 * ($count - 1)}]
@@ -310,7 +306,6 @@ stack metal3 metal5 $xv [expr {$y_cap - 0.3}] [expr {$xv + 0.5}] [expr {$y_cap +
 rect metal5 [expr {$xv - 0.05}] [expr {$y_cap - 0.45}] [expr {$x_cap - $cap_half}] [expr {$y_cap + 0.45}]
 rect metal6 [expr {$x_tap - 0.8}] [expr {$y_cap - 5.0}] $x_cap [expr {$y_cap - 2.0}]
 stack metal4 metal6 [expr {$x_tap - 0.5}] [expr {$y_cap - 4.5}] [expr {$x_tap + 0.5}] [expr {$y_cap - 3.5}]
-set bias_bottom [expr {$y_cap - $cap_half - 2.0}]
 dict for {band xb} $band_x {vbar metal4 $xb [expr {$inverter_bottom - 3.0}] 4.0 0.5}
 dict for {off xo} $off_x {vbar metal4 $xo [expr {[dict get $row_p busy $off] - 0.3}] 11.0 0.5}
 set bias_ports [dict create vdd [list -45.0 $y_rail] vss [list 45.0 [expr {$y_rail - 2.0}]] band_low [expr {$inverter_bottom - 2.5}]]
@@ -359,8 +354,7 @@ proc drop {x y1 track} {
 # Bank rows: band2 at slots -3 -1 1 3, then band0 at 0 and band1 at -3 and 3. A unit's caps sit
 # half a column either side of its switch, tank_p on the left except on the axis.
 set by_band [dict create band0 {} band1 {} band2 {}]
-set bank_units [count vco_band_bank MS*]
-for {set unit 1} {$unit <= $bank_units} {incr unit} {
+for {set unit 1} {$unit <= [count vco_band_bank MS*]} {incr unit} {
     dict lappend by_band [lindex [size vco_band_bank MS$unit nets] 1] $unit
     foreach name [list CP$unit CN$unit] net {tank_p tank_n} {
         if {[size vco_band_bank $name w] != [size vco_band_bank CP1 w] || [size vco_band_bank $name l] != [size vco_band_bank CP1 l]} {error "$name differs from CP1 in size"}
@@ -374,12 +368,11 @@ set y2 [expr {$y1 + $cap + 8.0}]
 set bank_top [expr {$y2 + $cap / 2 + 11.6}]
 
 # Channel tracks between the rows, from the verticals on the left to the last drop
-set x_left [expr {-4.0 * $column - 8.0}]
 set tracks [dict create]
 set x_vertical [dict create]
 foreach net {off2 band2 vss band0 off0 band1 off1} layer {metal3 metal4 metal3 metal4 metal3 metal4 metal3} k {0 1 2 3 4 5 6} {
     set yt [expr {$y1 + $cap / 2 + 1.0 + $k}]
-    set xv [expr {$x_left + 0.5 + $k}]
+    set xv [expr {-4.0 * $column - 8.0 + 0.5 + $k}]
     dict set tracks $net [list $yt $layer]
     dict set x_vertical $net $xv
     hbar $layer [expr {$xv - 0.25}] [expr {$net eq "vss" ? 4.0 * $column + 4.5 : 4.0 * $column - 6.0}] $yt 0.5
@@ -519,10 +512,9 @@ proc pair_rows {kind device1 device2 source y0} {
     set nf [expr {$ng / 4}]
     # Keep Metal2 off the unit strips but at their bus, because it doubles the drain-source capacitance
     set unit [mos $kind $finger $length $nf 0]
-    set dummy [mos $kind $finger $length 2]
     set a [list $unit $source tank_p tank_n]
     set b [list $unit $source tank_n tank_p]
-    set d [list $dummy $source $source $source]
+    set d [list [mos $kind $finger $length 2] $source $source $source]
     set pitch [expr {$nf * ($length + 0.38) + 2.0}]
     set x0 [expr {-2.5 * $pitch}]
     set height [expr {$finger + 3.0}]
@@ -599,10 +591,9 @@ vbar metal4 $x_vss [lindex [dict get $tracks vss] 0] $y_vss_strip 1.6
 spot metal3 metal4 $x_vss [lindex [dict get $tracks vss] 0] 0.7 0.2
 
 # TopMetal2 stripes and the coil pins
-set pair_top [lindex $pmos_box 3]
 foreach {net xl xr tall} $bank_stripes {net xn1 xn2 -} $stripes {
     rect metal7 $xl 0.0 $xr $bank_top
-    if {$tall} {rect metal7 $xn1 $bank_top $xn2 $pair_top}
+    if {$tall} {rect metal7 $xn1 $bank_top $xn2 [lindex $pmos_box 3]}
 }
 foreach {net xl xr tall} [lrange $bank_stripes 12 19] {pin $net metal7 $xl 0.0 $xr 3.0}
 
@@ -610,15 +601,13 @@ foreach {net xl xr tall} [lrange $bank_stripes 12 19] {pin $net metal7 $xl 0.0 $
 set bias_x [expr {-3.0 * $column + 8.7}]
 set bias_y [expr {$bank_top + 12.0}]
 place band_bias $bias_x $bias_y 180
-set bias_top [expr {$bias_y - $bias_bottom}]
 set jog_y [expr {$bank_top - 0.5}]
 foreach net {band0 band1 band2 off0 off1 off2} {
     set xv [dict get $x_vertical $net]
     set xl [expr {$bias_x - [dict get [dict merge $band_x $off_x] $net]}]
-    set y_end [expr {$bias_y - ([string match band* $net] ? 4.0 : 11.0)}]
     drop $xv $jog_y $net
     hbar metal3 $xv $xl $jog_y 0.5
-    vbar metal4 $xl $jog_y $y_end 0.5
+    vbar metal4 $xl $jog_y [expr {$bias_y - ([string match band* $net] ? 4.0 : 11.0)}] 0.5
     spot metal2 metal3 $xv $jog_y 0.15
     spot metal3 metal4 $xl $jog_y 0.2
     set jog_y [expr {$jog_y - 1.0}]
@@ -641,7 +630,7 @@ proc units_of {name per} {
     return [expr {$ng / $per}]
 }
 
-set base [expr {max([lindex $pmos_box 3], $bias_top + 2.0)}]
+set base [expr {max([lindex $pmos_box 3], $bias_y - ($y_cap - $cap_half - 2.0) + 2.0)}]
 set side_vdd 118.0
 set side_vss 130.0
 set filtered_x -125.0
@@ -659,12 +648,10 @@ if {[units_of Mseg1 $hv_nf] != 2} {error "Mseg1 must be two $hv_nf-finger units"
 set hv_unit [mos sg13_hv_pmos $hv_w $hv_l $hv_nf]
 set diode_nf [expr {[size vco_tail Mdiode ng] / 2}]
 if {$diode_nf % 2} {error "Mdiode needs two units of an even finger count"}
-set diode_unit [mos sg13_hv_pmos $hv_w $hv_l $diode_nf]
 
 # Place the enable and trim switches
 set y_enable [expr {$base + 14.5}]
-set enable [mos sg13_lv_pmos [finger Menable] [size vco_tail Menable l] [size vco_tail Menable ng]]
-set row_enable [mos_row [list [list $enable tail_drain top switch_gate]] 0.0 $y_enable 60.0 {top tail_drain} 3.5]
+set row_enable [mos_row [list [list [mos sg13_lv_pmos [finger Menable] [size vco_tail Menable l] [size vco_tail Menable ng]] tail_drain top switch_gate]] 0.0 $y_enable 60.0 {top tail_drain} 3.5]
 set y_switch [expr {$base + 30.5}]
 set switch_rows {}
 foreach name {Mswitch1 Mswitch0} xs {-25.0 25.0} {
@@ -680,7 +667,7 @@ set hv_pitch 115.0
 set hv_rows {}
 set y [expr {$base + 58.5}]
 set plan [lrepeat [expr {$tail_units / 2}] [list $hv_unit tail_drain bias_filtered 2]]
-lappend plan [list $hv_unit seg1_drain bias_filtered 2] [list $hv_unit seg0_drain bias_filtered 1] [list $diode_unit bias_diode bias_diode 2]
+lappend plan [list $hv_unit seg1_drain bias_filtered 2] [list $hv_unit seg0_drain bias_filtered 1] [list [mos sg13_hv_pmos $hv_w $hv_l $diode_nf] bias_diode bias_diode 2]
 foreach row $plan {
     lassign $row cell drain gate units
     set x0 [expr {$units == 2 ? -$hv_pitch / 2 : $hv_pitch / 2}]
@@ -711,9 +698,8 @@ foreach row $hv_rows {
 }
 
 # Run the drain spine from the enable switch up through the tail rows
-set spine_top [dict get [lindex $tail_rows end] busy tail_drain]
 set spine_bottom [dict get $row_enable busy tail_drain]
-vbar {metal4 metal5} 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
+vbar {metal4 metal5} 0.0 [expr {$spine_bottom - 1.75}] [expr {[dict get [lindex $tail_rows end] busy tail_drain] + 1.75}] 8.0
 foreach row [list $row_enable {*}$tail_rows {*}$switch_rows] {spot metal3 metal5 0.0 [dict get $row busy tail_drain] 3.7 1.5}
 foreach row $switch_rows xs {-25.0 25.0} {hbar metal3 $xs 0.0 [dict get $row busy tail_drain] 3.5}
 
@@ -739,10 +725,7 @@ foreach side {-1 1} {
 }
 
 # Place the mirror, its reference and the bypass switch
-set mirror_units [units_of Mmirror 4]
-set mirror [mos sg13_lv_nmos [finger Mmirror] [size vco_tail Mmirror l] $mirror_units]
-set reference [mos sg13_lv_nmos [finger Mref] [size vco_tail Mref l] [size vco_tail Mref ng]]
-set bypass [mos sg13_lv_nmos [finger Mbypass] [size vco_tail Mbypass l] [size vco_tail Mbypass ng]]
+set mirror [mos sg13_lv_nmos [finger Mmirror] [size vco_tail Mmirror l] [units_of Mmirror 4]]
 lassign [size vco_tail Mmirror nets] drain gate
 set y [expr {$y_diode + 23.0}]
 set mirror_rows {}
@@ -751,10 +734,10 @@ foreach k {0 1} {
     lappend mirror_rows [mos_row $units -45.5 $y 91.0 [list vss $drain $gate] 2.0]
     set y [expr {$y + 17.0}]
 }
-set row_reference [mos_row [list [list $reference vss iref iref]] -45.5 $y 20.0 {vss iref} 3.5]
+set row_reference [mos_row [list [list [mos sg13_lv_nmos [finger Mref] [size vco_tail Mref l] [size vco_tail Mref ng]] vss iref iref]] -45.5 $y 20.0 {vss iref} 3.5]
 set y_bypass [expr {$y + 16.0}]
 lassign [size vco_tail Mbypass nets] drain gate source
-set row_bypass [mos_row [list [list $bypass $drain $source $gate]] 45.5 $y_bypass 30.0 [list $drain $source] 1.2]
+set row_bypass [mos_row [list [list [mos sg13_lv_nmos [finger Mbypass] [size vco_tail Mbypass l] [size vco_tail Mbypass ng]] $drain $source $gate]] 45.5 $y_bypass 30.0 [list $drain $source] 1.2]
 set nmos_ties [list [expr {$y_diode + 15.0}] [expr {$y_diode + 31.5}] [expr {$y_diode + 48.5}] [expr {$y_diode + 65.0}] [expr {$y_bypass + 5.5}]]
 foreach y $nmos_ties {
     tap p -93.0 [expr {$y - 0.15}] 133.0 [expr {$y + 0.15}]
@@ -768,9 +751,8 @@ foreach row [list {*}$mirror_rows $row_reference] {
     hbar metal3 -96.0 [dict get $row left] $yb 1.0
     spot metal3 metal4 -95.0 $yb 0.3
 }
-set iref_low [dict get [lindex $mirror_rows 0] busy iref]
 set iref_high [dict get $row_reference busy iref]
-vbar metal4 -95.0 [expr {$iref_low - 0.5}] [expr {$iref_high + 2.0}] 1.0
+vbar metal4 -95.0 [expr {[dict get [lindex $mirror_rows 0] busy iref] - 0.5}] [expr {$iref_high + 2.0}] 1.0
 
 # Raise bias_diode from the diode row to the filter chain
 set diode_x 95.0
@@ -786,18 +768,15 @@ spot metal3 metal4 $filtered_x $yb 0.4
 # Draw the filter chain and its capacitors
 set pieces 10
 set piece [expr {[size vco_tail Rfilter1 l] / $pieces}]
-set filter_count [llength [array names sizes vco_tail,Rfilter*]]
 set resistor [device rppd w [size vco_tail Rfilter1 w] l $piece bar 0 guard 0 vias 0]
 set y_filter [expr {$y_bypass + 12.0 + $piece / 2}]
-set count [expr {$filter_count * $pieces}]
+set count [expr {[llength [array names sizes vco_tail,Rfilter*]] * $pieces}]
 set x_first 76.0
-set x_last [expr {$x_first - 2.0 * ($count - 1)}]
 set y_head [resistor_chain $resistor $x_first -2.0 $y_filter $piece $count [list 0 [expr {$count - 1}]]]
 rect metal3 [expr {$x_first - 0.3}] [expr {$y_head - 0.35}] 96.6 [expr {$y_head + 0.28}]
-set diode_top [expr {$y_head + 0.28}]
 stack metal3 metal5 [expr {$diode_x - 1.4}] [expr {$y_head - 0.3}] [expr {$diode_x + 1.4}] [expr {$y_head + 0.23}]
-vbar {metal4 metal5} $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
-rect metal3 [expr {$filtered_x - 0.6}] [expr {$y_head - 0.35}] [expr {$x_last + 0.3}] [expr {$y_head + 0.28}]
+vbar {metal4 metal5} $diode_x [dict get $row_diode busy bias_diode] [expr {$y_head + 0.28}] 3.0
+rect metal3 [expr {$filtered_x - 0.6}] [expr {$y_head - 0.35}] [expr {$x_first - 2.0 * ($count - 1) + 0.3}] [expr {$y_head + 0.28}]
 spot metal3 metal4 $filtered_x [expr {$y_head - 0.05}] 0.25
 
 set filter_caps [llength [array names sizes vco_tail,Cfilter*]]
@@ -884,14 +863,13 @@ foreach unit_n $units_n unit_p $units_p input $inputs {
     lassign $outline([lindex $unit_n 0]) x1 y1 x2 y2
     set gate_low [expr {$y_logic_n + ($y2 - $y1) / 2 + 0.0}]
     lassign $outline([lindex $unit_p 0]) x1 y1 x2 y2
-    set gate_high [expr {$y_logic_p + ($y2 - $y1) / 2 + 0.3}]
     if {[dict exists [dict get $row_p busy] $input]} {
         spot metal3 metal4 $xc [dict get $row_p busy $input] 0.2
     } else {
         set gate_low [expr {$base + 3.0}]
         dict set ports_at $input $xc
     }
-    vbar metal4 $xc $gate_low $gate_high 0.5
+    vbar metal4 $xc $gate_low [expr {$y_logic_p + ($y2 - $y1) / 2 + 0.3}] 0.5
     set xc [expr {$xc + 4.0}]
 }
 
@@ -950,8 +928,7 @@ set vdd_low [expr {$base + 1.5}]
 vbar metal6 -$side_vdd $vdd_low [expr {$hv_top + 7.0}] 6.0
 vbar metal6 $side_vdd $vdd_low $y_strip 6.0
 hbar metal6 -$side_vdd $side_vdd [expr {$hv_top + 4.0}] 6.0
-set vss_high [expr {[lindex $nmos_ties end] + 1.0}]
-vbar metal6 $side_vss [expr {$y_vss_strip - 1.5}] $vss_high 6.0
+vbar metal6 $side_vss [expr {$y_vss_strip - 1.5}] [expr {[lindex $nmos_ties end] + 1.0}] 6.0
 
 # Run the vdd trunk down to the band bias divider
 lassign $bias_vdd x_trunk y_trunk
