@@ -168,9 +168,7 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         rect metal1 $g1 [expr {$gate - 0.105}] $g2 [expr {$gate + 0.45}]
         if {$nf > 1} {rect metal1 $g1 [expr {$under - 0.45}] $g2 [expr {$under + 0.105}]}
         if {$gate_mode eq "rails"} {
-            foreach yr [list [expr {$gate + 0.3}] [expr {$under - 0.3}]] {
-                stack metal1 metal4 [expr {$g1 + 0.05}] [expr {$yr - 0.1}] [expr {$g2 - 0.05}] [expr {$yr + 0.1}]
-            }
+            foreach yr [list [expr {$gate + 0.3}] [expr {$under - 0.3}]] {stack metal1 metal4 [expr {$g1 + 0.05}] [expr {$yr - 0.1}] [expr {$g2 - 0.05}] [expr {$yr + 0.1}]}
             set yb [dict get $busy $g]
             set bar [expr {$pitch > 9.0 ? 1.0 : 0.5}]
             rect metal4 [expr {$xc - $bar}] [expr {$under - 0.45}] [expr {$xc + $bar}] [expr {$gate + 0.45}]
@@ -524,9 +522,7 @@ proc pair_rows {kind device1 device2 source y0} {
         set row [mos_row $order $x0 $y $pitch [list $lower $source $upper] 1.2 0 rails]
         lappend rows $row
         lappend ::source_y($source) [dict get $row busy $source]
-        set left [dict get $row left]
-        set right [dict get $row right]
-        set half [dict get $row half]
+        foreach key {left right half} {set $key [dict get $row $key]}
 
         # Tank bars over the row's halves, tank_n inner so that the bars facing across the middle tie match
         set inner [expr {max(0.85, $half - 2.55)}]
@@ -638,9 +634,7 @@ set filtered_x -125.0
 # Check the thick-oxide devices share one finger
 set hv_l [size vco_tail Mtail l]
 set hv_w [finger Mtail]
-foreach name {Mseg0 Mseg1 Mdiode} {
-    if {[size vco_tail $name l] != $hv_l || [finger $name] != $hv_w} {error "$name differs from Mtail in finger or length"}
-}
+foreach name {Mseg0 Mseg1 Mdiode} {if {[size vco_tail $name l] != $hv_l || [finger $name] != $hv_w} {error "$name differs from Mtail in finger or length"}}
 set hv_nf [size vco_tail Mseg0 ng]
 set tail_units [units_of Mtail $hv_nf]
 if {$tail_units % 2} {error "Mtail needs an even number of $hv_nf-finger units"}
@@ -690,11 +684,10 @@ foreach row $hv_rows {
     set yb [dict get $row busy vdd]
     hbar metal3 -121.0 121.0 $yb 3.5
     foreach x [list -$side_vdd $side_vdd] {spot metal3 metal6 $x $yb 1.5}
-    if {[dict get $row rail] eq "bias_filtered"} {
-        set yr [expr {[dict get $row gate] + 0.3}]
-        rect metal2 [expr {$filtered_x - 0.6}] [expr {$yr - 0.15}] [dict get $row left] [expr {$yr + 0.15}]
-        stack metal2 metal4 [expr {$filtered_x - 0.4}] [expr {$yr - 0.1}] [expr {$filtered_x + 0.4}] [expr {$yr + 0.1}]
-    }
+    if {[dict get $row rail] ne "bias_filtered"} continue
+    set yr [expr {[dict get $row gate] + 0.3}]
+    hbar metal2 [expr {$filtered_x - 0.6}] [dict get $row left] $yr 0.3
+    spot metal2 metal4 $filtered_x $yr 0.4 0.1
 }
 
 # Run the drain spine from the enable switch up through the tail rows
