@@ -650,8 +650,7 @@ set y_switch [expr {$base + 30.5}]
 set switch_rows {}
 foreach name {Mswitch1 Mswitch0} xs {-25.0 25.0} {
     lassign [size vco_tail $name nets] drain gate source
-    set cell [mos sg13_lv_pmos [finger $name] [size vco_tail $name l] [size vco_tail $name ng]]
-    lappend switch_rows [mos_row [list [list $cell $drain $source $gate]] $xs $y_switch 24.0 [list $drain $source] 3.5]
+    lappend switch_rows [mos_row [list [list [mos sg13_lv_pmos [finger $name] [size vco_tail $name l] [size vco_tail $name ng]] $drain $source $gate]] $xs $y_switch 24.0 [list $drain $source] 3.5]
 }
 foreach y [list [expr {$base + 6.5}] [expr {$y_enable + 8.0}] [expr {$y_switch + 8.0}]] {tap n -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]}
 rect nwell -40.0 [expr {$base + 4.0}] 40.0 [expr {$base + 50.0}]
@@ -772,8 +771,7 @@ vbar {metal4 metal5} $diode_x [dict get $row_diode busy bias_diode] [expr {$y_he
 rect metal3 [expr {$filtered_x - 0.6}] [expr {$y_head - 0.35}] [expr {$x_first - 2.0 * ($count - 1) + 0.3}] [expr {$y_head + 0.28}]
 spot metal3 metal4 $filtered_x [expr {$y_head - 0.05}] 0.25
 
-set filter_caps [llength [array names sizes vco_tail,Cfilter*]]
-if {$filter_caps != 8} {error "the filter array is drawn for 8 capacitors, not $filter_caps"}
+if {[count vco_tail Cfilter*] != 8} {error "the filter array is drawn for 8 capacitors, not [count vco_tail Cfilter*]"}
 set capacitor [device cap_cmim w [size vco_tail Cfilter1 w] l [size vco_tail Cfilter1 l]]
 set cap_half [expr {[size vco_tail Cfilter1 w] / 2}]
 set cap_pitch [expr {2 * $cap_half + 5.0}]
@@ -841,12 +839,12 @@ spot metal1 metal3 [expr {$logic_right + 0.5}] [dict get $row_p busy vdd] 0.2
 set x_join [expr {$logic_right + 2.0}]
 foreach net $shared {
     if {$net ni $outputs_n} continue
-    set y1 [dict get $row_n busy $net]
-    set y2 [dict get $row_p busy $net]
-    hbar metal3 $logic_right [expr {$x_join + 0.3}] $y1 0.5
-    hbar metal3 $logic_right [expr {$x_join + 0.3}] $y2 0.5
-    vbar metal4 $x_join $y1 $y2 0.5
-    foreach yb [list $y1 $y2] {spot metal3 metal4 $x_join $yb 0.2}
+    set ends [list [dict get $row_n busy $net] [dict get $row_p busy $net]]
+    vbar metal4 $x_join {*}$ends 0.5
+    foreach yb $ends {
+        hbar metal3 $logic_right [expr {$x_join + 0.3}] $yb 0.5
+        spot metal3 metal4 $x_join $yb 0.2
+    }
     set x_join [expr {$x_join + 1.2}]
 }
 
