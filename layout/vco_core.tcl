@@ -722,8 +722,7 @@ lassign [size vco_tail Mmirror nets] drain gate
 set y [expr {$y_diode + 23.0}]
 set mirror_rows {}
 foreach k {0 1} {
-    set units [list [list $mirror vss $drain $gate] [list $mirror vss $drain $gate]]
-    lappend mirror_rows [mos_row $units -45.5 $y 91.0 [list vss $drain $gate] 2.0]
+    lappend mirror_rows [mos_row [lrepeat 2 [list $mirror vss $drain $gate]] -45.5 $y 91.0 [list vss $drain $gate] 2.0]
     set y [expr {$y + 17.0}]
 }
 set row_reference [mos_row [list [list [mos sg13_lv_nmos [finger Mref] [size vco_tail Mref l] [size vco_tail Mref ng]] vss iref iref]] -45.5 $y 20.0 {vss iref} 3.5]
