@@ -18,19 +18,12 @@ proc read_cell {cell} {
     set handle [open $path]
     foreach line [split [read $handle] "\n"] {
         if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
-        set words [split [regsub -all {\s+} [string trim $rest] " "] " "]
         set params [dict create]
         set nets {}
-        foreach word $words {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nets $word
-            }
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {dict set params [string tolower $key] $value} else {lappend nets $word}
         }
-        dict set params model [lindex $nets end]
-        dict set params nets [lrange $nets 0 end-1]
-        set sizes($cell,$name) $params
+        set sizes($cell,$name) [dict merge $params [dict create model [lindex $nets end] nets [lrange $nets 0 end-1]]]
     }
     close $handle
 }
@@ -45,8 +38,7 @@ proc size {cell name key} {
 }
 
 proc count {cell pattern} {
-    global sizes
-    set found [llength [array names sizes $cell,$pattern]]
+    set found [llength [array names ::sizes $cell,$pattern]]
     if {$found == 0} {error "no device $pattern in $cell"}
     return $found
 }
@@ -60,12 +52,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc grown {layer x1 y1 x2 y2 grow} {
+    rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+}
+
 proc via {cut x1 y1 x2 y2} {
     set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5 via6 metal6} $cut]
     set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7} $cut]
-    set outer [expr {$cut eq "via5" ? 0.35 : 0.05}]
-    rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect $upper [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    grown $lower $x1 $y1 $x2 $y2 0.05
+    grown $upper $x1 $y1 $x2 $y2 [expr {$cut eq "via5" ? 0.35 : 0.05}]
     rect $cut $x1 $y1 $x2 $y2
 }
 
@@ -76,28 +71,27 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-proc hbar {layer x1 x2 y width} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+# Bars and stacks by their centre, on one layer or several
+proc hbar {layers x1 x2 y width} {
+    foreach layer $layers {rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]}
 }
 
-proc vbar {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+proc vbar {layers x y1 y2 width} {
+    foreach layer $layers {rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]}
 }
 
-proc spot {from to x y {half 0.25}} {
-    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc spot {from to x y {half 0.25} {half_y ""}} {
+    if {$half_y eq ""} {set half_y $half}
+    stack $from $to [expr {$x - $half}] [expr {$y - $half_y}] [expr {$x + $half}] [expr {$y + $half_y}]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+proc pin {name layer x1 y1 x2 y2} {probe $name $layer $x1 $y1 $x2 $y2 1}
 
-proc probe {net layer x1 y1 x2 y2} {
+proc probe {net layer x1 y1 x2 y2 {port 0}} {
+    if {$port} {rect $layer $x1 $y1 $x2 $y2}
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $net c $layer
+    if {$port} {port make}
 }
 
 proc place {cell x y {orient 0}} {
@@ -106,15 +100,10 @@ proc place {cell x y {orient 0}} {
 }
 
 proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
-        set grow 0.4
-    } else {
-        set grow 0.07
-    }
-    rect ${kind}sd [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    if {$kind eq "n"} {grown nwell $x1 $y1 $x2 $y2 0.7}
+    grown ${kind}sd $x1 $y1 $x2 $y2 [expr {$kind eq "n" ? 0.4 : 0.07}]
     rect ${kind}sc $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    grown metal1 $x1 $y1 $x2 $y2 0.05
 }
 
 # Generated device cells, with their outline
@@ -132,18 +121,13 @@ proc device {kind args} {
 }
 
 proc mos {kind w l nf {strips 100}} {
-    global params
     set cell [device $kind w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 topc 1 botc [expr {$nf > 1}] viasrc $strips viadrn $strips]
-    set params($cell) [list $kind $w $l $nf $strips]
+    set ::params($cell) [list $kind $w $l $nf $strips]
     return $cell
 }
 
-# Row of MOS units. Each unit is {cell a b g}: a on the even strips (the outer
-# ones), b on the odd strips, g on the gate. Every net of buses gets an M3 bus
-# across the row, over the devices or under them (below 1). A gate goes to its
-# bus, else to the M2 rail over the gates, or with gate_mode stack up to M4.
-# With gate_mode rails both gate straps get via arrays up to M4, joined to the
-# gate's bus by a bar through the unit's middle.
+# Row of MOS units {cell a b g}, with a on the even (outer) strips, b on the odd ones
+# and an M3 bus per net of buses, over the devices or, with below, under them
 proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
     global outline params
     set n [llength $buses]
@@ -152,17 +136,10 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         lassign $outline([lindex $unit 0]) x1 y1 x2 y2
         set half [expr {max($half, ($y2 - $y1) / 2.0)}]
     }
-    set gate [expr {$y + $half - 0.15}]
     set span [expr {$half - 1.1}]
-    set step [expr {2.0 * $span / $n}]
     set busy [dict create]
     for {set i 0} {$i < $n} {incr i} {
-        if {$below} {
-            set yb [expr {$y - $half - 0.3 - $width / 2 - $i * ($width + 0.5)}]
-        } else {
-            set yb [expr {$y - $span + ($i + 0.5) * $step}]
-        }
-        dict set busy [lindex $buses $i] $yb
+        dict set busy [lindex $buses $i] [expr {$below ? $y - $half - 0.3 - $width / 2 - $i * ($width + 0.5) : $y - $span + ($i + 0.5) * (2.0 * $span / $n)}]
     }
     set rail ""
     set xc $x0
@@ -173,38 +150,25 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         lassign $params($cell) kind w l nf strips
         set p [expr {$l + 0.38}]
         lassign $outline($cell) x1 y1 x2 y2
-        set gate [expr {$y + ($y2 - $y1) / 2.0 - 0.15}]
         # The thick-oxide outline reaches 0.25 um past the gate contacts
-        if {[string match *hv* $kind]} {set gate [expr {$gate - 0.25}]}
+        set gate [expr {$y + ($y2 - $y1) / 2.0 - 0.15 - ([string match *hv* $kind] ? 0.25 : 0.0)}]
         place $cell $xc $y
         lappend centers $xc
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
-            set net [expr {$k % 2 == 0 ? $a : $b}]
-            set yb [dict get $busy $net]
-            if {$below} {
-                rect metal2 [expr {$xs - 0.1}] [expr {$yb - 0.2}] [expr {$xs + 0.1}] [expr {$y - $w / 2.0 + 0.5}]
-            }
-            via via2 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
-            if {$strips == 0} {
-                via via1 [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
+            set yb [dict get $busy [expr {$k % 2 == 0 ? $a : $b}]]
+            if {$below} {rect metal2 [expr {$xs - 0.1}] [expr {$yb - 0.2}] [expr {$xs + 0.1}] [expr {$y - $w / 2.0 + 0.5}]}
+            foreach cut [expr {$strips == 0 ? {via2 via1} : {via2}}] {
+                via $cut [expr {$xs - 0.1}] [expr {$yb - $width / 2 + 0.1}] [expr {$xs + 0.1}] [expr {$yb + $width / 2 - 0.1}]
             }
         }
-        set g1 [expr {$xc - ($nf / 2.0 - 0.5) * $p - 0.1}]
-        set g2 [expr {$xc + ($nf / 2.0 - 0.5) * $p + 0.1}]
-        if {$nf == 1} {
-            set g1 [expr {$xc - 0.35}]
-            set g2 [expr {$xc + 0.35}]
-        }
+        set g1 [expr {$nf == 1 ? $xc - 0.35 : $xc - ($nf / 2.0 - 0.5) * $p - 0.1}]
+        set g2 [expr {$nf == 1 ? $xc + 0.35 : $xc + ($nf / 2.0 - 0.5) * $p + 0.1}]
         set under [expr {2 * $y - $gate}]
         rect metal1 $g1 [expr {$gate - 0.105}] $g2 [expr {$gate + 0.45}]
-        if {$nf > 1} {
-            rect metal1 $g1 [expr {$under - 0.45}] $g2 [expr {$under + 0.105}]
-        }
+        if {$nf > 1} {rect metal1 $g1 [expr {$under - 0.45}] $g2 [expr {$under + 0.105}]}
         if {$gate_mode eq "rails"} {
-            foreach yr [list [expr {$gate + 0.3}] [expr {$under - 0.3}]] {
-                stack metal1 metal4 [expr {$g1 + 0.05}] [expr {$yr - 0.1}] [expr {$g2 - 0.05}] [expr {$yr + 0.1}]
-            }
+            foreach yr [list [expr {$gate + 0.3}] [expr {$under - 0.3}]] {stack metal1 metal4 [expr {$g1 + 0.05}] [expr {$yr - 0.1}] [expr {$g2 - 0.05}] [expr {$yr + 0.1}]}
             set yb [dict get $busy $g]
             set bar [expr {$pitch > 9.0 ? 1.0 : 0.5}]
             rect metal4 [expr {$xc - $bar}] [expr {$under - 0.45}] [expr {$xc + $bar}] [expr {$gate + 0.45}]
@@ -223,22 +187,16 @@ proc mos_row {units x0 y pitch buses width {below 0} {gate_mode auto}} {
         set xc [expr {$xc + $pitch}]
     }
     set right [expr {$xc - $pitch / 2.0}]
-    dict for {net yb} $busy {
-        rect metal3 $left [expr {$yb - $width / 2}] $right [expr {$yb + $width / 2}]
-    }
-    if {$rail ne ""} {
-        rect metal2 $left [expr {$gate + 0.15}] $right [expr {$gate + 0.45}]
-    }
-    set bottom [expr {$below ? [dict get $busy [lindex $buses end]] - $width / 2 : $y - $half}]
-    return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom $bottom centers $centers half $half]
+    dict for {net yb} $busy {hbar metal3 $left $right $yb $width}
+    if {$rail ne ""} {rect metal2 $left [expr {$gate + 0.15}] $right [expr {$gate + 0.45}]}
+    return [dict create left $left right $right busy $busy gate $gate rail $rail top [expr {$y + $half}] bottom [expr {$below ? [dict get $busy [lindex $buses end]] - $width / 2 : $y - $half}] centers $centers half $half]
 }
 
 # Resistor pieces in series, with stacks up to M3 on the pieces listed in heads
 proc resistor_chain {cell x0 step y length segments {heads {}}} {
     for {set j 0} {$j < $segments} {incr j} {
         place $cell [expr {$x0 + $j * $step}] $y
-    }
-    for {set j 0} {$j < $segments - 1} {incr j} {
+        if {$j == $segments - 1} break
         set x1 [expr {$x0 + $j * $step}]
         set x2 [expr {$x1 + $step}]
         set side [expr {$j % 2 ? -1 : 1}]
@@ -254,17 +212,13 @@ proc resistor_chain {cell x0 step y length segments {heads {}}} {
     return $y_head
 }
 
-# Draw the varactor with the PDK's KLayout PCell, because Magic's SVaricap
-# fails the PDK's DRC deck (Cnt.j, Gat.f, NW.e1)
-set varactor_w [size vco_varactor CV1 w]
-set varactor_l [size vco_varactor CV1 l]
-set varactor_nx [size vco_varactor CV1 nx]
+# Draw the varactor with the KLayout PCell, because Magic's SVaricap fails Cnt.j, Gat.f and NW.e1
 set script [open $out/varactor.py w]
 puts $script "import pya
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell('varactor_unit')
-unit = layout.create_cell('SVaricap', 'SG13_dev', {'w': '${varactor_w}u', 'l': '${varactor_l}u', 'Nx': $varactor_nx})
+unit = layout.create_cell('SVaricap', 'SG13_dev', {'w': '[size vco_varactor CV1 w]u', 'l': '[size vco_varactor CV1 l]u', 'Nx': [size vco_varactor CV1 nx]})
 top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans()))
 layout.write('$out/varactor.gds')"
 close $script
@@ -272,8 +226,7 @@ exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz 
 gds readonly true
 gds read $out/varactor.gds
 
-# Band bias: off-level divider, its capacitor and the three inverters, drawn
-# in a cell of its own with its lines running up to y = 4 (band) and 11 (off)
+# Band bias cell, with the band lines running up to y = 4 and the off lines to y = 11
 cellname create band_bias
 load band_bias
 set band_x {band0 -4.0 band1 0.0 band2 4.0}
@@ -281,17 +234,13 @@ set off_x {off0 20.7 off1 21.9 off2 23.1}
 set inverters_n {}
 set inverters_p {}
 foreach band {band0 band1 band2} {
-    set found 0
     for {set k 0} {[info exists sizes(vco_band_bank,MNI$k)]} {incr k} {
         if {[lindex [size vco_band_bank MNI$k nets] 1] ne $band} continue
         set off [lindex [size vco_band_bank MNI$k nets] 0]
-        set nmos [mos sg13_lv_nmos [size vco_band_bank MNI$k w] [size vco_band_bank MNI$k l] [size vco_band_bank MNI$k ng]]
-        set pmos [mos sg13_lv_pmos [size vco_band_bank MPI$k w] [size vco_band_bank MPI$k l] [size vco_band_bank MPI$k ng]]
-        lappend inverters_n [list $nmos vss $off $band]
-        lappend inverters_p [list $pmos [lindex [size vco_band_bank MPI$k nets] 2] $off $band]
-        set found 1
+        lappend inverters_n [list [mos sg13_lv_nmos [size vco_band_bank MNI$k w] [size vco_band_bank MNI$k l] [size vco_band_bank MNI$k ng]] vss $off $band]
+        lappend inverters_p [list [mos sg13_lv_pmos [size vco_band_bank MPI$k w] [size vco_band_bank MPI$k l] [size vco_band_bank MPI$k ng]] [lindex [size vco_band_bank MPI$k nets] 2] $off $band]
     }
-    if {!$found} {error "no inverter drives $band"}
+    if {[lsearch -index 3 $inverters_n $band] < 0} {error "no inverter drives $band"}
 }
 set offs {off0 off1 off2}
 set y_n -4.0
@@ -303,22 +252,20 @@ tap p -8.8 [expr {$y_n + 2.6}] 8.8 [expr {$y_n + 2.9}]
 foreach row [list $row_n $row_p] supply [list vss $level] {
     dict for {net yb} [dict get $row busy] {
         if {$net eq $supply} {
-            rect metal3 -8.8 [expr {$yb - 0.25}] 8.8 [expr {$yb + 0.25}]
-            continue
+            hbar metal3 -8.8 8.8 $yb 0.5
+        } else {
+            hbar metal3 -0.3 [expr {[dict get $off_x $net] + 0.3}] $yb 0.5
+            spot metal3 metal4 [dict get $off_x $net] $yb 0.25 0.2
         }
-        set xo [dict get $off_x $net]
-        rect metal3 -0.3 [expr {$yb - 0.25}] [expr {$xo + 0.3}] [expr {$yb + 0.25}]
-        via via3 [expr {$xo - 0.25}] [expr {$yb - 0.2}] [expr {$xo + 0.25}] [expr {$yb + 0.2}]
     }
 }
 foreach x {-8.5 8.5} {
     rect metal1 [expr {$x - 0.3}] [expr {$y_n - 8.0}] [expr {$x + 0.3}] [expr {$y_n + 2.9}]
-    stack metal1 metal3 [expr {$x - 0.25}] [expr {[dict get $row_n busy vss] - 0.2}] [expr {$x + 0.25}] [expr {[dict get $row_n busy vss] + 0.2}]
+    spot metal1 metal3 $x [dict get $row_n busy vss] 0.25 0.2
 }
 set inverter_bottom [expr {[dict get $row_p bottom] - 2.5}]
-tap n -8.8 [expr {$inverter_bottom + 0.5}] 8.8 [expr {$inverter_bottom + 1.5}]
+foreach {x1 x2} {-8.8 8.8 -17.3 -8.8} {tap n $x1 [expr {$inverter_bottom + 0.5}] $x2 [expr {$inverter_bottom + 1.5}]}
 rect nwell -10.0 [expr {$inverter_bottom - 0.5}] 10.0 [expr {$y_p + 3.0}]
-tap n -17.3 [expr {$inverter_bottom + 0.5}] -8.8 [expr {$inverter_bottom + 1.5}]
 rect nwell -18.5 [expr {$inverter_bottom - 0.5}] -9.0 [expr {$inverter_bottom + 2.5}]
 
 set divider [lsort -dictionary [lmap name [array names sizes vco_band_bank,RD*] {lindex [split $name ,] 1}]]
@@ -327,19 +274,14 @@ set piece [expr {[size vco_band_bank RD1 l] / $pieces}]
 set resistor [device rppd w [size vco_band_bank RD1 w] l $piece bar 0 guard 0 vias 0]
 set count [expr {[llength $divider] * $pieces}]
 set x_div [expr {-($count - 1.0)}]
-set y_div [expr {$inverter_bottom - 6.0 - $piece / 2}]
-set taps 0
-foreach name $divider {
-    incr taps
-    if {[lindex [size vco_band_bank $name nets] 1] eq $level} break
-}
-set y_head [resistor_chain $resistor $x_div 2.0 $y_div $piece $count [list 0 [expr {$taps * $pieces - 1}] [expr {$count - 1}]]]
+set taps [expr {[lsearch -exact [lmap name $divider {lindex [size vco_band_bank $name nets] 1}] $level] + 1}]
+set y_head [resistor_chain $resistor $x_div 2.0 [expr {$inverter_bottom - 6.0 - $piece / 2}] $piece $count [list 0 [expr {$taps * $pieces - 1}] [expr {$count - 1}]]]
 set y_rail [expr {$y_head - 3.0}]
 set x_tap [expr {$x_div + 2.0 * ($taps * $pieces - 1)}]
 set x_end [expr {$x_div + 2.0 * ($count - 1)}]
 via via3 [expr {$x_tap - 0.18}] $y_head [expr {$x_tap + 0.18}] [expr {$y_head + 0.23}]
 rect metal4 [expr {$x_tap - 0.3}] [expr {$y_rail - 8.0}] [expr {$x_tap + 0.3}] [expr {[dict get $row_p busy $level] + 0.25}]
-via via3 [expr {$x_tap - 0.25}] [expr {[dict get $row_p busy $level] - 0.2}] [expr {$x_tap + 0.25}] [expr {[dict get $row_p busy $level] + 0.2}]
+spot metal3 metal4 $x_tap [dict get $row_p busy $level] 0.25 0.2
 rect metal3 [expr {$x_div - 0.3}] [expr {$y_rail - 0.3}] [expr {$x_div + 0.3}] [expr {$y_head + 0.28}]
 rect metal3 [expr {$x_end - 0.3}] [expr {$y_rail - 2.3}] [expr {$x_end + 0.3}] [expr {$y_head + 0.28}]
 rect metal3 -45.0 [expr {$y_rail - 0.3}] [expr {$x_div + 0.3}] [expr {$y_rail + 0.3}]
@@ -347,7 +289,7 @@ rect metal3 6.7 [expr {$y_rail - 2.3}] 45.0 [expr {$y_rail - 1.7}]
 set y_vss [dict get $row_n busy vss]
 rect metal4 6.7 [expr {$y_rail - 2.3}] 7.3 [expr {$y_vss + 0.25}]
 via via3 6.75 [expr {$y_rail - 2.25}] 7.25 [expr {$y_rail - 1.75}]
-via via3 6.75 [expr {$y_vss - 0.2}] 7.25 [expr {$y_vss + 0.2}]
+spot metal3 metal4 7.0 $y_vss 0.25 0.2
 rect metal1 -17.6 $y_rail -17.0 [expr {$inverter_bottom + 1.5}]
 stack metal1 metal3 -17.55 [expr {$y_rail - 0.25}] -17.05 [expr {$y_rail + 0.25}]
 
@@ -362,22 +304,15 @@ stack metal3 metal5 $xv [expr {$y_cap - 0.3}] [expr {$xv + 0.5}] [expr {$y_cap +
 rect metal5 [expr {$xv - 0.05}] [expr {$y_cap - 0.45}] [expr {$x_cap - $cap_half}] [expr {$y_cap + 0.45}]
 rect metal6 [expr {$x_tap - 0.8}] [expr {$y_cap - 5.0}] $x_cap [expr {$y_cap - 2.0}]
 stack metal4 metal6 [expr {$x_tap - 0.5}] [expr {$y_cap - 4.5}] [expr {$x_tap + 0.5}] [expr {$y_cap - 3.5}]
-set bias_bottom [expr {$y_cap - $cap_half - 2.0}]
-dict for {band xb} $band_x {
-    rect metal4 [expr {$xb - 0.25}] [expr {$inverter_bottom - 3.0}] [expr {$xb + 0.25}] 4.0
-}
-dict for {off xo} $off_x {
-    rect metal4 [expr {$xo - 0.25}] [expr {[dict get $row_p busy $off] - 0.3}] [expr {$xo + 0.25}] 11.0
-}
+dict for {band xb} $band_x {vbar metal4 $xb [expr {$inverter_bottom - 3.0}] 4.0 0.5}
+dict for {off xo} $off_x {vbar metal4 $xo [expr {[dict get $row_p busy $off] - 0.3}] 11.0 0.5}
 set bias_ports [dict create vdd [list -45.0 $y_rail] vss [list 45.0 [expr {$y_rail - 2.0}]] band_low [expr {$inverter_bottom - 2.5}]]
 
 cellname create vco_core
 load vco_core
 
-# Tank. The coil lands on tank_p and tank_n at the bottom edge, x = 0 is the
-# tank's axis. TopMetal2 stripes run up from the pins over the bank's cap
-# columns (tank_p and tank_n alternate), and every row of tank devices has a
-# TopMetal1 bar per tank net, tied by TopVia2 to each stripe of its net.
+# Tank stripes on TopMetal2 from the coil pins at the bottom edge, x = 0 on the axis.
+# Each row of tank devices has a TopMetal1 bar per net, tied by TopVia2 to its stripes.
 set capacitor [device cap_cmim w [size vco_band_bank CP1 w] l [size vco_band_bank CP1 l]]
 set cap [expr {[lindex $outline($capacitor) 2] - [lindex $outline($capacitor) 0]}]
 set plate [expr {[size vco_band_bank CP1 w] / 2.0 - 0.8}]
@@ -396,9 +331,7 @@ proc tank_bar {net x1 y1 x2 y2} {
     foreach {stripe xl xr tall} $::stripes {
         set a [expr {max($x1, $xl) + 0.5}]
         set b [expr {min($x2, $xr) - 0.5}]
-        if {$stripe eq $net && $b - $a >= 1.9} {
-            via via6 $a [expr {$y1 + 0.35}] $b [expr {$y2 - 0.35}]
-        }
+        if {$stripe eq $net && $b - $a >= 1.9} {via via6 $a [expr {$y1 + 0.35}] $b [expr {$y2 - 0.35}]}
     }
 }
 
@@ -409,43 +342,40 @@ proc riser {x bus bar} {
     via via5 [expr {$x - 0.85}] [expr {$bar - 0.4}] [expr {$x + 0.85}] [expr {$bar + 0.4}]
 }
 
-# Drop from a bank part to a channel track: via2 to an M3 track, a stack to an M4 one
+# Drop from a bank part to a channel track
 proc drop {x y1 track} {
-    global tracks
-    lassign [dict get $tracks $track] yt layer
+    lassign [dict get $::tracks $track] yt layer
     vbar metal2 $x $y1 $yt 0.4
-    if {$layer eq "metal3"} {
-        via via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-    } else {
-        stack metal2 metal4 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-    }
+    spot metal2 $layer $x $yt 0.15
 }
 
-# Bank rows: band2's four units at slots -3 -1 1 3, then band0's unit on the
-# axis and band1's at -3 and 3. A unit at slot s has its switch at s columns
-# and its caps half a column either side (tank_p on the left, except on the axis).
+# Bank rows: band2 at slots -3 -1 1 3, then band0 at 0 and band1 at -3 and 3. A unit's caps sit
+# half a column either side of its switch, tank_p on the left except on the axis.
 set by_band [dict create band0 {} band1 {} band2 {}]
-set bank_units [count vco_band_bank MS*]
-for {set unit 1} {$unit <= $bank_units} {incr unit} {
+for {set unit 1} {$unit <= [count vco_band_bank MS*]} {incr unit} {
     dict lappend by_band [lindex [size vco_band_bank MS$unit nets] 1] $unit
     foreach name [list CP$unit CN$unit] net {tank_p tank_n} {
-        if {[size vco_band_bank $name w] != [size vco_band_bank CP1 w] || [size vco_band_bank $name l] != [size vco_band_bank CP1 l]} {
-            error "$name differs from CP1 in size"
-        }
+        if {[size vco_band_bank $name w] != [size vco_band_bank CP1 w] || [size vco_band_bank $name l] != [size vco_band_bank CP1 l]} {error "$name differs from CP1 in size"}
         if {[lindex [size vco_band_bank $name nets] 0] ne $net} {error "$name must have its top plate on $net"}
     }
     if {[size vco_band_bank MS$unit w] != [size vco_band_bank MS1 w] || [size vco_band_bank MS$unit ng] != $ng} {error "MS$unit differs from MS1"}
 }
-if {[llength [dict get $by_band band0]] != 1 || [llength [dict get $by_band band1]] != 2 || [llength [dict get $by_band band2]] != 4} {
-    error "the bank is drawn for 1, 2 and 4 units on band0, band1 and band2"
-}
+if {[lmap band {band0 band1 band2} {llength [dict get $by_band $band]}] ne {1 2 4}} {error "the bank is drawn for 1, 2 and 4 units on band0, band1 and band2"}
 set y1 [expr {22.0 + $cap / 2}]
 set y2 [expr {$y1 + $cap + 8.0}]
 set bank_top [expr {$y2 + $cap / 2 + 11.6}]
+
+# Channel tracks between the rows, from the verticals on the left to the last drop
 set tracks [dict create]
+set x_vertical [dict create]
 foreach net {off2 band2 vss band0 off0 band1 off1} layer {metal3 metal4 metal3 metal4 metal3 metal4 metal3} k {0 1 2 3 4 5 6} {
-    dict set tracks $net [list [expr {$y1 + $cap / 2 + 1.0 + $k}] $layer]
+    set yt [expr {$y1 + $cap / 2 + 1.0 + $k}]
+    set xv [expr {-4.0 * $column - 8.0 + 0.5 + $k}]
+    dict set tracks $net [list $yt $layer]
+    dict set x_vertical $net $xv
+    hbar $layer [expr {$xv - 0.25}] [expr {$net eq "vss" ? 4.0 * $column + 4.5 : 4.0 * $column - 6.0}] $yt 0.5
 }
+
 set chain_l [size vco_band_bank RP1 l]
 set segments [expr {int(ceil($chain_l / ($cap - 1.5)))}]
 if {$segments % 2 == 0} {incr segments}
@@ -482,15 +412,10 @@ proc bank_unit {unit slot y row} {
         set low [expr {$y - $length / 2 - 0.33}]
         set high [expr {$y + $length / 2 + 0.1}]
         set x_end [expr {$x0 + 2.0 * ($segments - 1)}]
-        if {$row == 1} {
-            stack metal1 metal5 [expr {$x0 - 0.18}] $low [expr {$x0 + 0.18}] [expr {$low + 0.23}]
-            via via1 [expr {$x_end - 0.18}] $high [expr {$x_end + 0.18}] [expr {$high + 0.23}]
-            drop $x_end [expr {$high + 0.1}] $off
-        } else {
-            stack metal1 metal5 [expr {$x_end - 0.18}] $high [expr {$x_end + 0.18}] [expr {$high + 0.23}]
-            via via1 [expr {$x0 - 0.18}] $low [expr {$x0 + 0.18}] [expr {$low + 0.23}]
-            drop $x0 [expr {$low + 0.1}] $off
-        }
+        lassign [expr {$row == 1 ? [list $x0 $low $x_end $high] : [list $x_end $high $x0 $low]}] x_stack y_stack x_drop y_drop
+        stack metal1 metal5 [expr {$x_stack - 0.18}] $y_stack [expr {$x_stack + 0.18}] [expr {$y_stack + 0.23}]
+        via via1 [expr {$x_drop - 0.18}] $y_drop [expr {$x_drop + 0.18}] [expr {$y_drop + 0.23}]
+        drop $x_drop [expr {$y_drop + 0.1}] $off
     }
 
     # Substrate tie beside the switch and the gate rail, both to the channel
@@ -498,41 +423,19 @@ proc bank_unit {unit slot y row} {
     set x_tie [expr {$xs - $column / 2 + $cap / 2 + 0.7}]
     set x_gate [expr {$xs + $column / 2 - $cap / 2 - 0.7}]
     set rail [expr {[dict get $sw gate] + 0.3}]
-    if {$row == 1} {
-        set y_tie [expr {$ys - $half - 1.2}]
-        drop [expr {$xs + 4.0}] $rail $band
-    } else {
-        set y_tie [expr {$ys + $half + 1.4}]
-        rect metal2 $xs [expr {$rail - 0.15}] [expr {$x_gate + 0.2}] [expr {$rail + 0.15}]
-        drop $x_gate $rail $band
-    }
+    set y_tie [expr {$row == 1 ? $ys - $half - 1.2 : $ys + $half + 1.4}]
+    if {$row == 2} {rect metal2 $xs [expr {$rail - 0.15}] [expr {$x_gate + 0.2}] [expr {$rail + 0.15}]}
+    drop [expr {$row == 1 ? $xs + 4.0 : $x_gate}] $rail $band
     tap p [expr {$xs - $switch_w / 2}] [expr {$y_tie - 0.15}] [expr {$xs + $switch_w / 2}] [expr {$y_tie + 0.15}]
     rect metal1 [expr {$x_tie - 0.25}] [expr {$y_tie - 0.2}] [expr {$xs - $switch_w / 2}] [expr {$y_tie + 0.2}]
-    via via1 [expr {$x_tie - 0.15}] [expr {$y_tie - 0.1}] [expr {$x_tie + 0.15}] [expr {$y_tie + 0.1}]
+    spot metal1 metal2 $x_tie $y_tie 0.15 0.1
     drop $x_tie $y_tie vss
     return [list $a [expr {$x_a - $side * $cap / 2 + $side * 2.0}] [dict get $sw busy $a] $c [expr {$x_c + $side * $cap / 2 - $side * 2.0}] [dict get $sw busy $c]]
 }
 
 set bank_probes {}
-foreach unit [dict get $by_band band2] slot {-3 -1 1 3} {
-    lappend bank_probes $unit [bank_unit $unit $slot $y1 1]
-}
-foreach unit [list {*}[dict get $by_band band0] {*}[dict get $by_band band1]] slot {0 -3 3} {
-    lappend bank_probes $unit [bank_unit $unit $slot $y2 2]
-}
-
-# Channel tracks between the rows, from the verticals on the left to the last drop
-set x_left [expr {-4.0 * $column - 8.0}]
-set x_vertical [dict create]
-set k 0
-foreach net {off2 band2 vss band0 off0 band1 off1} {
-    lassign [dict get $tracks $net] yt layer
-    set xv [expr {$x_left + 0.5 + $k}]
-    dict set x_vertical $net $xv
-    set x_right [expr {$net eq "vss" ? 4.0 * $column + 4.5 : 4.0 * $column - 6.0}]
-    hbar $layer [expr {$xv - 0.25}] $x_right $yt 0.5
-    incr k
-}
+foreach unit [dict get $by_band band2] slot {-3 -1 1 3} {lappend bank_probes $unit [bank_unit $unit $slot $y1 1]}
+foreach unit [concat [dict get $by_band band0] [dict get $by_band band1]] slot {0 -3 3} {lappend bank_probes $unit [bank_unit $unit $slot $y2 2]}
 
 # TopMetal1 bars below the bank, each from its net's first stripe to its last
 foreach net {tank_p tank_n} y {0.5 12.5} first {-4 -3} last {2 3} {
@@ -548,9 +451,8 @@ foreach {net xl xr tall} $bank_stripes {
     lappend stripes $net $xl $xr $tall
 }
 
-# Varactors: rows of four a side, mirrored about x = 0, every other row
-# upside down so that neighbouring rows share one TopMetal1 bar per gate net
-# (row 0 has tank_p at the bottom comb), wells on vtune through the axis
+# Varactor rows of four a side, mirrored about the axis and flipped every other row so
+# that neighbouring rows share a gate bar (tank_p under row 0)
 set varactors [count vco_varactor CV*]
 if {$varactors % 2} {error "the varactor count $varactors is odd"}
 set per_row 4
@@ -563,13 +465,9 @@ for {set row 0} {$row < $var_rows} {incr row} {
     set cells [expr {min($per_row, $varactors / 2 - $row * $per_row)}]
     for {set i 0} {$i < $cells} {incr i} {
         set x [expr {-1.0 - 12.05 - $i * 13.55}]
-        if {$row % 2} {
-            place varactor_unit $x [expr {$y + 10.77}] v
-            place varactor_unit [expr {-$x}] [expr {$y + 10.77}] 180
-        } else {
-            place varactor_unit $x $y
-            place varactor_unit [expr {-$x}] $y h
-        }
+        set y_place [expr {$row % 2 ? $y + 10.77 : $y}]
+        place varactor_unit $x $y_place [expr {$row % 2 ? "v" : 0}]
+        place varactor_unit [expr {-$x}] $y_place [expr {$row % 2 ? 180 : "h"}]
         foreach x1 [list $x [expr {-$x - 12.05}]] {
             foreach yc {0.04 10.53} low {-1.55 10.28} high {0.35 12.15} cut {-1.2 10.4} {
                 via via1 [expr {$x1 + 0.8}] [expr {$y + $yc}] [expr {$x1 + 11.25}] [expr {$y + $yc + 0.2}]
@@ -602,9 +500,7 @@ for {set row 0} {$row <= $var_rows} {incr row} {
 set var_top [expr {$var_y0 + ($var_rows - 1) * $var_pitch_y + 12.2}]
 rect metal4 -0.4 [expr {$var_y0 + 4.0}] 0.4 $var_top
 
-# Cross-coupled pairs: four units a device, common centroid, dummies at the
-# ends. The tank buses rise between the units to TopMetal1 bars over the
-# halves of the row.
+# Cross-coupled pairs, four units a device in common centroid with dummies at the ends
 proc pair_rows {kind device1 device2 source y0} {
     global source_columns
     set ng [size vco_pair $device1 ng]
@@ -612,13 +508,11 @@ proc pair_rows {kind device1 device2 source y0} {
     set finger [expr {[size vco_pair $device1 w] / $ng}]
     set length [size vco_pair $device1 l]
     set nf [expr {$ng / 4}]
-    # Give the unit strips Metal2 only at their bus, because full Metal2
-    # strips double the drain-to-source capacitance
+    # Keep Metal2 off the unit strips but at their bus, because it doubles the drain-source capacitance
     set unit [mos $kind $finger $length $nf 0]
-    set dummy [mos $kind $finger $length 2]
     set a [list $unit $source tank_p tank_n]
     set b [list $unit $source tank_n tank_p]
-    set d [list $dummy $source $source $source]
+    set d [list [mos $kind $finger $length 2] $source $source $source]
     set pitch [expr {$nf * ($length + 0.38) + 2.0}]
     set x0 [expr {-2.5 * $pitch}]
     set height [expr {$finger + 3.0}]
@@ -628,13 +522,9 @@ proc pair_rows {kind device1 device2 source y0} {
         set row [mos_row $order $x0 $y $pitch [list $lower $source $upper] 1.2 0 rails]
         lappend rows $row
         lappend ::source_y($source) [dict get $row busy $source]
-        set left [dict get $row left]
-        set right [dict get $row right]
-        set half [dict get $row half]
+        foreach key {left right half} {set $key [dict get $row $key]}
 
-        # Tank bars over the halves of the row, each over its own bus, tank_n
-        # on the inner halves so that the bars facing each other across the
-        # middle tie are of one net
+        # Tank bars over the row's halves, tank_n inner so that the bars facing across the middle tie match
         set inner [expr {max(0.85, $half - 2.55)}]
         set bar($lower) [expr {$y - ($half + 0.1 + $inner) / 2}]
         set bar($upper) [expr {$y + ($half + 0.1 + $inner) / 2}]
@@ -649,15 +539,9 @@ proc pair_rows {kind device1 device2 source y0} {
         # Feed each gate bar straight from the tank bar over it as well
         foreach xc [dict get $row centers] unit $order {
             set gate [lindex $unit 3]
-            if {$gate eq $lower} {
-                set low [expr {$y - $half + 0.65}]
-                set high [expr {$y - $inner - 0.35}]
-            } elseif {$gate eq $upper} {
-                set low [expr {$y + $inner + 0.35}]
-                set high [expr {$y + $half - 0.65}]
-            } else {
-                continue
-            }
+            if {$gate ni [list $lower $upper]} continue
+            set low [expr {$gate eq $lower ? $y - $half + 0.65 : $y + $inner + 0.35}]
+            set high [expr {$gate eq $lower ? $y - $inner - 0.35 : $y + $half - 0.65}]
             stack metal4 metal5 [expr {$xc - 0.4}] $low [expr {$xc + 0.4}] $high
             via via5 [expr {$xc - 0.35}] $low [expr {$xc + 0.35}] $high
         }
@@ -671,9 +555,7 @@ proc pair_rows {kind device1 device2 source y0} {
         } else {
             set yb [dict get $row busy $source]
             rect metal3 [expr {$left - 1.4}] [expr {$yb - 0.6}] [expr {$right + 1.4}] [expr {$yb + 0.6}]
-            foreach x [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
-                stack metal1 metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
-            }
+            foreach x [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {spot metal1 metal3 $x $yb 0.3}
         }
     }
 
@@ -681,29 +563,20 @@ proc pair_rows {kind device1 device2 source y0} {
     set left [expr {[dict get [lindex $rows 0] left] - 1.0}]
     set right [expr {[dict get [lindex $rows 0] right] + 1.0}]
     set ties [list [expr {$y0 - $height / 2}] [expr {$y0 + $height / 2}] [expr {$y0 + 1.5 * $height}]]
-    foreach y $ties {
-        tap [expr {$kind eq "sg13_lv_nmos" ? "p" : "n"}] $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-    }
+    foreach y $ties {tap [expr {$kind eq "sg13_lv_nmos" ? "p" : "n"}] $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]}
     set rail [expr {$kind eq "sg13_lv_nmos" ? 1.0 : 0.3}]
-    foreach x [list $left $right] {
-        rect metal1 [expr {$x - $rail}] [lindex $ties 0] [expr {$x + $rail}] [lindex $ties end]
-    }
-    if {$kind ne "sg13_lv_nmos"} {
-        rect nwell [expr {$left - 1.0}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + 1.0}] [expr {[lindex $ties end] + 1.0}]
-    }
+    foreach x [list $left $right] {rect metal1 [expr {$x - $rail}] [lindex $ties 0] [expr {$x + $rail}] [lindex $ties end]}
+    if {$kind ne "sg13_lv_nmos"} {rect nwell [expr {$left - 1.0}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + 1.0}] [expr {[lindex $ties end] + 1.0}]}
     return [list [expr {$left - $rail}] [expr {[lindex $ties 0] - 1.0}] [expr {$right + $rail}] [expr {[lindex $ties end] + 1.0}] $ties]
 }
 
-# The NMOS source current leaves each row through Via2 columns between the
-# units, on Metal2 down to the vss strip (M2 to M5) under the rows
+# Carry the NMOS source current on Metal2 columns between the units down to the vss strip
 set source_columns [dict create]
 set y_vss_strip [expr {$var_top + 2.1}]
 set nmos_box [pair_rows sg13_lv_nmos MN1 MN2 vss [expr {$y_vss_strip + 2.5 + ([size vco_pair MN1 w] / [size vco_pair MN1 ng] + 3.0) / 2}]]
 dict for {xz yb} $source_columns {
     vbar metal2 $xz [expr {$y_vss_strip - 1.5}] [expr {$yb + 0.6}] 1.0
-    foreach y [lindex $nmos_box 4] {
-        via via1 [expr {$xz - 0.4}] [expr {$y - 0.1}] [expr {$xz + 0.4}] [expr {$y + 0.1}]
-    }
+    foreach y [lindex $nmos_box 4] {spot metal1 metal2 $xz $y 0.4 0.1}
 }
 stack metal2 metal5 [expr {[lindex $nmos_box 0] - 1.0}] [expr {$y_vss_strip - 1.5}] [expr {4.0 * $column + 4.5}] [expr {$y_vss_strip + 1.5}]
 set pmos_box [pair_rows sg13_lv_pmos MP1 MP2 top [expr {[lindex $nmos_box 3] + 6.0}]]
@@ -711,36 +584,26 @@ set pmos_box [pair_rows sg13_lv_pmos MP1 MP2 top [expr {[lindex $nmos_box 3] + 6
 # vss from the strip down to the bank's channel on the right
 set x_vss [expr {4.0 * $column + 3.5}]
 vbar metal4 $x_vss [lindex [dict get $tracks vss] 0] $y_vss_strip 1.6
-via via3 [expr {$x_vss - 0.7}] [expr {[lindex [dict get $tracks vss] 0] - 0.2}] [expr {$x_vss + 0.7}] [expr {[lindex [dict get $tracks vss] 0] + 0.2}]
+spot metal3 metal4 $x_vss [lindex [dict get $tracks vss] 0] 0.7 0.2
 
 # TopMetal2 stripes and the coil pins
-set pair_top [lindex $pmos_box 3]
 foreach {net xl xr tall} $bank_stripes {net xn1 xn2 -} $stripes {
     rect metal7 $xl 0.0 $xr $bank_top
-    if {$tall} {rect metal7 $xn1 $bank_top $xn2 $pair_top}
+    if {$tall} {rect metal7 $xn1 $bank_top $xn2 [lindex $pmos_box 3]}
 }
-foreach {net xl xr tall} [lrange $bank_stripes 12 19] {
-    pin $net metal7 $xl 0.0 $xr 3.0
-}
+foreach {net xl xr tall} [lrange $bank_stripes 12 19] {pin $net metal7 $xl 0.0 $xr 3.0}
 
 # Band bias behind the bank on the left, turned over so its lines run down
 set bias_x [expr {-3.0 * $column + 8.7}]
 set bias_y [expr {$bank_top + 12.0}]
 place band_bias $bias_x $bias_y 180
-set bias_top [expr {$bias_y - $bias_bottom}]
 set jog_y [expr {$bank_top - 0.5}]
 foreach net {band0 band1 band2 off0 off1 off2} {
     set xv [dict get $x_vertical $net]
-    if {[string match band* $net]} {
-        set xl [expr {$bias_x - [dict get $band_x $net]}]
-        set y_end [expr {$bias_y - 4.0}]
-    } else {
-        set xl [expr {$bias_x - [dict get $off_x $net]}]
-        set y_end [expr {$bias_y - 11.0}]
-    }
+    set xl [expr {$bias_x - [dict get [dict merge $band_x $off_x] $net]}]
     drop $xv $jog_y $net
     hbar metal3 $xv $xl $jog_y 0.5
-    vbar metal4 $xl $jog_y $y_end 0.5
+    vbar metal4 $xl $jog_y [expr {$bias_y - ([string match band* $net] ? 4.0 : 11.0)}] 0.5
     spot metal2 metal3 $xv $jog_y 0.15
     spot metal3 metal4 $xl $jog_y 0.2
     set jog_y [expr {$jog_y - 1.0}]
@@ -753,10 +616,9 @@ hbar metal3 $xv [expr {$bias_x - $xb}] $y_bias_vss 0.6
 spot metal2 metal3 $xv $y_bias_vss 0.15
 lassign [dict get $bias_ports vdd] xb yb
 set bias_vdd [list [expr {$bias_x - $xb}] [expr {$bias_y - $yb}]]
+
 # Tail block above the PMOS pair
-proc finger {name} {
-    expr {[size vco_tail $name w] / [size vco_tail $name ng]}
-}
+proc finger {name} {expr {[size vco_tail $name w] / [size vco_tail $name ng]}}
 
 proc units_of {name per} {
     set ng [size vco_tail $name ng]
@@ -764,7 +626,7 @@ proc units_of {name per} {
     return [expr {$ng / $per}]
 }
 
-set base [expr {max([lindex $pmos_box 3], $bias_top + 2.0)}]
+set base [expr {max([lindex $pmos_box 3], $bias_y - ($y_cap - $cap_half - 2.0) + 2.0)}]
 set side_vdd 118.0
 set side_vss 130.0
 set filtered_x -125.0
@@ -772,9 +634,7 @@ set filtered_x -125.0
 # Check the thick-oxide devices share one finger
 set hv_l [size vco_tail Mtail l]
 set hv_w [finger Mtail]
-foreach name {Mseg0 Mseg1 Mdiode} {
-    if {[size vco_tail $name l] != $hv_l || [finger $name] != $hv_w} {error "$name differs from Mtail in finger or length"}
-}
+foreach name {Mseg0 Mseg1 Mdiode} {if {[size vco_tail $name l] != $hv_l || [finger $name] != $hv_w} {error "$name differs from Mtail in finger or length"}}
 set hv_nf [size vco_tail Mseg0 ng]
 set tail_units [units_of Mtail $hv_nf]
 if {$tail_units % 2} {error "Mtail needs an even number of $hv_nf-finger units"}
@@ -782,22 +642,17 @@ if {[units_of Mseg1 $hv_nf] != 2} {error "Mseg1 must be two $hv_nf-finger units"
 set hv_unit [mos sg13_hv_pmos $hv_w $hv_l $hv_nf]
 set diode_nf [expr {[size vco_tail Mdiode ng] / 2}]
 if {$diode_nf % 2} {error "Mdiode needs two units of an even finger count"}
-set diode_unit [mos sg13_hv_pmos $hv_w $hv_l $diode_nf]
 
 # Place the enable and trim switches
 set y_enable [expr {$base + 14.5}]
-set enable [mos sg13_lv_pmos [finger Menable] [size vco_tail Menable l] [size vco_tail Menable ng]]
-set row_enable [mos_row [list [list $enable tail_drain top switch_gate]] 0.0 $y_enable 60.0 {top tail_drain} 3.5]
+set row_enable [mos_row [list [list [mos sg13_lv_pmos [finger Menable] [size vco_tail Menable l] [size vco_tail Menable ng]] tail_drain top switch_gate]] 0.0 $y_enable 60.0 {top tail_drain} 3.5]
 set y_switch [expr {$base + 30.5}]
 set switch_rows {}
 foreach name {Mswitch1 Mswitch0} xs {-25.0 25.0} {
     lassign [size vco_tail $name nets] drain gate source
-    set cell [mos sg13_lv_pmos [finger $name] [size vco_tail $name l] [size vco_tail $name ng]]
-    lappend switch_rows [mos_row [list [list $cell $drain $source $gate]] $xs $y_switch 24.0 [list $drain $source] 3.5]
+    lappend switch_rows [mos_row [list [list [mos sg13_lv_pmos [finger $name] [size vco_tail $name l] [size vco_tail $name ng]] $drain $source $gate]] $xs $y_switch 24.0 [list $drain $source] 3.5]
 }
-foreach y [list [expr {$base + 6.5}] [expr {$y_enable + 8.0}] [expr {$y_switch + 8.0}]] {
-    tap n -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]
-}
+foreach y [list [expr {$base + 6.5}] [expr {$y_enable + 8.0}] [expr {$y_switch + 8.0}]] {tap n -38.0 [expr {$y - 0.15}] 38.0 [expr {$y + 0.15}]}
 rect nwell -40.0 [expr {$base + 4.0}] 40.0 [expr {$base + 50.0}]
 
 # Place the thick-oxide rows (tail, segments, diode)
@@ -805,7 +660,7 @@ set hv_pitch 115.0
 set hv_rows {}
 set y [expr {$base + 58.5}]
 set plan [lrepeat [expr {$tail_units / 2}] [list $hv_unit tail_drain bias_filtered 2]]
-lappend plan [list $hv_unit seg1_drain bias_filtered 2] [list $hv_unit seg0_drain bias_filtered 1] [list $diode_unit bias_diode bias_diode 2]
+lappend plan [list $hv_unit seg1_drain bias_filtered 2] [list $hv_unit seg0_drain bias_filtered 1] [list [mos sg13_hv_pmos $hv_w $hv_l $diode_nf] bias_diode bias_diode 2]
 foreach row $plan {
     lassign $row cell drain gate units
     set x0 [expr {$units == 2 ? -$hv_pitch / 2 : $hv_pitch / 2}]
@@ -819,9 +674,7 @@ set hv_bottom [expr {$base + 50.5}]
 set hv_top [expr {$y_diode + 8.0}]
 for {set y $hv_bottom} {$y <= $hv_top + 0.1} {set y [expr {$y + 16.0}]} {
     tap n -121.0 [expr {$y - 0.15}] 121.0 [expr {$y + 0.15}]
-    foreach x [list -$side_vdd $side_vdd] {
-        spot metal1 metal6 $x $y 0.6
-    }
+    foreach x [list -$side_vdd $side_vdd] {spot metal1 metal6 $x $y 0.6}
 }
 rect nwell -122.0 [expr {$hv_bottom - 1.0}] 122.0 [expr {$hv_top + 1.0}]
 
@@ -829,40 +682,25 @@ rect nwell -122.0 [expr {$hv_bottom - 1.0}] 122.0 [expr {$hv_top + 1.0}]
 foreach row $hv_rows {
     set yb [dict get $row busy vdd]
     hbar metal3 -121.0 121.0 $yb 3.5
-    foreach x [list -$side_vdd $side_vdd] {
-        stack metal3 metal6 [expr {$x - 1.5}] [expr {$yb - 1.5}] [expr {$x + 1.5}] [expr {$yb + 1.5}]
-    }
-    if {[dict get $row rail] eq "bias_filtered"} {
-        set yr [expr {[dict get $row gate] + 0.3}]
-        rect metal2 [expr {$filtered_x - 0.6}] [expr {$yr - 0.15}] [dict get $row left] [expr {$yr + 0.15}]
-        stack metal2 metal4 [expr {$filtered_x - 0.4}] [expr {$yr - 0.1}] [expr {$filtered_x + 0.4}] [expr {$yr + 0.1}]
-    }
+    foreach x [list -$side_vdd $side_vdd] {spot metal3 metal6 $x $yb 1.5}
+    if {[dict get $row rail] ne "bias_filtered"} continue
+    set yr [expr {[dict get $row gate] + 0.3}]
+    hbar metal2 [expr {$filtered_x - 0.6}] [dict get $row left] $yr 0.3
+    spot metal2 metal4 $filtered_x $yr 0.4 0.1
 }
 
 # Run the drain spine from the enable switch up through the tail rows
-set spine_top [dict get [lindex $tail_rows end] busy tail_drain]
 set spine_bottom [dict get $row_enable busy tail_drain]
-vbar metal4 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
-vbar metal5 0.0 [expr {$spine_bottom - 1.75}] [expr {$spine_top + 1.75}] 8.0
-foreach row [list $row_enable {*}$tail_rows] {
-    set yb [dict get $row busy tail_drain]
-    stack metal3 metal5 -3.7 [expr {$yb - 1.5}] 3.7 [expr {$yb + 1.5}]
-}
-foreach row $switch_rows xs {-25.0 25.0} {
-    set yb [dict get $row busy tail_drain]
-    hbar metal3 $xs 0.0 $yb 3.5
-    stack metal3 metal5 -3.7 [expr {$yb - 1.5}] 3.7 [expr {$yb + 1.5}]
-}
+vbar {metal4 metal5} 0.0 [expr {$spine_bottom - 1.75}] [expr {[dict get [lindex $tail_rows end] busy tail_drain] + 1.75}] 8.0
+foreach row [list $row_enable {*}$tail_rows {*}$switch_rows] {spot metal3 metal5 0.0 [dict get $row busy tail_drain] 3.7 1.5}
+foreach row $switch_rows xs {-25.0 25.0} {hbar metal3 $xs 0.0 [dict get $row busy tail_drain] 3.5}
 
 # Route the segment drains to their switches
 foreach row $switch_rows xs {-25.0 25.0} net {seg1_drain seg0_drain} target [list $row_seg1 $row_seg0] {
     set y1 [dict get $row busy $net]
     set y2 [dict get $target busy $net]
-    vbar metal4 $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
-    vbar metal5 $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
-    foreach yb [list $y1 $y2] {
-        stack metal3 metal5 [expr {$xs - 1.7}] [expr {$yb - 1.5}] [expr {$xs + 1.7}] [expr {$yb + 1.5}]
-    }
+    vbar {metal4 metal5} $xs [expr {$y1 - 1.75}] [expr {$y2 + 1.75}] 4.0
+    foreach yb [list $y1 $y2] {spot metal3 metal5 $xs $yb 1.7 1.5}
 }
 
 # Strap top from the pair's source buses to the enable switch
@@ -874,28 +712,23 @@ foreach side {-1 1} {
         rect metal3 [expr {$xs - 1.5}] [expr {$yb - 0.4}] [expr {$xs + 1.5}] [expr {$yb + 0.4}]
         stack metal3 metal5 [expr {$xs - 1.4}] [expr {$yb - 0.3}] [expr {$xs + 1.4}] [expr {$yb + 0.3}]
     }
-    stack metal3 metal5 [expr {$xs - 1.4}] [expr {$y_top - 1.5}] [expr {$xs + 1.4}] [expr {$y_top + 1.5}]
-    vbar metal4 $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
-    vbar metal5 $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
+    spot metal3 metal5 $xs $y_top 1.4 1.5
+    vbar {metal4 metal5} $xs [expr {[lindex $source_y(top) 0] - 0.45}] [expr {$y_top + 1.75}] 3.0
 }
 
 # Place the mirror, its reference and the bypass switch
-set mirror_units [units_of Mmirror 4]
-set mirror [mos sg13_lv_nmos [finger Mmirror] [size vco_tail Mmirror l] $mirror_units]
-set reference [mos sg13_lv_nmos [finger Mref] [size vco_tail Mref l] [size vco_tail Mref ng]]
-set bypass [mos sg13_lv_nmos [finger Mbypass] [size vco_tail Mbypass l] [size vco_tail Mbypass ng]]
+set mirror [mos sg13_lv_nmos [finger Mmirror] [size vco_tail Mmirror l] [units_of Mmirror 4]]
 lassign [size vco_tail Mmirror nets] drain gate
 set y [expr {$y_diode + 23.0}]
 set mirror_rows {}
 foreach k {0 1} {
-    set units [list [list $mirror vss $drain $gate] [list $mirror vss $drain $gate]]
-    lappend mirror_rows [mos_row $units -45.5 $y 91.0 [list vss $drain $gate] 2.0]
+    lappend mirror_rows [mos_row [lrepeat 2 [list $mirror vss $drain $gate]] -45.5 $y 91.0 [list vss $drain $gate] 2.0]
     set y [expr {$y + 17.0}]
 }
-set row_reference [mos_row [list [list $reference vss iref iref]] -45.5 $y 20.0 {vss iref} 3.5]
+set row_reference [mos_row [list [list [mos sg13_lv_nmos [finger Mref] [size vco_tail Mref l] [size vco_tail Mref ng]] vss iref iref]] -45.5 $y 20.0 {vss iref} 3.5]
 set y_bypass [expr {$y + 16.0}]
 lassign [size vco_tail Mbypass nets] drain gate source
-set row_bypass [mos_row [list [list $bypass $drain $source $gate]] 45.5 $y_bypass 30.0 [list $drain $source] 1.2]
+set row_bypass [mos_row [list [list [mos sg13_lv_nmos [finger Mbypass] [size vco_tail Mbypass l] [size vco_tail Mbypass ng]] $drain $source $gate]] 45.5 $y_bypass 30.0 [list $drain $source] 1.2]
 set nmos_ties [list [expr {$y_diode + 15.0}] [expr {$y_diode + 31.5}] [expr {$y_diode + 48.5}] [expr {$y_diode + 65.0}] [expr {$y_bypass + 5.5}]]
 foreach y $nmos_ties {
     tap p -93.0 [expr {$y - 0.15}] 133.0 [expr {$y + 0.15}]
@@ -909,9 +742,8 @@ foreach row [list {*}$mirror_rows $row_reference] {
     hbar metal3 -96.0 [dict get $row left] $yb 1.0
     spot metal3 metal4 -95.0 $yb 0.3
 }
-set iref_low [dict get [lindex $mirror_rows 0] busy iref]
 set iref_high [dict get $row_reference busy iref]
-vbar metal4 -95.0 [expr {$iref_low - 0.5}] [expr {$iref_high + 2.0}] 1.0
+vbar metal4 -95.0 [expr {[dict get [lindex $mirror_rows 0] busy iref] - 0.5}] [expr {$iref_high + 2.0}] 1.0
 
 # Raise bias_diode from the diode row to the filter chain
 set diode_x 95.0
@@ -927,23 +759,18 @@ spot metal3 metal4 $filtered_x $yb 0.4
 # Draw the filter chain and its capacitors
 set pieces 10
 set piece [expr {[size vco_tail Rfilter1 l] / $pieces}]
-set filter_count [llength [array names sizes vco_tail,Rfilter*]]
 set resistor [device rppd w [size vco_tail Rfilter1 w] l $piece bar 0 guard 0 vias 0]
 set y_filter [expr {$y_bypass + 12.0 + $piece / 2}]
-set count [expr {$filter_count * $pieces}]
+set count [expr {[llength [array names sizes vco_tail,Rfilter*]] * $pieces}]
 set x_first 76.0
-set x_last [expr {$x_first - 2.0 * ($count - 1)}]
 set y_head [resistor_chain $resistor $x_first -2.0 $y_filter $piece $count [list 0 [expr {$count - 1}]]]
 rect metal3 [expr {$x_first - 0.3}] [expr {$y_head - 0.35}] 96.6 [expr {$y_head + 0.28}]
-set diode_top [expr {$y_head + 0.28}]
 stack metal3 metal5 [expr {$diode_x - 1.4}] [expr {$y_head - 0.3}] [expr {$diode_x + 1.4}] [expr {$y_head + 0.23}]
-vbar metal4 $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
-vbar metal5 $diode_x [dict get $row_diode busy bias_diode] $diode_top 3.0
-rect metal3 [expr {$filtered_x - 0.6}] [expr {$y_head - 0.35}] [expr {$x_last + 0.3}] [expr {$y_head + 0.28}]
+vbar {metal4 metal5} $diode_x [dict get $row_diode busy bias_diode] [expr {$y_head + 0.28}] 3.0
+rect metal3 [expr {$filtered_x - 0.6}] [expr {$y_head - 0.35}] [expr {$x_first - 2.0 * ($count - 1) + 0.3}] [expr {$y_head + 0.28}]
 spot metal3 metal4 $filtered_x [expr {$y_head - 0.05}] 0.25
 
-set filter_caps [llength [array names sizes vco_tail,Cfilter*]]
-if {$filter_caps != 8} {error "the filter array is drawn for 8 capacitors, not $filter_caps"}
+if {[count vco_tail Cfilter*] != 8} {error "the filter array is drawn for 8 capacitors, not [count vco_tail Cfilter*]"}
 set capacitor [device cap_cmim w [size vco_tail Cfilter1 w] l [size vco_tail Cfilter1 l]]
 set cap_half [expr {[size vco_tail Cfilter1 w] / 2}]
 set cap_pitch [expr {2 * $cap_half + 5.0}]
@@ -951,13 +778,9 @@ set y_cap [expr {$y_filter + $piece / 2 + 12.0 + $cap_half}]
 set cap_xs [list [expr {-1.5 * $cap_pitch}] [expr {-0.5 * $cap_pitch}] [expr {0.5 * $cap_pitch}] [expr {1.5 * $cap_pitch}]]
 set cap_ys [list $y_cap [expr {$y_cap + $cap_pitch}]]
 foreach yc $cap_ys {
-    foreach xc $cap_xs {
-        place $capacitor $xc $yc
-    }
+    foreach xc $cap_xs {place $capacitor $xc $yc}
     hbar metal6 [lindex $cap_xs 0] [lindex $cap_xs end] $yc 4.0
-    foreach xc [lrange $cap_xs 1 end] {
-        rect metal5 [expr {$xc - $cap_pitch + $cap_half - 0.5}] [expr {$yc - 10.0}] [expr {$xc - $cap_half + 0.5}] [expr {$yc + 10.0}]
-    }
+    foreach xc [lrange $cap_xs 1 end] {rect metal5 [expr {$xc - $cap_pitch + $cap_half - 0.5}] [expr {$yc - 10.0}] [expr {$xc - $cap_half + 0.5}] [expr {$yc + 10.0}]}
 }
 foreach xc $cap_xs {
     vbar metal6 $xc [lindex $cap_ys 0] [lindex $cap_ys 1] 4.0
@@ -979,11 +802,7 @@ set logic_columns {
     {Mtrim0an Mtrim0ap} {Mtrim1an Mtrim1ap} {Mlogic1n Mlogic1p} {Mlogic2n Mlogic2p}
     {Mlogic3n Mlogic3p} {Mdischarge Mcharge} {Mdelay1n Mdelay1p} {Mdelay2n Mdelay2p} {Mdelay3n Mdelay3p}
 }
-set units_n {}
-set units_p {}
-set inputs {}
-set outputs_n {}
-set outputs_p {}
+foreach name {units_n units_p inputs outputs_n outputs_p shared ports_at} {set $name {}}
 foreach column $logic_columns {
     lassign $column name_n name_p
     lassign [size vco_tail $name_n nets] drain_n gate_n source_n
@@ -995,10 +814,7 @@ foreach column $logic_columns {
     if {$drain_n ni $outputs_n} {lappend outputs_n $drain_n}
     if {$drain_p ni $outputs_p} {lappend outputs_p $drain_p}
 }
-set shared {}
-foreach net [concat $outputs_n $outputs_p] {
-    if {$net ni $shared} {lappend shared $net}
-}
+foreach net [concat $outputs_n $outputs_p] {if {$net ni $shared} {lappend shared $net}}
 set x_logic 62.0
 set y_logic_n [expr {$base + 18.5}]
 set y_logic_p [expr {$base + 38.5}]
@@ -1022,31 +838,28 @@ spot metal1 metal3 [expr {$logic_right + 0.5}] [dict get $row_p busy vdd] 0.2
 set x_join [expr {$logic_right + 2.0}]
 foreach net $shared {
     if {$net ni $outputs_n} continue
-    set y1 [dict get $row_n busy $net]
-    set y2 [dict get $row_p busy $net]
-    hbar metal3 $logic_right [expr {$x_join + 0.3}] $y1 0.5
-    hbar metal3 $logic_right [expr {$x_join + 0.3}] $y2 0.5
-    vbar metal4 $x_join $y1 $y2 0.5
-    foreach yb [list $y1 $y2] {spot metal3 metal4 $x_join $yb 0.2}
+    set ends [list [dict get $row_n busy $net] [dict get $row_p busy $net]]
+    vbar metal4 $x_join {*}$ends 0.5
+    foreach yb $ends {
+        hbar metal3 $logic_right [expr {$x_join + 0.3}] $yb 0.5
+        spot metal3 metal4 $x_join $yb 0.2
+    }
     set x_join [expr {$x_join + 1.2}]
 }
 
 # Run each gate line from the NMOS to the PMOS, tapped on its input
-set ports_at {}
 set xc $x_logic
 foreach unit_n $units_n unit_p $units_p input $inputs {
     lassign $outline([lindex $unit_n 0]) x1 y1 x2 y2
     set gate_low [expr {$y_logic_n + ($y2 - $y1) / 2 + 0.0}]
     lassign $outline([lindex $unit_p 0]) x1 y1 x2 y2
-    set gate_high [expr {$y_logic_p + ($y2 - $y1) / 2 + 0.3}]
     if {[dict exists [dict get $row_p busy] $input]} {
-        set yb [dict get $row_p busy $input]
-        via via3 [expr {$xc - 0.2}] [expr {$yb - 0.2}] [expr {$xc + 0.2}] [expr {$yb + 0.2}]
+        spot metal3 metal4 $xc [dict get $row_p busy $input] 0.2
     } else {
         set gate_low [expr {$base + 3.0}]
         dict set ports_at $input $xc
     }
-    vbar metal4 $xc $gate_low $gate_high 0.5
+    vbar metal4 $xc $gate_low [expr {$y_logic_p + ($y2 - $y1) / 2 + 0.3}] 0.5
     set xc [expr {$xc + 4.0}]
 }
 
@@ -1057,12 +870,8 @@ proc gate_link {x y_out bus_end row rail_end} {
     hbar metal3 $bus_end $x $y_out 0.5
     spot metal3 metal4 $x $y_out 0.2
     vbar metal4 $x [expr {min($y_out, $rail) - 0.25}] [expr {max($y_out, $rail) + 0.25}] 0.5
-    if {$rail_end eq ""} {
-        spot metal3 metal4 $x $rail 0.2
-    } else {
-        hbar metal2 $rail_end $x $rail 0.3
-        spot metal2 metal4 $x $rail 0.2
-    }
+    if {$rail_end ne ""} {hbar metal2 $rail_end $x $rail 0.3}
+    spot [expr {$rail_end eq "" ? "metal3" : "metal2"}] metal4 $x $rail 0.2
 }
 gate_link 52.0 [dict get $row_n busy switch_gate] $logic_left $row_enable 30.0
 gate_link 48.0 [dict get $row_n busy trim0_n] $logic_left [lindex $switch_rows 1] 37.0
@@ -1104,15 +913,12 @@ rect metal6 [expr {$x_cdelay - 1.5}] [expr {$y_cdelay - 1.5}] [expr {$x_node + 1
 rect metal5 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 2.0}] [expr {$x_cdelay - $delay_cap_half + 0.5}] [expr {$y_cdelay + 2.0}]
 stack metal5 metal6 [expr {$side_vss - 1.0}] [expr {$y_cdelay - 1.5}] [expr {$side_vss + 1.0}] [expr {$y_cdelay + 1.5}]
 
-# Draw the supply columns on TopMetal1, vdd on both sides of the tail block
-# and vss on the right from the pair's strip to the mirror
+# Draw the TopMetal1 supply columns, vdd beside the tail block and vss from the pair's strip
 set vdd_low [expr {$base + 1.5}]
 vbar metal6 -$side_vdd $vdd_low [expr {$hv_top + 7.0}] 6.0
 vbar metal6 $side_vdd $vdd_low $y_strip 6.0
 hbar metal6 -$side_vdd $side_vdd [expr {$hv_top + 4.0}] 6.0
-set vss_high [expr {[lindex $nmos_ties end] + 1.0}]
-vbar metal6 $side_vss [expr {$y_vss_strip - 1.5}] $vss_high 6.0
-
+vbar metal6 $side_vss [expr {$y_vss_strip - 1.5}] [expr {[lindex $nmos_ties end] + 1.0}] 6.0
 
 # Run the vdd trunk down to the band bias divider
 lassign $bias_vdd x_trunk y_trunk
@@ -1124,25 +930,17 @@ stack metal3 metal6 [expr {$x_trunk - 1.5}] [expr {$y_trunk - 0.5}] [expr {$x_tr
 stack metal5 metal6 [expr {$side_vss - 2.0}] [expr {$y_vss_strip - 1.2}] [expr {$side_vss + 2.0}] [expr {$y_vss_strip + 1.2}]
 
 # Label the ports and the probed nets
-foreach {net xc} $ports_at {
-    pin $net metal4 [expr {$xc - 0.25}] [expr {$base + 3.0}] [expr {$xc + 0.25}] [expr {$base + 4.0}]
-}
+foreach {net xc} $ports_at {pin $net metal4 [expr {$xc - 0.25}] [expr {$base + 3.0}] [expr {$xc + 0.25}] [expr {$base + 4.0}]}
 pin iref metal4 -95.5 [expr {$iref_high + 1.0}] -94.5 [expr {$iref_high + 2.0}]
 pin vdd metal6 [expr {$side_vdd - 3.0}] [expr {$base + 60.0}] [expr {$side_vdd + 3.0}] [expr {$base + 66.0}]
 pin vss metal6 [expr {$side_vss - 3.0}] [expr {$y_vss_strip - 1.5}] [expr {$side_vss + 3.0}] [expr {$y_vss_strip + 1.5}]
 pin vtune metal4 -0.4 [expr {$var_top - 1.0}] 0.4 $var_top
-dict for {band xb} $band_x {
-    set x [expr {$bias_x - $xb}]
-    pin $band metal4 [expr {$x - 0.25}] [expr {$bias_y - 3.0}] [expr {$x + 0.25}] [expr {$bias_y - 2.0}]
-}
+dict for {band xb} $band_x {pin $band metal4 [expr {$bias_x - $xb - 0.25}] [expr {$bias_y - 3.0}] [expr {$bias_x - $xb + 0.25}] [expr {$bias_y - 2.0}]}
 probe top metal4 -33.9 [expr {$y_top - 1.0}] -30.9 [expr {$y_top + 1.0}]
 probe tail_drain metal4 -4.0 [expr {$spine_bottom + 4.0}] 4.0 [expr {$spine_bottom + 6.0}]
 probe bias_filtered metal4 [expr {$filtered_x - 0.5}] [expr {$y_feed - 10.0}] [expr {$filtered_x + 0.5}] [expr {$y_feed - 9.0}]
-foreach {unit spots} $bank_probes {
-    if {$unit ni {1 2 4}} continue
-    foreach {net x y} $spots {
-        probe $net metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    }
+foreach unit {1 2 4} {
+    foreach {net x y} [dict get $bank_probes $unit] {probe $net metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]}
 }
 
 # Write the GDS, then add the EXTBlock that Magic leaves off the rppd resistors
