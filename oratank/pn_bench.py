@@ -294,11 +294,16 @@ class Bench:
         The averages of top and of the tank's common mode start later runs unless
         record is false. The tail gate's largest shift from its DC value (dc_gate)
         over the window is kept. A run that started from another point's averages
-        and moved the gate by more than GATE_LIMIT_MV is repeated once from its own.
+        and moved the gate by more than GATE_LIMIT_MV, or the bench's first run, is
+        repeated once from its own.
         step is the largest time step."""
         own = (code, tune) in self.starts
+        first = not self.starts
         t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves, step, record)
-        if shift > GATE_LIMIT_MV and not own:
+
+        # The first run starts from FIRST_START, not from any measured averages, so
+        # it is always repeated from its own.
+        if (shift > GATE_LIMIT_MV and not own) or first:
             print(f"{name}: repeated from its own averages", flush=True)
             t, columns, shift = self.oscillation(name, code, tune, extra, stop, vectors, saves, step, True)
         self.gate_shifts.append(shift)
