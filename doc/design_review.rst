@@ -300,3 +300,199 @@ Review of the plan for the drawn core and the model
      - The tail's supply and top metal are sized from a resistance estimate of
        the drawn widths, stated in the layout script.
      - layout/vco_core.tcl; doc/datasheet.md, Integration notes
+
+Review of the drawn core
+------------------------
+
+Three reviewers with no part in the design read the layout script, the
+extracted netlist, the testbenches, the model and the datasheet at the head
+that ended SIGNOFF PASS on both configurations. One rebuilt the layout and ran
+the core testbench with the tank's wiring resistance and strap inductance added
+by hand, one ran the tuning and whole testbenches and the compiled model at the
+tuning ends, and one followed the README on a clean clone. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each varactor row and band unit reached the tank through 2 to 4 via cuts
+       at the end of a long strap. The capacitance-only extraction hid 5.6 to
+       7.1 mS of added tank loss at tt, more than the coil's own.
+     - serious
+     - The tank is redrawn compact, with full via arrays on every tank
+       connection and bars fed from both ends. The kit-rule script estimates the
+       series resistance from each coil pin to each group of tank capacitance
+       from the drawn shapes.
+     - kit_rules (wiring_loss, at most 10 % of the coil's loss at code 7);
+       the recorded wired run (``make wired``)
+   * - F2
+     - The coil pins sat at the far end of 272 um straps, which put 0.18 to
+       0.43 nH in series with the bank and moved the resonance by 2 to 4 %.
+     - serious
+     - tank_p and tank_n reach the core's edge at the tank's centroid, and the
+       kit-rule script estimates the strap and lead inductance to each group.
+     - kit_rules (strap_inductance, at most 0.5 % of the coil, G7); the
+       recorded wired run
+   * - F3
+     - The NMOS pair's 3.67 mA left each row through two single-cut stacks, 2.3
+       times the kit's limit a cut, with narrow Metal1 rails and a neck.
+     - serious
+     - Via columns along each row into the vss strip and rails of at least 2 um.
+       The kit-rule script measures the current per cut and per um of width on
+       the tail, top, pair-source and tank paths.
+     - kit_rules (current_density, at most 1 of the kit's limit)
+   * - F4
+     - ngspice keeps a meas result to 7 digits, which read the duty cycle in
+       steps of 0.24 %.
+     - serious
+     - The whole testbench writes both clocks, and ``oratank/duty.py`` averages
+       the duty over every cycle of the window from interpolated crossings.
+     - whole (duty rows); tests/test_duty.py
+   * - F5
+     - The model row compares at mid tune, where the capacitances were fitted,
+       and cannot see an error in the model's form or its swing.
+     - serious
+     - Open. The comparison at both ends of the window and the swing row come
+       with the model bench's rework for the band-select search.
+     - not covered yet
+   * - F6
+     - fault_model names the power row, so no model figure is simulated under
+       the fault in CI.
+     - serious
+     - Open. The fault is aimed at a row of the model bench together with the
+       search around the model.
+     - not covered yet
+   * - F7
+     - The band plan assumed vtune from 0.2 to 0.9 V, which a charge pump cannot
+       give at 1.14 V and ss, 0 C.
+     - serious
+     - The band rows, the start-up cases, the phase-noise bench's vtune search,
+       the model's ends and the plots use 0.25 to 0.85 V, and the tank was
+       retuned for that window.
+     - tuning at every corner (band_low, band_high, band_overlap)
+   * - F8
+     - With slow transistors, bcs passives, 0 C and 1.14 V, code 7 reached only
+       2.209 GHz.
+     - moderate
+     - The retuned band keeps 1 % beyond each edge at every corner and at the
+       four crossings.
+     - project rows band_low_margin and band_high_margin; the recorded
+       crossings run (``make crossings``)
+   * - F9
+     - A least overlap of 29.3 MHz left a nearest-code search about as much
+       margin as the drift after lock.
+     - moderate
+     - At least 35 MHz of overlap between adjacent codes over the window at
+       every corner. The spare-margin row comes with the search.
+     - tuning (band_overlap_search); the spare-margin row is not built yet
+   * - f1
+     - Each pair unit's gate was fed through single cuts, about 36 ohm a unit.
+     - minor
+     - Via arrays on each gate rail, fed at both ends.
+     - layout/vco_core.tcl; kit_rules (current_density and the printed
+       resistances)
+   * - f2
+     - The varactor de-embedding removed wiring capacitance that the model card
+       does not hold.
+     - minor
+     - Only the share that the card's ck_g12 term holds is removed (doc/verification.md,
+       Extraction).
+     - extracted netlist; tuning
+   * - f3
+     - At ss_cold the fitted loss was negative and floored at zero, so the
+       model's swing ran 14 % off.
+     - minor
+     - Open. It comes with the model bench's rework (F5).
+     - not covered yet
+   * - f4
+     - KI was read at 20 MHz with the injection capacitor uncharged, and the
+       datasheet understated what KI's frequency does to the tail's white term.
+     - minor
+     - The capacitor is precharged, KI is also read quasi-statically with a
+       small DC current of each sign at top, and the larger reading is used in
+       both terms. A recorded run compares an injection near 1 MHz.
+     - pn; the recorded KI comparison (``make ki-1mhz``)
+   * - f5
+     - ``make run`` printed nothing for minutes and ended with no summary, and
+       ``make plots`` rewrote a tracked PNG.
+     - minor
+     - Progress lines, a summary table at tt, the README's times and load, and
+       plots into build/. Only ``make datasheet-plots`` writes into doc/.
+     - README commands
+   * - f6
+     - An integrator lacks the per-code band ends from transistors, the drift,
+       the time to a valid clock, the output load, the power by block and the
+       views a PLL needs.
+     - minor
+     - Partly met: the per-code ends at three vtune points and the drift table
+       are in the datasheet. The rest comes with the drawn buffer.
+     - tuning; the recorded drift run; the rest is not built yet
+
+Review of the plan for the redrawn tank and the band-select search
+------------------------------------------------------------------
+
+One reviewer with no part in the plan read the specification, the plan and
+the landed project, and worked cases through them by reading and arithmetic on
+the CI run's data. The plan was fixed. No limit of the specification was eased.
+The findings G2, G3, G4 and G6 concern the band-select search, which is not
+built yet, and are covered when it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - An injection near 1 MHz costs about 2 us of simulation a code, 54 to 71
+       minutes a corner.
+     - serious
+     - The 20 MHz injection stays, with the capacitor precharged, beside a
+       quasi-static reading. One injection near 1 MHz is recorded at tt.
+     - pn; the recorded KI comparison
+   * - G2
+     - A search at M = 512 around the model would take 352 s a corner.
+     - serious
+     - Comes with the band-select search.
+     - not built yet
+   * - G3
+     - Reading the count two clk_fb edges after the gate closes races the
+       synchroniser.
+     - serious
+     - Comes with the band-select search.
+     - not built yet
+   * - G4
+     - Judging the search margin on the model allows 22 to 28 MHz of error.
+     - serious
+     - The tuning testbench already runs every code at 0.25, 0.55 and 0.85 V.
+       The search's rule on those points comes with the search.
+     - tuning (three points a code); the margin row is not built yet
+   * - G5
+     - The drift budget took only a part of the supply span, and code 0 drifts
+       more than code 4.
+     - moderate
+     - The drift is measured at codes 0, 4 and 7 over 0 to 100 C and 1.14 to
+       1.26 V at each process corner.
+     - the recorded drift run (doc/verification.md, Drift)
+   * - G6
+     - A reset test with every input unknown cannot pass.
+     - moderate
+     - Comes with the band-select search.
+     - not built yet
+   * - G7
+     - A strap inductance of 2 % of the coil moves the frequency by 1 %, the
+       whole of band_high's margin at ff_hot.
+     - moderate
+     - The strap and lead inductance is held to 0.5 % of the coil, and the
+       recorded wired run includes tuning at ff_hot.
+     - kit_rules (strap_inductance); the recorded wired run

@@ -69,3 +69,35 @@ The crossings run on the extracted core found code 7 at 2.209 GHz with slow tran
 ## Model fitted from a pure sine read the top band high
 
 The first model testbench drove the core with a pure differential sine at the balance amplitude and took the tank capacitance from the quadrature part of the fundamental current. At tt the model then ran 1.24 % above the transistors at code 0, falling to 0.14 % at code 7. The oscillating tank carries a third harmonic of 5.5 % at code 0 (1.6 % at code 7), and the pair's and varactors' nonlinear capacitance follows the whole waveform: a drive with the oscillator's own third harmonic read 2.1 % more capacitance than the pure sine at the same amplitude, while moving the drive frequency by 1.3 % changed it by under 0.1 %. The drive now carries the third harmonic that the tank impedance gives the core's third-harmonic current, carried from each balance point to the next, and the worst code at tt agrees within 0.18 %.
+
+## Tank wiring hidden by the capacitance-only extraction
+
+The first drawn core hung each varactor row and band unit on 2 to 4 via cuts at the end of TopMetal1 straps 272 µm long, and returned the NMOS pair's source current through single cuts at the row ends. Magic's extraction holds capacitance only, so every testbench passed while the wiring added more tank loss than the coil's own, about 0.2 to 0.4 nH in series with the bank, and more than twice the kit's current a via cut. The tank was redrawn around the coil's taps with full via arrays, and `layout/kit_rules.py` now estimates the series resistance, the strap inductance and the current density from the drawn shapes, each held by a project row.
+
+## Band plan built on a tuning window that a charge pump cannot give
+
+The band was planned for vtune from 0.2 to 0.9 V, which leaves a charge pump 0.2 V from its rails at 1.14 V. Over 0.25 to 0.85 V, the window of a cascoded pump, the varactors swing less, and the least overlap of adjacent codes at ss_cold fell from 29.3 to 17.5 MHz, below the 35 MHz that the band-select search needs. The varactors went from 18 to 34, the band unit's plates from 19.5 to 24 µm a side and its switch from 120 to 150 µm, and the coil from 1.314 to 0.806 nH. Larger plates raise the band step with little more capacitance in the off state, which the switch's junction sets, so they carry most of the added tuning ratio. More varactors restore the overlap that the larger step takes away. The shorter coil costs parallel resistance, so start-up at ss_cold, code 7, is slower (doc/verification.md, Band retune).
+
+## Duty cycle read in 0.24 % steps
+
+ngspice keeps a meas result to 7 significant digits, 1 ps at 2 µs, so the whole testbench read the duty cycle in steps of 0.24 %. The testbench now writes both clocks, and `oratank/duty.py` averages the duty cycle over every cycle of the window from interpolated crossings.
+
+## Layout script joined nets with 24 varactors
+
+The first layout script placed the varactors in rows sized for 18 devices. With the 24 that the retune first asked for, its rows overlapped and joined nets, which the extraction's net check caught. The redrawn script places any even count in rows that it sizes from the count.
+
+## Compact tank drawn with twice the wiring capacitance
+
+With 24 varactors and the 1.314 nH coil, the first compact drawing put the top of code 0 at 2.39 to 2.42 GHz at every corner, against 2.8 GHz. Its tank nets held about 0.57 pF of differential wiring capacitance at the retuned sizes, against about 0.15 pF on the first drawn core. The pair rows' TopMetal1 bars lay over the top and vss buses, full Metal2 strips in the PMOS units doubled their drain-to-source capacitance, and tank_p and tank_n bars ran side by side between the varactor rows. The second drawing shares one gate bar per net between neighbouring varactor rows (every other row is drawn upside down), draws Metal2 only at each strip's bus contact, places each tank bar over its own bus, and narrows the stripes above the bank, which took 251 fF off.
+
+## Tail gate kicked between codes in the tuning testbench
+
+After the retune, the tuning testbench read a tail gate shift of 1.54 mV at ss_cold against its 1 mV row. Each run started from the previous run's averages, and the step from code c at 0.85 V to code c + 1 at 0.25 V moves the tank's capacitance by more than a band step, so the start was far from the new averages and the tail's drain capacitance kicked the filtered gate. The testbench now steps vtune up in even codes and down in odd ones, so that each run starts from a neighbour at the same vtune. The shift is 0.74 mV at ss_cold.
+
+## Operating point lost at ss, 0 C, 1.26 V
+
+The drift run's core testbench found no operating point at ss, 0 °C, 1.26 V at any code: gmin and source stepping failed under KLU, and the transient op stopped on a singular matrix at a resistor's internal node. The crossings run's tuning testbench failed the same way there, and at ff, 100 °C, 1.26 V with wcs passives it reached its operating point only through the transient fallback, which the testbench refuses. The same deck solves with the default solver, and with KLU when every node has a 1e11 ohm shunt instead of 1e12 ohm. Both configurations now use 1e11 ohm, which draws under 10 pA from the filtered tail gate, a 40 uV drop across its filter.
+
+## First phase-noise run started far from the retuned tank
+
+After the retune, the pn testbench's first oscillating run moved the tail gate by 0.99 mV at tt against the 1 mV row, because it started from fixed values of top and the tank's common mode that suited the first tank (0.9 and 0.46 V, against 0.79 and 0.40 V now). The testbench now repeats its first run from that run's own averages.
