@@ -96,7 +96,7 @@ After the retune, the tuning testbench read a tail gate shift of 1.54 mV at ss_c
 
 ## Operating point lost at ss, 0 C, 1.26 V
 
-The drift run's core testbench found no operating point at ss, 0 °C, 1.26 V at any code: gmin and source stepping failed under KLU, and the transient op stopped on a singular matrix at a resistor's internal node. The crossings run's tuning testbench failed the same way there, and at ff, 100 °C, 1.26 V with wcs passives it reached its operating point only through the transient fallback, which the testbench refuses. The same deck solves with the default solver, and with KLU when every node has a 1e11 ohm shunt instead of 1e12 ohm. Both configurations now use 1e11 ohm, which draws under 10 pA from the filtered tail gate, a 40 uV drop across its filter.
+The drift run's core testbench found no operating point at ss, 0 °C, 1.26 V at any code: gmin and source stepping failed under KLU, and the transient op stopped on a singular matrix at a resistor's internal node. The crossings run's tuning testbench failed the same way there, and at ff, 100 °C, 1.26 V with wcs passives it reached its operating point only through the transient fallback, which the testbench refuses. The same deck solves with the default solver, and with KLU when every node has a 1e11 ohm shunt instead of 1e12 ohm. The core configuration now uses 1e11 ohm, which draws under 10 pA from the filtered tail gate, a 40 uV drop across its filter. The whole circuit's configuration tried it too, and a sign-off run then found the operating point at tt only through the transient fallback in the tuning, start-up and pushing testbenches, so it keeps 1e12 ohm. The crossings at ss, 0 °C, 1.26 V and at ff, 100 °C, 1.26 V with wcs passives were run with 1e11 ohm in a copy of the project (doc/verification.md, Crossings). A solver setting that finds every operating point of the whole circuit is still to be found.
 
 ## First phase-noise run started far from the retuned tank
 
