@@ -143,10 +143,11 @@ No limit of the specification was eased.
      - serious
      - The bias mirror runs at 1 mA (20 copies of the reference device) into a
        diode 20 times wider, so the filter slews in about 0.1 us, well inside the
-       1.1 us bypass at every corner. No sequencing of en against the supply is
-       needed.
+       1.1 us bypass at every corner. This holds for a supply ramp inside the
+       bypass's delay. For slower ramps en must be held low until the supply is
+       up, as the datasheet's pin table states.
      - enable testbench, power-up case with en following the supply
-       (row powerup_settle, at most 1 % 10 us after the supply is up)
+       (row powerup_settle, at most 1 % 10 us after a 20 ns supply ramp)
    * - D2
      - An off band switch at ff_hot, code 0, vtune 0.9 V had its node biased at
        vdd with the tank swing on top, 0.86 to 1.65 V against a grounded gate,

@@ -39,7 +39,7 @@ All figures below come from the sign-off run of CI (`make check`) on a clean clo
 | Tail current error 1 us after the filter bypass opens, against the settled tail | at most 1 % | 0.24454 % | ss_cold | 0.15538 to 0.24454 | met on the schematic |
 | Tail current error 10 us after en rises | at most 0.5 % | 0.23991 % | ss_cold | 0.15116 to 0.23991 | met on the schematic |
 | Tail current error 40 ns after en rises, where the whole testbench reads its figures | at most 1 % | 0.77152 % | ff_hot | 0.57914 to 0.77152 | met on the schematic |
-| Tail current error 10 us after the supply is up, en following the supply | at most 1 % | 0.24682 % | tt | 0.18033 to 0.24682 | met on the schematic |
+| Tail current error 10 us after a 20 ns supply ramp, en following the supply | at most 1 % | 0.24682 % | tt | 0.18033 to 0.24682 | met on the schematic |
 | Both clock outputs while en is low | at most 50 mV | 0.0090913 mV | ff_hot | 4.0844e-06 to 0.0090913 | met on the schematic |
 | Lowest frequency, code 7, 1 % under 2.2 GHz | at most 2.178 GHz | 2.1646 GHz | ff_hot | 2.0716 to 2.1646 | met on the schematic |
 | Highest frequency, code 0, 1 % over 2.8 GHz | at least 2.828 GHz | 2.8468 GHz | ff_hot | 2.8468 to 2.8645 | met on the schematic |

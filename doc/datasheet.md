@@ -10,14 +10,14 @@ Every figure below names the run that made it and its view. "Extracted" means th
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | iref | input | 50 µA into the pin; the figures assume a source of 1 MΩ and 1 pF |
-| en | input | high runs the VCO; low stops the tail and the buffer, holds clk_p and clk_n low and keeps the bias filter charged |
+| en | input | high runs the VCO; low stops the tail and the buffer, holds clk_p and clk_n low and keeps the bias filter charged; hold low until the supply is up |
 | trim1, trim0 | input | tail current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3; every figure here is at code 2 |
 | band2, band1, band0 | input | band code; code 0 opens every band switch (highest band), code 7 closes every switch |
 | vtune | input | 0.25 to 0.85 V from the loop filter, the window of a cascoded charge pump at 1.14 V; the figures assume 1 kΩ with 220 pF at the pin |
 | clk_p, clk_n | output | complementary CMOS clocks into the divide-by-2 |
 | tank_p, tank_n | inout | the coil's two ends |
 
-No sequencing is needed. The filtered tail bias settles after power-up whatever en does during the supply ramp, and the tail current is within 1 % of its settled value 40 ns after en rises. Digital pins are static: change the band code only while the loop is open.
+Hold en low until the supply is up. If en follows a supply ramp of 10 µs or longer, the filter's bypass opens before the bias mirror has started, and the tail current stays far below its settled value while the filter recharges through its 4 MΩ, over several of its 256 µs time constants. The VCO does not run at its bias meanwhile. Once the supply is up, the tail current is within 1 % of its settled value 40 ns after en rises. Digital pins are static: change the band code only while the loop is open.
 
 ## Operating conditions
 

@@ -11,7 +11,7 @@ The testbenches simulate the drawn core from its extracted netlist (`make extrac
 | startup | codes 0 and 7 at both vtune ends, 122 ns from a 1 mV kick at 2 ns | envelope per period, final swing over the last 20 ns (at least 0.3 V and steady within 2 %), t90 from the kick, tail gate within 1 mV of its DC value at the start |
 | pushing | mid code and mid tune at the low and high end of a 40 mV supply step inside 1.14 to 1.26 V, each after a 12 ns run that finds the oscillating averages | both measured runs at the same 2 ps step, frequency after 6 ns |
 | pn | tunes to 2.5 GHz over vtune 0.25 to 0.85 V as a PLL would in every code that reaches it, then per code one injection transient, two quasi-static runs, a quiescent `.noise` and `.ac`, and `.noise` runs of vco_tail | see below |
-| enable | vco_tail with top held at 0.84 V: en high, low and high again against a settled copy, and a power-up with en following the supply; the whole IP held off | current error 40 ns after en rises (the whole testbench's window), 1 us after the bypass opens and 10 us after en rises, 10 us after the supply is up; both clock outputs while off |
+| enable | vco_tail with top held at 0.84 V: en high, low and high again against a settled copy, and a power-up in a 20 ns supply ramp with en following the supply; the whole IP held off | current error 40 ns after en rises (the whole testbench's window), 1 us after the bypass opens and 10 us after en rises, 10 us after the 20 ns supply ramp; both clock outputs while off |
 | core | the extracted core with the coil, the buffer and both divide-by-2 loads, mid code and mid tune, 40 ns | carrier over 16 whole periods after 30 ns, only from a swing of at least 0.3 V that moves less than 2 % |
 | model | an op with en low and a quiescent op; at each code at vtune 0.55 V, two 8 ns driven runs with the coil replaced by a differential sine and its third harmonic; two more at each of four vtune points at code 4; the fitted model at every code; the transistor oscillator at every code, 12 ns from near its final state | fundamental admittance over whole drive periods after 4 ns, balance point between the two runs (doc/datasheet.md, Behavioural model); carrier from zero crossings after 6 ns (transistors) and 15 ns (model); freq_error_pct for each code |
 | kit_rules | `layout/kit_rules.py` on the core's GDS | farthest point of N+ active outside NWell from a substrate tie, counts of wide-metal spacing violations, and the tank wiring's loss, strap inductance and current density (see Tank wiring) |
