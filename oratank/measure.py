@@ -46,14 +46,17 @@ def tuning_figures(frequencies):
 
 
 def envelope(t, v, period):
-    """Peak of |v| in each window of one period, at the window's centre."""
+    """Half the peak-to-peak of v in each window of one period, at the window's centre.
+
+    Half the peak-to-peak needs no mean: the solver's time step shrinks near some
+    peaks, so a mean over the samples of a window leans towards them."""
     edges = np.arange(t[0], t[-1] - period, period)
     centres, peaks = [], []
     for left in edges:
         window = (t >= left) & (t < left + period)
         if window.sum() >= 4:
             centres.append(left + period / 2)
-            peaks.append(np.max(np.abs(v[window] - np.mean(v[window]))))
+            peaks.append((np.max(v[window]) - np.min(v[window])) / 2)
     return np.array(centres), np.array(peaks)
 
 

@@ -156,3 +156,15 @@ def test_terminal_stress_needs_every_terminal():
 def test_gate_shift_is_the_largest_move_either_way():
     assert measure.gate_shift(np.array([0.5, 0.5012, 0.4995]), 0.5) == pytest.approx(1.2e-3)
     assert measure.gate_shift(np.array([0.5, 0.4988, 0.5005]), 0.5) == pytest.approx(1.2e-3)
+
+
+def test_startup_steady_with_uneven_time_steps():
+    # a steady 0.835 V swing at 2.85 GHz, sampled every 4 ps but every 0.5 ps over
+    # 60 ps around one peak in the final window, as the solver's steps fall
+    t = np.arange(0, 122e-9, 4e-12)
+    dense = np.arange(112.34e-9, 112.40e-9, 0.5e-12)
+    t = np.union1d(t, dense)
+    ramp = np.clip((t - 2e-9) / 10e-9, 0.0, 1.0)
+    v = 0.835 * ramp * np.sin(2 * np.pi * 2.85e9 * t)
+    figures = measure.startup_figures(t, v, 2e-9)
+    assert figures["swing_v"] == pytest.approx(0.835, rel=0.01)

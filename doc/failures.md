@@ -101,3 +101,7 @@ The drift run's core testbench found no operating point at ss, 0 °C, 1.26 V at 
 ## First phase-noise run started far from the retuned tank
 
 After the retune, the pn testbench's first oscillating run moved the tail gate by 0.99 mV at tt against the 1 mV row, because it started from fixed values of top and the tank's common mode that suited the first tank (0.9 and 0.46 V, against 0.79 and 0.40 V now). The testbench now repeats its first run from that run's own averages.
+
+## Steady start-up swing read as still moving
+
+A run of the start-up testbench at ss_cold on 2026-12-26 was refused at code 0, vtune 0.85 V: "the swing still moves in the final window". The waveform was steady, with peaks of +0.834 and -0.834 V in every period. The envelope took the peak of |v| less the mean of each one-period window's samples, and the solver's step fell from 4 ps to 0.5 ps around one peak, so that window's mean leaned 20 mV towards it and read 0.854 V against 0.835 V: a 2.4 % spread, over the 2 % steadiness bound. An earlier sign-off run of the same sources had met the bound. The envelope is now half the peak-to-peak of each window, which needs no mean. On the refused run it reads a 0.05 % spread there, and the slowest case, code 7 at vtune 0.25 V, moves from 38.94 to 38.98 ns.

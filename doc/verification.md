@@ -8,7 +8,7 @@ The testbenches simulate the drawn core from its extracted netlist (`make extrac
 |---|---|---|
 | whole | nominal run: supply ramp with en low, en high at 2 us, 52 ns of oscillation; each mismatch sample: the operating point at full supply with en low, en high at 10 ns, 46 ns of oscillation | divider period over 10 cycles (5 in a sample), both clocks written and their duty cycle averaged by `oratank/duty.py` over every whole cycle of the last 12 ns (6 ns in a sample) from interpolated crossings of vdd/2, supply current and tail drain averaged over the same window, tail gate against its value 10 ns before en rises |
 | tuning | 8 codes at vtune 0.25, 0.55 and 0.85 V, 16 ns each, started near full swing, vtune stepped up in even codes and down in odd ones | carrier frequency from zero crossings after 6 ns (`oratank/measure.py`), largest voltage across two terminals of the band switches and the pair, tail gate against its DC value |
-| startup | codes 0 and 7 at both vtune ends, 122 ns from a 1 mV kick at 2 ns | envelope per period, final swing over the last 20 ns (at least 0.3 V and steady within 2 %), t90 from the kick, tail gate within 1 mV of its DC value at the start |
+| startup | codes 0 and 7 at both vtune ends, 122 ns from a 1 mV kick at 2 ns | envelope as half the peak-to-peak of each period, final swing over the last 20 ns (at least 0.3 V and steady within 2 %), t90 from the kick, tail gate within 1 mV of its DC value at the start |
 | pushing | mid code and mid tune at the low and high end of a 40 mV supply step inside 1.14 to 1.26 V, each after a 12 ns run that finds the oscillating averages | both measured runs at the same 2 ps step, frequency after 6 ns |
 | pn | tunes to 2.5 GHz over vtune 0.25 to 0.85 V as a PLL would in every code that reaches it, then per code one injection transient, two quasi-static runs, a quiescent `.noise` and `.ac`, and `.noise` runs of vco_tail | see below |
 | enable | vco_tail with top held at 0.84 V: en high, low and high again against a settled copy, and a power-up in a 20 ns supply ramp with en following the supply; the whole IP held off | current error 40 ns after en rises (the whole testbench's window), 1 us after the bypass opens and 10 us after en rises, 10 us after the 20 ns supply ramp; both clock outputs while off |
