@@ -36,7 +36,7 @@ An off band unit had its switch nodes biased at vdd through 52 kOhm, and the tan
 
 ## Tail bias unsettled after power-up with en high
 
-With en following the supply, the 1.1 us bypass ran out before the 50 uA mirror had slewed the 90 pF of filter and tail gate, and the rest settled through 4 MOhm over 0.36 ms. The tail current was 66 % low 10 us after power-up at tt. A longer bypass timer would have needed more area and still left the re-enable kick (below) slow. The mirror now runs at 1 mA into a diode 20 times wider, which slews the filter in about 0.1 us. The error 10 us after power-up is 0.28 % at tt.
+With en following the supply, the 1.1 us bypass ran out before the 50 uA mirror had slewed the 90 pF of filter and tail gate, and the rest settled through 4 MOhm over 0.36 ms. The tail current was 66 % low 10 us after power-up at tt. A longer bypass timer would have needed more area and still left the re-enable kick (below) slow. The mirror now runs at 1 mA into a diode 20 times wider, which slews the filter in about 0.1 us. The error 10 us after a 20 ns supply ramp was 0.28 % at tt when the mirror was changed. A ramp of 10 us or longer still opens the bypass before the mirror has started, so en is held low until the supply is up, as the datasheet's pin table states.
 
 ## Re-enable kick still present at the whole testbench's window
 
