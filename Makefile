@@ -18,15 +18,19 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@
 
-# Draw the core
+# Draw the core. Magic goes on with status 0 after an error in its script, so the
+# drawing is removed first and a failed script leaves none. The kit's KLayout PCells
+# write a fixed file name in the temporary folder, so each build folder has its own:
+# two builds side by side (signoff's faults) would otherwise remove each other's.
 layout: netlists
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl </dev/null
+	@mkdir -p build/layout build/tmp
+	rm -f build/layout/vco_core.gds build/layout/varactor.gds
+	TMPDIR=$(CURDIR)/build/tmp magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl </dev/null
 	@test -s build/layout/vco_core.gds
 
 # Extract the drawn core with its varactors
 extracted: layout
-	$(PYTHON) layout/write_extracted.py netlist build/layout/vco_core.gds --cell vco_core --schematic cells/vco_core.spice \
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/write_extracted.py netlist build/layout/vco_core.gds --cell vco_core --schematic cells/vco_core.spice \
 	  --inner top bias_filtered tail_drain --out build/extracted/own/vco_core.spice
 
 # Schematic of the core and its blocks, for the layout match

@@ -105,3 +105,7 @@ After the retune, the pn testbench's first oscillating run moved the tail gate b
 ## Steady start-up swing read as still moving
 
 A run of the start-up testbench at ss_cold on 2026-12-26 was refused at code 0, vtune 0.85 V: "the swing still moves in the final window". The waveform was steady, with peaks of +0.834 and -0.834 V in every period. The envelope took the peak of |v| less the mean of each one-period window's samples, and the solver's step fell from 4 ps to 0.5 ps around one peak, so that window's mean leaned 20 mV towards it and read 0.854 V against 0.835 V: a 2.4 % spread, over the 2 % steadiness bound. An earlier sign-off run of the same sources had met the bound. The envelope is now half the peak-to-peak of each window, which needs no mean. On the refused run it reads a 0.05 % spread there, and the slowest case, code 7 at vtune 0.25 V, moves from 38.94 to 38.98 ns.
+
+## Planted via fault judged on the unpatched drawing
+
+In a CI run on 2026-12-26, fault_vias was not caught: current_density passed on the fault's copy. signoff builds fault_layout and fault_vias side by side, each in its own copy of the project with what the project had built. The kit's KLayout PCell library writes each preprocessed PCell module under a fixed name in the temporary folder (via_stack_code_pre.py) and removes it once loaded. Both builds wrote and loaded the same file, one removed it first, the other's removal then raised an error that stopped the PCell library's loading, and the varactor PCell was not made. Magic stopped the drawing script on that error but exited with status 0, and the build's check found the good drawing that the copy had brought from build/, so the fault's rows were judged on the unpatched layout. An earlier refusal of a fault run that rebuilt the layout beside fault_startup had the same cause. The layout target now removes the drawing before Magic runs, so a failed script leaves none and the build fails, and it gives each build folder its own temporary folder (build/tmp) for Magic, KLayout and the extraction.
