@@ -165,3 +165,5 @@ Each bench was timed in the CI run of commit 20c454a from the file times of its 
 | enable | 1 transient of vco_tail and the IP held off | 54 to 268 |
 
 The mismatch samples of the whole testbench start from their operating point with en low at full supply and run 46 ns, against 2.05 us for the nominal run, against 63 to 90 s a sample in the CI run of commit 91421d8.
+
+The CI run of commit 2b2bae0 on 2026-12-26 ran on a machine with 8 cores at 2.0 GHz. It took 64 minutes 34 seconds (337 CPU-minutes). The whole circuit's spec check took 2689 s, and its longest single runs were pn at ff_hot (1071 s), startup at tt (1070 s) and pn at tt (1062 s), against the 30 minutes that signoff allows a run. An earlier CI run on the same machine, of commit 3fca356, took 79 minutes 48 seconds, and its longest run was startup at ff_hot (1374 s).
