@@ -18,7 +18,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@
 
-# Draw the core. Magic goes on with status 0 after an error in its script, so the
+# Draw the core. Magic stops its script at an error but exits with status 0, so the
 # drawing is removed first and a failed script leaves none. The kit's KLayout PCells
 # write a fixed file name in the temporary folder, so each build folder has its own:
 # two builds side by side (signoff's faults) would otherwise remove each other's.
