@@ -148,7 +148,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | fault_layout | the gate bar shared by the two lowest varactor rows drawn on tank_p instead of tank_n in the layout script | layout | LVS of the core configuration |
 | fault_vias | in the lowest varactor row, each gate comb reaches its TopMetal1 bar through one riser with a single Via4 cut | layout and extraction | current_density of the core configuration: 1.2 mA through the cut, 3.0 times the kit's 0.4 mA (the good drawing's worst is 0.52); the wiring loss also rises from 9.05 to 10.84 % at 0.79 nH |
 
-fault_model first widened the mirror's reference transistor instead, which doubled the mirror current and raised the tail current that the model refits from 3.67 to 6.2 mA. Run alone it failed the total draw at tt (11.32 mW), but when signoff ran it beside fault_startup, which rebuilds the same layout, the fault copy's extraction check found the reference transistor at its unpatched width and refused the run, which is no catch. The cause was found later (doc/failures.md, "Planted via fault judged on the unpatched drawing"): two layout builds side by side removed each other's temporary PCell file, and a failed drawing left the copy's unpatched one in place. A fault in the buffer, which is simulated from its schematic, rebuilds no layout. The figures in this table come from runs of the patched project at tt on 2026-12-25.
+fault_model first widened the mirror's reference transistor instead, which doubled the mirror current and raised the tail current that the model refits from 3.67 to 6.2 mA. Run alone it failed the total draw at tt (11.32 mW), but when signoff ran it beside fault_startup, which rebuilds the same layout, the fault copy's extraction check found the reference transistor at its unpatched width and refused the run, which is no catch. The cause was found later (Design failures, "Planted via fault judged on the unpatched drawing"): two layout builds side by side removed each other's temporary PCell file, and a failed drawing left the copy's unpatched one in place. A fault in the buffer, which is simulated from its schematic, rebuilds no layout. The figures in this table come from runs of the patched project at tt on 2026-12-25.
 
 ## Bench timing
 
